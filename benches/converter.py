@@ -1,0 +1,46 @@
+"""Three single conversions at 10, 50 and 75% of full scale, on transistors."""
+
+import conversion
+from measure import codes
+
+FRACTIONS = {"10": 0.10, "50": 0.50, "75": 0.75}
+
+
+def main():
+    settings = conversion.environment()
+    vdd = float(settings["SIGNOFF_VDD"])
+    first = (conversion.RESET_CYCLES + 1 + conversion.WAKE_CYCLES) * conversion.PERIOD
+    ready = first + conversion.CONVERSION_CYCLES * conversion.PERIOD
+    decks, waves = [], {}
+    for name, fraction in FRACTIONS.items():
+        if name == "50":
+            # The middle run goes on to ready, so its supply current averages a whole conversion.
+            stop = middle_stop = ready + 2 * conversion.PERIOD
+            half = vdd / 2
+            measures = [f"meas tran sampling when v(xadc.smp)={half} rise=1", f"meas tran done when v(ready)={half} rise=1",
+                        "meas tran supply_avg avg i(vdd) from=$&sampling to=$&done"]
+        else:
+            stop = conversion.stop_time(fraction)
+            measures = []
+        path, waves[name] = conversion.deck(settings, f"convert_{name}", fraction * conversion.FULL_SCALE, stop,
+                                            saves=["v(xadc.smp)"], measures=measures)
+        decks.append(path)
+    logs = conversion.simulate(decks)
+
+    found = {name: conversion.code_of(wave, vdd) for name, wave in waves.items()}
+    for name, result in found.items():
+        print(f"code_{name} = {result.code}")
+    middle = codes.data_code(codes.read_wave(waves["50"]), vdd)
+    if middle != found["50"].code:
+        raise SystemExit(f"the logic put out {middle} at ready, and the waveform counts {found['50'].code}")
+    for name, value in codes.figures(found["10"].code, found["50"].code, found["75"].code).items():
+        print(f"{name} = {value:.6g}")
+    text, seconds = logs["convert_50"]
+    power = -conversion.measured(text, "supply_avg") * vdd * 1e6
+    print(f"active_power_uw = {power:.6g}")
+    cycles = middle_stop / conversion.PERIOD
+    print(f"cpu_seconds_per_cycle = {seconds / cycles:.4g}")
+
+
+if __name__ == "__main__":
+    main()

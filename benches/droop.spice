@@ -1,0 +1,62 @@
+* agave-ramp hold droop of the auto-zero T-switches
+.include spice/bias.spice
+.include spice/sampler.spice
+.include spice/comparator.spice
+.include benches/reference.spice
+
+.param tck=31.25n edge=100p
+.param v0=0.7 span=1m thold={2*tck} taz={40*tck} tstep={42*tck} tramp={128*tck}
+.param tback={tstep+thold} tend={tback+tramp+4*tck}
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Xref vdd 0 iref ref_en reference
+Xbias vdd 0 iref pd nbias pbias ref_en bias
+
+* sampler held on, comparator strobed every cycle
+Xsmp vdd 0 vin ramp smp rsel bp sampler
+Xdut vdd 0 bp nbias pd az en clk cmp comparator
+Vramp ramp 0 0
+Vrsel rsel 0 0
+XCl cmp 0 cparasitic c=5f
+
+* input through a real source impedance
+* bottom plate 0.7 V down for thold, then a slow ramp through the trip point
+Vins vins 0 PWL(0 {v0} {tstep} {v0} {tstep+1n} 0 {tback} 0 {tback+1n} {v0-span} {tback+tramp} {v0+span})
+Rins vins vin 1k
+
+* controls
+Vclk clks 0 PULSE(0 {vdd} 0 {edge} {edge} {tck/2-edge} {tck})
+Rclk clks clk 100
+Vpd pds 0 PWL(0 {vdd} {2*tck} {vdd} {2*tck+edge} 0)
+Rpd pds pd 100
+Vsmp smps 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd})
+Rsmp smps smp 100
+Vaz azs 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd} {taz} {vdd} {taz+edge} 0)
+Raz azs az 100
+Ven ens 0 PWL(0 0 {taz+2*tck} 0 {taz+2*tck+edge} {vdd})
+Ren ens en 100
+.csparam tend={tend} taz={taz} tfrom={tback+tck} half={vdd/2}
+
+.control
+save v(bp) v(cmp)
+tran 0.1n $&tend
+meas tran sampled find v(bp) at=$&taz
+meas tran tripped when v(cmp)=$&half rise=1 from=$&tfrom
+let tdec = tripped - 0.5n
+meas tran trip find v(bp) at=$&tdec
+let short = trip - sampled
+
+* the same after 8 us held low
+alterparam thold=8u
+reset
+save v(bp) v(cmp)
+tran 0.1n $&tend
+meas tran sampled find v(bp) at=$&taz
+meas tran tripped when v(cmp)=$&half rise=1 from=$&tfrom
+let tdec = tripped - 0.5n
+meas tran trip find v(bp) at=$&tdec
+let shift_mv = (trip - sampled - tran1.short)*1000
+print shift_mv
+.endc
+.end

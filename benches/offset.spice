@@ -1,0 +1,73 @@
+* agave-ramp comparator offset after and before auto-zero
+.include spice/bias.spice
+.include spice/sampler.spice
+.include spice/comparator.spice
+.include benches/reference.spice
+
+.param tck=31.25n edge=100p
+.param v0=0.384 span=2m taz={40*tck} tstep={42*tck} tramp={64*tck} tend={110*tck}
+.param rbias=1e15 vcm=0.85
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Xref vdd 0 iref ref_en reference
+Xbias vdd 0 iref pd nbias pbias ref_en bias
+
+* sampler held on, comparator strobed every cycle
+Xsmp vdd 0 vin ramp smp rsel bp sampler
+Xdut vdd 0 bp nbias pd az en clk cmp comparator
+Vramp ramp 0 0
+Vrsel rsel 0 0
+XCl cmp 0 cparasitic c=5f
+
+* input through a real source impedance
+Vins vins 0 PWL(0 {v0} {tstep} {v0} {tstep+1n} {v0-span} {tstep+tramp} {v0+span})
+Rins vins vin 1k
+
+* controls
+Vclk clks 0 PULSE(0 {vdd} 0 {edge} {edge} {tck/2-edge} {tck})
+Rclk clks clk 100
+Vpd pds 0 PWL(0 {vdd} {2*tck} {vdd} {2*tck+edge} 0)
+Rpd pds pd 100
+Vsmp smps 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd})
+Rsmp smps smp 100
+Vaz azs 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {azon*vdd} {taz} {azon*vdd} {taz+edge} 0)
+Raz azs az 100
+Ven ens 0 PWL(0 0 {taz+2*tck} 0 {taz+2*tck+edge} {vdd})
+Ren ens en 100
+.param azon=1
+.csparam tend={tend} taz={taz} tfrom={tstep+tck} half={vdd/2}
+
+* top-plate drive, open unless auto-zero is off
+Vts ts 0 PWL(0 {vcm} {tstep} {vcm} {tstep+1n} {vcm-span} {tstep+tramp} {vcm+span})
+Vtd td 0 {vcm}
+Rts ts xdut.ins {rbias}
+Rtd td xdut.ind {rbias}
+
+.control
+save v(bp) v(cmp) v(xdut.ins) v(xdut.ind)
+tran 0.1n $&tend
+meas tran sampled find v(bp) at=$&taz
+meas tran vaz find v(xdut.ind) at=$&taz
+meas tran tripped when v(cmp)=$&half rise=1 from=$&tfrom
+let tdec = tripped - 0.5n
+meas tran trip find v(bp) at=$&tdec
+let offset_az_mv = (trip - sampled)*1000
+print offset_az_mv
+
+* auto-zero off: top plates driven by the bench at the auto-zero level
+alterparam azon=0
+alterparam rbias=1k
+alterparam span=10m
+alterparam vcm=$&vaz
+reset
+save v(cmp) v(xdut.ins) v(xdut.ind)
+tran 0.1n $&tend
+meas tran rawtripped when v(cmp)=$&half rise=1 from=$&tfrom
+let tdec = rawtripped - 0.5n
+let rawdiff = v(xdut.ins) - v(xdut.ind)
+meas tran rawtrip find rawdiff at=$&tdec
+let offset_raw_mv = rawtrip*1000
+print offset_raw_mv
+.endc
+.end

@@ -1,0 +1,140 @@
+`timescale 1ns/1ps
+
+// Conversion sequencer of the single-slope converter. A start request
+// releases power-down, and after 16 wake cycles each conversion of 288 cycles
+// samples the input while the first preamplifier is auto-zeroed, moves the
+// bottom plate to the ramp and releases the ramp reset at cycle 28. The number
+// of clock edges until the comparator first reads high, less its latency
+// DELAY, becomes the code, which is shown on data with a one-cycle ready pulse.
+
+module ctrl #(
+    parameter int DELAY = 2
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    output logic       pd,
+    output logic       smp,
+    output logic       az,
+    output logic       rsel,
+    output logic       en,
+    output logic       rrst,
+    output logic       ready,
+    output logic [7:0] data
+);
+
+    localparam int WAKE_CYCLES = 16;
+    localparam int AZ_END      = 24;
+    localparam int SAMPLE_END  = 25;
+    localparam int RAMP_SELECT = 26;
+    localparam int RAMP_START  = 28;
+    localparam int WINDOW_END  = 286;
+    localparam int LAST_CYCLE  = 287;
+
+    typedef enum logic [1:0] {
+        SLEEP,
+        WAKE,
+        CONVERT
+    } state_t;
+
+    state_t     state;
+    logic [8:0] cycle;
+    logic [8:0] next_cycle;
+    logic [9:0] excess;
+    logic [7:0] code;
+    logic [7:0] clamped;
+
+    assign next_cycle = cycle + 9'd1;
+
+    // Edges counted since the ramp release, less the comparator latency
+    assign excess  = {1'b0, next_cycle} - 10'(RAMP_START + DELAY);
+    assign clamped = excess[9] ? 8'd0 : (excess[8] ? 8'd255 : excess[7:0]);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= SLEEP;
+            cycle <= '0;
+            code  <= 8'd255;
+            pd    <= 1'b1;
+            smp   <= 1'b0;
+            az    <= 1'b0;
+            rsel  <= 1'b0;
+            en    <= 1'b0;
+            rrst  <= 1'b1;
+            ready <= 1'b0;
+            data  <= '0;
+        end else begin
+            ready <= 1'b0;
+
+            case (state)
+                SLEEP: begin
+                    if (start) begin
+                        state <= WAKE;
+                        cycle <= '0;
+                        pd    <= 1'b0;
+                    end
+                end
+
+                WAKE: begin
+                    if (cycle == 9'(WAKE_CYCLES - 1)) begin
+                        state <= CONVERT;
+                        cycle <= '0;
+                        code  <= 8'd255;
+                        smp   <= 1'b1;
+                        az    <= 1'b1;
+                        rrst  <= 1'b1;
+                    end else begin
+                        cycle <= next_cycle;
+                    end
+                end
+
+                CONVERT: begin
+                    if (cycle == 9'(LAST_CYCLE)) begin
+                        cycle <= '0;
+                        if (start) begin
+                            code <= 8'd255;
+                            smp  <= 1'b1;
+                            az   <= 1'b1;
+                            rrst <= 1'b1;
+                        end else begin
+                            state <= SLEEP;
+                            pd    <= 1'b1;
+                        end
+                    end else begin
+                        cycle <= next_cycle;
+
+                        if (next_cycle == 9'(AZ_END))
+                            az <= 1'b0;
+                        if (next_cycle == 9'(SAMPLE_END))
+                            smp <= 1'b0;
+                        if (next_cycle == 9'(RAMP_SELECT)) begin
+                            rsel <= 1'b1;
+                            en   <= 1'b1;
+                        end
+                        if (next_cycle == 9'(RAMP_START))
+                            rrst <= 1'b0;
+
+                        // A low rrst marks the counting window, so the
+                        // first high cmp after the release ends the count.
+                        if (next_cycle <= 9'(WINDOW_END) && !rrst && cmp) begin
+                            code <= clamped;
+                            rrst <= 1'b1;
+                        end
+
+                        if (next_cycle == 9'(LAST_CYCLE)) begin
+                            rsel  <= 1'b0;
+                            en    <= 1'b0;
+                            rrst  <= 1'b1;
+                            ready <= 1'b1;
+                            data  <= code;
+                        end
+                    end
+                end
+
+                default: state <= SLEEP;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,77 @@
+* agave-ramp auto-zeroed comparator
+.include preamp.spice
+.include latch.spice
+
+* Cs, Cd and their T-switches, shared with the auto-zero loop bench
+.subckt frontend vdd vss bp ins ind fbs fbd az_b azd_b
+* offset storage
+XCs ins bp cap_cmim w=25.75u l=25.75u $ 1 pF, sets kT/C and the auto-zero loop's dominant pole
+XCd ind vss cap_cmim w=25.75u l=25.75u $ matched dummy on the other input
+XCwb bp vss cparasitic c=20f
+XCws ins vss cparasitic c=10f
+XCwd ind vss cparasitic c=10f
+
+* auto-zero T-switches
+* PMOS only, because the held plates go below ground at full scale. The clamp keeps the plate-side device at Vsg of -0.35 V or less.
+XMsa1 fbs az_b ms vdd sg13_lv_pmos w=0.5u l=1u
+XMsb1 ms az_b ins vdd sg13_lv_pmos w=0.5u l=1u $ narrow, so its leakage and charge stay small
+XMsc1 ms azd_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMsa2 fbd az_b md vdd sg13_lv_pmos w=0.5u l=1u
+XMsb2 md az_b ind vdd sg13_lv_pmos w=0.5u l=1u
+XMsc2 md azd_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends frontend
+
+.subckt comparator vdd vss bp nbias pd az en clk cmp
+
+* offset storage and auto-zero switches
+Xfront vdd vss bp ins ind o1n o1p az_b azd_b frontend
+
+* input drivers
+XMpd1 pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMpd2 pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMaz1 az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMaz2 az_b az vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMen1 en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMen2 en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMen3 en_i en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMen4 en_i en_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* clamp delay
+* The mid-node clamps close about a nanosecond after the series switches open, so they never pull the held plates.
+XMdl1 azm az_b vss vss sg13_lv_nmos w=0.3u l=1u
+XMdl2 azm az_b vdd vdd sg13_lv_pmos w=0.3u l=1u
+XMdl3 azd_b azm vss vss sg13_lv_nmos w=0.3u l=1u
+XMdl4 azd_b azm vdd vdd sg13_lv_pmos w=0.3u l=1u
+
+* preamplifiers
+Xpre1 vdd vss ins ind o1p o1n nbias preamp wpair=56u lpair=0.3u rl=1250u tails=4 $ WL of 16.8 um2 per device near IC of 1, 17.5 kOhm
+Xpre2 vdd vss o1p o1n o2p o2n nbias preamp wpair=28u lpair=0.3u rl=2500u tails=2 $ WL of 8.4 um2, 35 kOhm
+Xpre3 vdd vss o2p o2n o3p o3n nbias preamp wpair=28u lpair=0.3u rl=2500u tails=2
+
+* strobe clock gate
+* The NOR with pd is the first gate on clk, so nothing toggles in power-down. The enable latch is transparent while clk is high.
+XMck1 nck clk ck1 vdd sg13_lv_pmos w=2u l=0.13u
+XMck2 ck1 pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMck3 nck clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMck4 nck pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMck5 nck_b nck vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMck6 nck_b nck vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMtg1 en_i nck_b lx vss sg13_lv_nmos w=0.5u l=0.13u
+XMtg2 en_i nck lx vdd sg13_lv_pmos w=0.5u l=0.13u
+XMlx1 lxb lx vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMlx2 lxb lx vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMlx3 enl lxb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMlx4 enl lxb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMtg3 enl nck lx vss sg13_lv_nmos w=0.3u l=0.13u
+XMtg4 enl nck_b lx vdd sg13_lv_pmos w=0.3u l=0.13u
+XMga1 stb_b nck vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMga2 stb_b enl vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMga3 stb_b nck ga1 vss sg13_lv_nmos w=1u l=0.13u
+XMga4 ga1 enl vss vss sg13_lv_nmos w=1u l=0.13u
+XMgb1 strobe stb_b vss vss sg13_lv_nmos w=1u l=0.13u $ drives the latch tail and four precharge gates
+XMgb2 strobe stb_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* latch
+Xlatch vdd vss o3p o3n strobe pd_b cmp latch
+XCwc cmp vss cparasitic c=5f
+.ends comparator

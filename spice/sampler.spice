@@ -1,0 +1,47 @@
+* sampler: input and ramp transmission gates onto the bottom plate
+
+.subckt sampler vdd vss vin ramp smp rsel bp
+
+* Below about 0.5 V the NMOS carries the gates and above it the PMOS. Short NMOS leak
+* least at fast_hot (about 3 nA/um at L = 0.13 um, 20 nA/um at L = 0.5 um, schematic)
+* and long PMOS conduct lowest at slow_cold, so the two differ in length. Wide PMOS are
+* split into 1 um fingers because a single wide finger conducts about 5 times less there.
+
+* control buffers
+XMS1N smpn smp vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMS1P smpn smp vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMS2N smpb smpn vss vss sg13_lv_nmos w=1u l=0.13u
+XMS2P smpb smpn vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMR1N rseln rsel vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMR1P rseln rsel vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMR2N rselb rseln vss vss sg13_lv_nmos w=1u l=0.13u
+XMR2P rselb rseln vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* input gate, vin side
+XMIAN vin smpb mid vss sg13_lv_nmos w=2u l=0.13u
+XMIAP vin smpn mid vdd sg13_lv_pmos w=24u l=1u ng=24 $ long, 1 um fingers, for a low threshold at slow_cold
+
+* input gate, bp side
+XMIBN mid smpb bp vss sg13_lv_nmos w=2u l=0.13u $ sets the off leakage near bp = 0
+XMIBP mid smpn bp vdd sg13_lv_pmos w=24u l=1u ng=24
+
+* middle node hold
+* While smp is low, mid is tied to a divider near vdd/2, so the bp-side NMOS is
+* reverse biased once the ramp passes a few tens of mV and the PMOS stays off
+* throughout. The leakage of the vin-side gate is drawn from the divider, not from bp.
+XMH1 half1 half1 vdd vdd sg13_lv_pmos w=0.15u l=4u
+XMH2 half half half1 vdd sg13_lv_pmos w=0.15u l=4u
+XMH3 half half half3 vss sg13_lv_nmos w=0.15u l=4u
+XMH4 half3 half3 vss vss sg13_lv_nmos w=0.15u l=4u
+XMHN half smpn mid vss sg13_lv_nmos w=0.5u l=0.13u
+XMHP half smpb mid vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* ramp gate
+XMGN ramp rselb bp vss sg13_lv_nmos w=2u l=0.25u
+XMGP ramp rseln bp vdd sg13_lv_pmos w=8u l=1u ng=8
+
+* wire loads
+XCWM mid vss cparasitic c=10f
+XCWB bp vss cparasitic c=20f
+
+.ends sampler
