@@ -66,11 +66,11 @@ meas tran reference_avg avg i(viref) from=$&from to=$&to
 meas tran iref_avg avg i(vipin) from=$&from to=$&to
 meas tran viref_avg avg v(iref) from=$&from to=$&to
 let supply_ua = -supply_avg*1e6
-let bias_ua = -bias_avg*1e6
-let ramp_ua = -ramp_avg*1e6
-let sampler_ua = -sampler_avg*1e6
-let comparator_ua = -comparator_avg*1e6
-let reference_ua = -reference_avg*1e6
+let bias_ua = bias_avg*1e6
+let ramp_ua = ramp_avg*1e6
+let sampler_ua = sampler_avg*1e6
+let comparator_ua = comparator_avg*1e6
+let reference_ua = reference_avg*1e6
 let iref_ua = iref_avg*1e6
 let iref_v = viref_avg
 print supply_ua bias_ua ramp_ua sampler_ua comparator_ua reference_ua iref_ua iref_v

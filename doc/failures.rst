@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was simulated, with its cause and the fix that went in.
+Figures are from the schematic unless an entry says otherwise.
+
+Ramp source bends over the ramp
+-------------------------------
+A single 1 um by 8 um PMOS source unit changed its current by about 2.1% from 0 to 0.85 V at
+slow_cold (1.8% at L of 10 um), against the 1% row. Channel-length modulation at 0.23 V of headroom
+was the cause. Each unit is now a 1 um by 8 um PMOS under a 4 um by 2 um one with the same gate,
+which changes by 0.15% (bench ramp, slow_cold).
+
+pbias too slow after power-down
+-------------------------------
+The 10 uA pbias branch alone left the ramp current about 10% low at ramp start, 1.375 us after
+``pd`` fell, because pbias carries the gates of 577 long source units. A one-shot built from
+transistors now switches two more sink units onto the branch for 300 to 380 ns. The current is then
+within 0.009% at slow_cold and 0.075% at fast_hot (wake transients of bias, reference and ramp).
+
+pbias sink off by up to 18%
+---------------------------
+The bare sink unit that feeds the pbias diode sat at the diode voltage and ran 6 to 18% above
+10 uA over the corners. A cascode on the sink brings it to 1 to 6.5%.
+
+Wide PMOS fingers in the sampler
+--------------------------------
+A 24 um PMOS drawn as one finger conducted about five times less than 24 fingers of 1 um at
+slow_cold, which left the input gate at 15.6 uS. The gate now uses 1 um fingers and reaches 41 uS.
+
+Long NMOS leak more in this kit
+-------------------------------
+A 4 um by 0.5 um ramp reset switch leaked 79 nA at fast_hot. In sg13_lv the NMOS threshold falls
+with length, so the reset switch is now a stack of two 0.8 um by 0.13 um devices, and the sampler's
+bp-side NMOS is short as well.
+
+First preamplifier gain
+-----------------------
+With the first pair at W/L of 28 um by 0.6 um each stage gave a gain of 5.4, because the pair ran at
+an inversion coefficient of about 3. At 56 um by 0.3 um, with the same gate area, the gain is 5.9 at
+typical. This is below the plan's 7 to 10, and the offset after auto-zero (sigma 0.45 mV at typical)
+shows it.
+
+Noise read from the wrong integral
+----------------------------------
+ngspice's ``inoise_total`` integrates the input-referred density up to 10 GHz, where the chain's gain
+has fallen away, and read 27 mV. The noise bench now divides ``onoise_total`` by the mid-band gain.
+
+Operating point with the logic in the loop
+------------------------------------------
+The whole-converter decks failed their operating point, or fell back to a transient one that
+then stopped on a too-small step. The cause was the input bridge that senses ``cmp`` for the logic:
+each Newton pass moved ``cmp``, the event loop restarted, and 100 iterations (the default itl1) ran
+out. With ``cmp`` unsensed the same decks converged at once. The sign-off configuration now sets
+itl1 to 1000, and the decks give a starting guess for the floating plates and the bias lines in
+power-down.
+
+Logic outputs at the operating point
+------------------------------------
+d_cosim holds its outputs low until its first step, so the operating point saw ``pd`` and ``rrst``
+low, with the ramp released and the SR latch not reset. The logic now sends both out inverted and
+the netlist inverts them back, so the operating point sees the reset state.
+
+One co-simulation per ngspice run
+---------------------------------
+A second ``tran`` in the same ngspice session left the logic dead, with only a warning about
+mismatched input counts and exit code 0. A missing compiled design gave the same silent result. The
+command benches therefore run each conversion in its own ngspice process and fail on either message.
+
+Hold droop from gate tunnelling
+-------------------------------
+The droop bench reads -0.30 mV at typical against the 0.1 mV row. The T-switch leakage is under
+0.3 pA at typical, so it is not the cause. The first pair's thin-oxide gate current is: about 10 pA
+flows into each gate at the auto-zero point, and it reverses to about -26 pA on the Cs side while
+that device is off with its drain at vdd. The plates then drift apart by roughly 36 pA over 8 us on
+1.3 pF.
