@@ -1,6 +1,5 @@
 """Transistor-level conversions of the whole macro in ngspice, for the command benches."""
 
-import math
 import os
 import re
 import subprocess
@@ -46,10 +45,9 @@ def release_time():
     return (RESET_CYCLES + 1 + WAKE_CYCLES + RELEASE_CYCLE) * PERIOD
 
 
-def stop_time(fraction, spare_cycles=2):
-    """Ends a run a little after the capture, allowing for the ramp slope's spread over corners."""
-    cycles = math.ceil(1.25 * fraction * FULL_SCALE / LSB) + 6 + spare_cycles
-    return release_time() + min(cycles, CONVERSION_CYCLES - RELEASE_CYCLE) * PERIOD
+def window_end():
+    """The end of the first conversion's window, the latest a single capture can come."""
+    return release_time() + (CONVERSION_CYCLES - RELEASE_CYCLE + 2) * PERIOD
 
 
 def control_copy(folder):
@@ -66,9 +64,19 @@ def control_copy(folder):
     return path
 
 
-def deck(settings, name, vin, stop, trim=8, lines=(), saves=(), measures=(), start_source=True):
+def deck(settings, name, vin, stop, trim=8, lines=(), saves=(), measures=(), start_source=True, captures=0):
     """A whole-macro deck: reference, clock and input sources around spice/adc.spice."""
     folder = Path(settings["SIGNOFF_DIR"])
+    half = float(settings["SIGNOFF_VDD"]) / 2
+    steps = [f"stop when v(xadc.rrst) < {half}", f"tran 0.1n {stop}"]
+    for capture in range(captures):
+        steps += ["delete all", f"stop when v(xadc.rrst) > {half}", "resume"]
+        if capture + 1 < captures:
+            steps += ["delete all", f"stop when v(xadc.rrst) < {half}", "resume"]
+    if captures:
+        steps += ["delete all", f"let later = time[length(time)-1] + {2 * PERIOD}", "stop when time > $&later", "resume"]
+    else:
+        steps = [f"tran 0.1n {stop}"]
     bits = " ".join(f"{{{(trim >> bit) & 1}*vdd}}" for bit in range(4))
     wave = folder / f"{name}.txt"
     text = f"""* agave-ramp conversion {name}
@@ -109,14 +117,14 @@ Xadc vdd 0 vin iref ref_en clk rst_n start trim0 trim1 trim2 trim3
 + data0 data1 data2 data3 data4 data5 data6 data7 ready adc
 XCl ready 0 cparasitic c=10f
 
-* The bottom and top plates float in power-down, which stalls the operating point without a guess.
-.nodeset v(xadc.bp)=0 v(xadc.xcomparator.ins)=0.4 v(xadc.xcomparator.ind)=0.4 v(xadc.ramp)=0
+* The bottom plate floats in power-down, which stalls the operating point without a guess.
+.nodeset v(xadc.bp)=0 v(xadc.ramp)=0
 .nodeset v(xadc.pbias)={{vdd}} v(xadc.nbias)=0 v(iref)=0 v(ref_en)=0
 {chr(10).join(lines)}
 
 .control
 save v(clk) v(xadc.rrst) v(xadc.cmp) v(ready) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) i(vdd) {' '.join(saves)}
-tran 0.1n {stop}
+{chr(10).join(steps)}
 {chr(10).join(measures)}
 let clk = v(clk)
 let rrst = v(xadc.rrst)

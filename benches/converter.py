@@ -20,10 +20,11 @@ def main():
             measures = [f"meas tran sampling when v(xadc.smp)={half} rise=1", f"meas tran done when v(ready)={half} rise=1",
                         "meas tran supply_avg avg i(vdd) from=$&sampling to=$&done"]
         else:
-            stop = conversion.stop_time(fraction)
+            stop = conversion.window_end()
             measures = []
+        # The 10 and 75% runs end two cycles after their capture.
         path, waves[name] = conversion.deck(settings, f"convert_{name}", fraction * conversion.FULL_SCALE, stop,
-                                            saves=["v(xadc.smp)"], measures=measures)
+                                            saves=["v(xadc.smp)"], measures=measures, captures=0 if name == "50" else 1)
         decks.append(path)
     logs = conversion.simulate(decks)
 

@@ -9,9 +9,9 @@ def main():
     settings = conversion.environment()
     vdd = float(settings["SIGNOFF_VDD"])
     vin = 0.1 * conversion.FULL_SCALE
-    stop = conversion.stop_time(0.1)
-    normal, normal_wave = conversion.deck(settings, "normal", vin, stop)
-    forced, forced_wave = conversion.deck(settings, "forced", vin, stop, lines=[FORCED])
+    stop = conversion.window_end()
+    normal, normal_wave = conversion.deck(settings, "normal", vin, stop, captures=1)
+    forced, forced_wave = conversion.deck(settings, "forced", vin, stop, lines=[FORCED], captures=1)
     conversion.simulate([normal, forced])
     normal_code = conversion.code_of(normal_wave, vdd).code
     forced_code = conversion.code_of(forced_wave, vdd).code

@@ -11,7 +11,7 @@ def main():
     period = conversion.PERIOD
     start = START_CYCLE * period
     second = (START_CYCLE + 1 + conversion.WAKE_CYCLES + conversion.CONVERSION_CYCLES) * period
-    stop = conversion.stop_time(0.5) - conversion.release_time() + second + conversion.RELEASE_CYCLE * period
+    stop = second + (conversion.CONVERSION_CYCLES + 2) * period
     half = vdd / 2
     lines = [f"Vstart starts 0 PWL(0 0 {start} 0 {start + 100e-12} {{vdd}})"]
     measures = [
@@ -26,7 +26,7 @@ def main():
         "print first_conversion_us pbias_error_mv",
     ]
     path, wave = conversion.deck(settings, "wakeup", 0.5 * conversion.FULL_SCALE, stop, lines=lines,
-                                 saves=["v(start)", "v(xadc.pbias)"], measures=measures, start_source=False)
+                                 saves=["v(start)", "v(xadc.pbias)"], measures=measures, start_source=False, captures=2)
     log, _ = conversion.simulate([path])["wakeup"]
 
     first, following = conversion.codes_of(wave, vdd, 2)

@@ -74,3 +74,12 @@ The droop bench reads -0.30 mV at typical against the 0.1 mV row. The T-switch l
 flows into each gate at the auto-zero point, and it reverses to about -26 pA on the Cs side while
 that device is off with its drain at vdd. The plates then drift apart by roughly 36 pA over 8 us on
 1.3 pF.
+
+Floating top plates in power-down
+---------------------------------
+Three of ten mismatch samples of the offset bench at slow_cold found no operating point, and the
+droop and offset decks otherwise converged only through ngspice's transient fallback. With the
+tails off in power-down and the T-switches open, the top plates were held by nothing but gate and
+junction leakage, a few fA at -40 C. The T-switches are now closed while ``pd`` is high as well, so
+the plates sit at the preamplifier outputs (at vdd, since no tail current flows). The auto-zero
+phase pulls them down to the auto-zero level well inside its 24 cycles.

@@ -29,12 +29,18 @@ Xfront vdd vss bp ins ind o1n o1p az_b azd_b frontend
 * input drivers
 XMpd1 pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpd2 pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMaz1 az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMaz2 az_b az vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMen1 en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMen2 en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMen3 en_i en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMen4 en_i en_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* auto-zero switch drive
+* The T-switches are also closed in power-down, so the top plates sit at the preamplifier outputs
+* rather than float. Floating plates left the operating point without a solution at slow_cold.
+XMaz1 az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMaz2 az_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMaz3 az_b az azp vdd sg13_lv_pmos w=2u l=0.13u
+XMaz4 azp pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * clamp delay
 * The mid-node clamps close about a nanosecond after the series switches open, so they never pull the held plates.
