@@ -69,11 +69,21 @@ command benches therefore run each conversion in its own ngspice process and fai
 
 Hold droop from gate tunnelling
 -------------------------------
-The droop bench reads -0.30 mV at typical against the 0.1 mV row. The T-switch leakage is under
-0.3 pA at typical, so it is not the cause. The first pair's thin-oxide gate current is: about 10 pA
-flows into each gate at the auto-zero point, and it reverses to about -26 pA on the Cs side while
-that device is off with its drain at vdd. The plates then drift apart by roughly 36 pA over 8 us on
-1.3 pF.
+The droop bench reads -0.30 mV at typical and -1.04 mV at fast_hot against the 0.1 mV row. The
+T-switch leakage is not the cause: at fast_hot it is 15 pA into the Cs plate and 6 pA into the Cd
+plate, read from ammeters in series with the switches in a copy of the fast_hot droop deck. The
+first pair's thin-oxide gate current is. Ammeters in series with its gates in the same copy read
+-244 pA out of the Cs-side gate and 93 pA into the Cd-side gate while the bottom plate is held low.
+A lone 56 um by 0.3 um device at ff, 1.32 V and 105 C, biased by DC sources, draws 23 pA into its
+gate at the auto-zero point (gate at drain), -259 pA when it is off with its gate at 0.28 V and its
+drain at vdd, and 114 pA when it is on with its drain pulled 0.35 V below its gate. The off device's
+gate-to-drain overlap current is the largest term; with its drain held at 0.5 V it falls to -9 pA.
+
+Not fixed yet. The row allows about 16 pA of difference between the two gates on 1.3 pF over 8 us,
+which is less than the balanced gate current of the present pair at fast_hot. Holding the first
+pair's drains with a cascode removes the overlap term but leaves the balanced current that the off
+device loses; larger Cs and Cd and a smaller first-pair gate area divide what is left, at a cost in
+gain, offset and settling that has to be simulated at every corner.
 
 Floating top plates in power-down
 ---------------------------------
