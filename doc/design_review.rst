@@ -23,7 +23,7 @@ and the bench or row that now covers it.
      - Each auto-zero switch is a T-switch of two long PMOS devices whose middle node is clamped to vss
        while ``az`` is low (spice/comparator.spice, subcircuit frontend).
      - Row hold_droop (bench droop) at every corner. It is not met: the first pair's gate current, not
-       the switch, moves the held plate (doc/failures.rst).
+       the switch, moves the held plate (Design failures, Hold droop from gate tunnelling).
    * - 2
      - The first strobe fell on the cycle where counting starts, so the logic could read a ``cmp`` left
        from before the conversion. An operating point leaves the SR latch undefined, and a stale high
