@@ -64,19 +64,25 @@ def control_copy(folder):
     return path
 
 
+def transient_steps(stop, captures, half):
+    """The transient's control lines: to stop, or to two cycles after the given number of captures.
+
+    Each capture is a release of the ramp (rrst falling) followed by its reset (rrst rising).
+    """
+    if not captures:
+        return [f"tran 0.1n {stop}"]
+    release = f"stop when v(xadc.rrst) < {half}"
+    reset = f"stop when v(xadc.rrst) > {half}"
+    steps = [release, f"tran 0.1n {stop}", "delete all", reset, "resume"]
+    for _ in range(captures - 1):
+        steps += ["delete all", release, "resume", "delete all", reset, "resume"]
+    return steps + ["delete all", f"let later = time[length(time)-1] + {2 * PERIOD}", "stop when time > $&later", "resume"]
+
+
 def deck(settings, name, vin, stop, trim=8, lines=(), saves=(), measures=(), start_source=True, captures=0):
     """A whole-macro deck: reference, clock and input sources around spice/adc.spice."""
     folder = Path(settings["SIGNOFF_DIR"])
-    half = float(settings["SIGNOFF_VDD"]) / 2
-    steps = [f"stop when v(xadc.rrst) < {half}", f"tran 0.1n {stop}"]
-    for capture in range(captures):
-        steps += ["delete all", f"stop when v(xadc.rrst) > {half}", "resume"]
-        if capture + 1 < captures:
-            steps += ["delete all", f"stop when v(xadc.rrst) < {half}", "resume"]
-    if captures:
-        steps += ["delete all", f"let later = time[length(time)-1] + {2 * PERIOD}", "stop when time > $&later", "resume"]
-    else:
-        steps = [f"tran 0.1n {stop}"]
+    steps = transient_steps(stop, captures, float(settings["SIGNOFF_VDD"]) / 2)
     bits = " ".join(f"{{{(trim >> bit) & 1}*vdd}}" for bit in range(4))
     wave = folder / f"{name}.txt"
     text = f"""* agave-ramp conversion {name}

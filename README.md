@@ -38,7 +38,7 @@ wakes into a valid first conversion.
 
 All figures below are from the schematic (no layout is extracted yet), made by the CI run of
 2026-12-25: `bash .ci/run` on a clean clone of main with the specification beside it, which ended in
-SIGNOFF OPEN with every open row on signoff/pending. Only documents have changed since that run. Corners: typical (tt, 1.2 V, 27 C), slow_cold
+SIGNOFF OPEN with every open row on signoff/pending. Since that run only documents have changed, and benches/conversion.py, which was reorganised and writes the same control lines into the decks. Corners: typical (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -40 C), fast_hot (ff, 1.32 V, 105 C). Codes are at trim code 8, before any gain trim.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
