@@ -2,7 +2,7 @@
 CONFIG = signoff/agave_ramp.toml
 PYTHON ?= python3
 
-.PHONY: all setup conversion test pytest signoff pending
+.PHONY: all setup conversion test pytest signoff pending layout drc
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -16,14 +16,15 @@ conversion: setup rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/comparator.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: setup rtl pytest pending signoff
+test: setup rtl layout pytest pending signoff
 
 # rtl begin
 RTL_SOURCES = rtl/ctrl.sv rtl/ctrl_cosim.sv
@@ -40,3 +41,23 @@ build/rtl/ctrl.vvp: $(RTL_SOURCES)
 	@if [ -s build/rtl/iverilog.log ]; then cat build/rtl/iverilog.log; rm -f $@.tmp; exit 1; fi
 	mv $@.tmp $@
 # rtl end
+
+# layout begin
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.py
+	mkdir -p build/gds
+	klayout -zz -r layout/comparator.py -rd out=$@
+
+# The kit's deck alone, on one thread, while drawing; signoff runs it again in full.
+drc: build/gds/comparator.gds
+	mkdir -p build/drc
+	klayout -b -r $(KLAYOUT_PATH)/tech/drc/ihp-sg13g2.drc -rd in_gds=$(abspath $<) -rd topcell=comparator \
+		-rd report_file=$(abspath build/drc/comparator.lyrdb) -rd threads=1 -rd run_mode=flat
+
+doc/plots/comparator_layout.png: build/gds/comparator.gds layout/plot.py
+	mkdir -p doc/plots
+	klayout -zz -r layout/plot.py -rd gds=$< -rd out=$@
+# layout end

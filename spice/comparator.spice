@@ -7,9 +7,6 @@
 * offset storage
 XCs ins bp cap_cmim w=25.75u l=25.75u $ 1 pF, sets kT/C and the auto-zero loop's dominant pole
 XCd ind vss cap_cmim w=25.75u l=25.75u $ matched dummy on the other input
-XCwb bp vss cparasitic c=20f
-XCws ins vss cparasitic c=10f
-XCwd ind vss cparasitic c=10f
 
 * auto-zero T-switches
 * PMOS only, because the held plates go below ground at full scale. The clamp keeps the plate-side device at Vsg of -0.35 V or less.
@@ -79,5 +76,4 @@ XMgb2 strobe stb_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * latch
 Xlatch vdd vss o3p o3n strobe pd_b cmp latch
-XCwc cmp vss cparasitic c=5f
 .ends comparator

@@ -12,8 +12,4 @@ XMtail tail nbias vss vss sg13_lv_nmos w=4u l=2u m={tails} $ copies of the bias 
 * loads
 XRp vdd outp vss rsil w=0.5u l={rl} $ minimum width keeps the load capacitance and pole low
 XRn vdd outn vss rsil w=0.5u l={rl}
-
-* wire load
-XCwp outp vss cparasitic c=10f
-XCwn outn vss cparasitic c=10f
 .ends preamp

@@ -1,0 +1,420 @@
+# agave-ramp comparator layout, run as: klayout -zz -r layout/comparator.py -rd out=build/gds/comparator.gds
+#
+# Devices are the kit's PCells, placed in rows. Every terminal rises on a Metal2 stub to its net's
+# Metal3 track in the channel above its row, and a net that uses several channels, or a capacitor plate,
+# is joined by a vertical Metal4 spine. Cs and Cd sit side by side under the rows with identical tabs.
+import os
+import pya
+
+OUT = globals().get("out", "build/gds/comparator.gds")
+
+ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
+VIA1, METAL2, VIA2, METAL3 = (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1, NWELL, EXTBLOCK = (125, 0), (126, 0), (31, 0), (111, 0)
+TEXT = {METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
+
+ROW_GAP = 1.0        # between devices in a row
+TRACK_PITCH = 0.55
+SPINE_PITCH = 0.6
+PTAP_EVERY = 12.0    # well under the 20 um of LU.b
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("comparator")
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = map(grid, (x0, y0, x1, y1))
+    top.shapes(layout.layer(*layer)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, half):
+    x, y = grid(x), grid(y)
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def via(cut, lower, upper, x, y):
+    x, y = grid(x), grid(y)
+    square(cut, x, y, 0.095)
+    square(lower, x, y, 0.15)
+    square(upper, x, y, 0.15)
+
+
+def shapes_of(cell, layer, trans):
+    found = set()
+    for item in cell.begin_shapes_rec(layout.layer(*layer)).each():
+        found.add(item.shape().dbbox().transformed(item.dtrans()).transformed(trans))
+    return sorted(found, key=lambda b: (b.left, b.bottom))
+
+
+# Circuit
+# (name, kind, nets, sizes); MOS nets are drain, gate, source
+def mos(name, kind, drain, gate, source, w, l):
+    return (name, kind, (drain, gate, source), (w, l))
+
+
+def dummy(w, l):
+    return ("dummy", "nmos", ("vss", "vss", "vss"), (w, l))
+
+
+def load(name, high, low, length, segments):
+    return (name, "rsil", (high, low), (length, segments))
+
+
+PTAP = ("ptap", "ptap", ("vss",), None)
+NTAP = ("ntap", "ntap", ("vdd",), None)
+
+# first pair, ABBA over BAAB; A takes ins, B takes ind
+A1 = mos("pair1a", "nmos", "o1n", "ins", "tail1", 14, 0.3)
+B1 = mos("pair1b", "nmos", "o1p", "ind", "tail1", 14, 0.3)
+# second and third pairs, ABBAABBA
+A2 = mos("pair2a", "nmos", "o2n", "o1p", "tail2", 7, 0.3)
+B2 = mos("pair2b", "nmos", "o2p", "o1n", "tail2", 7, 0.3)
+A3 = mos("pair3a", "nmos", "o3n", "o2p", "tail3", 7, 0.3)
+B3 = mos("pair3b", "nmos", "o3p", "o2n", "tail3", 7, 0.3)
+
+
+def tail(net):
+    return mos("tail", "nmos", net, "nbias", "vss", 4, 2)
+
+
+ROWS = [
+    ("switches", [
+        NTAP,
+        mos("Msa1", "pmos", "o1n", "az_b", "ms", 0.5, 1),
+        mos("Msb1", "pmos", "ms", "az_b", "ins", 0.5, 1),
+        NTAP,
+        mos("Msb2", "pmos", "ind", "az_b", "md", 0.5, 1),
+        mos("Msa2", "pmos", "md", "az_b", "o1p", 0.5, 1),
+        NTAP,
+    ]),
+    ("pair1_lower", [
+        mos("Msc1", "nmos", "ms", "azd_b", "vss", 0.3, 0.13), PTAP,
+        dummy(14, 0.3), A1, B1, B1, A1, dummy(14, 0.3),
+        PTAP, mos("Msc2", "nmos", "md", "azd_b", "vss", 0.3, 0.13),
+    ]),
+    ("pair1_upper", [
+        PTAP, dummy(14, 0.3), B1, A1, A1, B1, dummy(14, 0.3), PTAP,
+    ]),
+    ("tails", [
+        PTAP, tail("tail2"), tail("tail2"), PTAP, tail("tail1"), tail("tail1"), PTAP,
+        tail("tail1"), tail("tail1"), PTAP, tail("tail3"), tail("tail3"), PTAP,
+    ]),
+    ("pairs23", [
+        PTAP, dummy(7, 0.3), A2, B2, B2, A2, A2, B2, B2, A2, dummy(7, 0.3), PTAP,
+        dummy(7, 0.3), A3, B3, B3, A3, A3, B3, B3, A3, dummy(7, 0.3), PTAP,
+    ]),
+    ("loads", [
+        load("Ro2n", "vdd", "o2n", 125, 20), load("Ro2p", "vdd", "o2p", 125, 20),
+        load("Ro1n", "vdd", "o1n", 125, 10), load("Ro1p", "vdd", "o1p", 125, 10),
+        load("Ro3p", "vdd", "o3p", 125, 20), load("Ro3n", "vdd", "o3n", 125, 20),
+    ]),
+    ("logic_n", [
+        # input drivers
+        PTAP,
+        mos("Mpd1", "nmos", "pd_b", "pd", "vss", 0.5, 0.13),
+        mos("Men1", "nmos", "en_b", "en", "vss", 0.5, 0.13),
+        mos("Men3", "nmos", "en_i", "en_b", "vss", 0.5, 0.13),
+        mos("Maz1", "nmos", "az_b", "az", "vss", 0.5, 0.13),
+        mos("Maz2", "nmos", "az_b", "pd", "vss", 0.5, 0.13),
+        mos("Mdl1", "nmos", "azm", "az_b", "vss", 0.3, 1),
+        mos("Mdl3", "nmos", "azd_b", "azm", "vss", 0.3, 1),
+        PTAP,
+        # strobe clock gate
+        mos("Mck3", "nmos", "nck", "clk", "vss", 0.5, 0.13),
+        mos("Mck4", "nmos", "nck", "pd", "vss", 0.5, 0.13),
+        mos("Mck5", "nmos", "nck_b", "nck", "vss", 0.5, 0.13),
+        mos("Mtg1", "nmos", "en_i", "nck_b", "lx", 0.5, 0.13),
+        mos("Mlx1", "nmos", "lxb", "lx", "vss", 0.5, 0.13),
+        mos("Mlx3", "nmos", "enl", "lxb", "vss", 0.5, 0.13),
+        mos("Mtg3", "nmos", "enl", "nck", "lx", 0.3, 0.13),
+        PTAP,
+        mos("Mga3", "nmos", "stb_b", "nck", "ga1", 1, 0.13),
+        mos("Mga4", "nmos", "ga1", "enl", "vss", 1, 0.13),
+        mos("Mgb1", "nmos", "strobe", "stb_b", "vss", 1, 0.13),
+        PTAP,
+        # latch
+        mos("Mtail", "nmos", "xlatch_tail", "strobe", "vss", 2, 0.13),
+        mos("Minp", "nmos", "xlatch_dp", "o3p", "xlatch_tail", 2, 0.25),
+        mos("Minn", "nmos", "xlatch_dn", "o3n", "xlatch_tail", 2, 0.25),
+        mos("Mnp", "nmos", "xlatch_outp", "xlatch_outn", "xlatch_dp", 1, 0.13),
+        mos("Mnn", "nmos", "xlatch_outn", "xlatch_outp", "xlatch_dn", 1, 0.13),
+        PTAP,
+        mos("Ms3", "nmos", "xlatch_qi", "xlatch_outp", "xlatch_s1", 0.5, 0.13),
+        mos("Ms4", "nmos", "xlatch_s1", "xlatch_qbi", "vss", 0.5, 0.13),
+        mos("Mr4", "nmos", "xlatch_qbi", "xlatch_outn", "xlatch_r1", 0.75, 0.13),
+        mos("Mr5", "nmos", "xlatch_r1", "xlatch_qi", "xlatch_r2", 0.75, 0.13),
+        mos("Mr6", "nmos", "xlatch_r2", "pd_b", "vss", 0.75, 0.13),
+        PTAP,
+        mos("Mo1", "nmos", "xlatch_qb", "xlatch_qi", "vss", 0.5, 0.13),
+        mos("Mo3", "nmos", "cmp", "xlatch_qb", "vss", 1, 0.13),
+        PTAP,
+    ]),
+    ("logic_p", [
+        NTAP,
+        mos("Mpd2", "pmos", "pd_b", "pd", "vdd", 1, 0.13),
+        mos("Men2", "pmos", "en_b", "en", "vdd", 1, 0.13),
+        mos("Men4", "pmos", "en_i", "en_b", "vdd", 1, 0.13),
+        mos("Maz3", "pmos", "az_b", "az", "azp", 2, 0.13),
+        mos("Maz4", "pmos", "azp", "pd", "vdd", 2, 0.13),
+        mos("Mdl2", "pmos", "azm", "az_b", "vdd", 0.3, 1),
+        mos("Mdl4", "pmos", "azd_b", "azm", "vdd", 0.3, 1),
+        NTAP,
+        mos("Mck1", "pmos", "nck", "clk", "ck1", 2, 0.13),
+        mos("Mck2", "pmos", "ck1", "pd", "vdd", 2, 0.13),
+        mos("Mck6", "pmos", "nck_b", "nck", "vdd", 1, 0.13),
+        mos("Mtg2", "pmos", "en_i", "nck", "lx", 0.5, 0.13),
+        mos("Mlx2", "pmos", "lxb", "lx", "vdd", 1, 0.13),
+        mos("Mlx4", "pmos", "enl", "lxb", "vdd", 1, 0.13),
+        mos("Mtg4", "pmos", "enl", "nck_b", "lx", 0.3, 0.13),
+        NTAP,
+        mos("Mga1", "pmos", "stb_b", "nck", "vdd", 1, 0.13),
+        mos("Mga2", "pmos", "stb_b", "enl", "vdd", 1, 0.13),
+        mos("Mgb2", "pmos", "strobe", "stb_b", "vdd", 2, 0.13),
+        NTAP,
+        mos("Mpp", "pmos", "xlatch_outp", "xlatch_outn", "vdd", 1, 0.13),
+        mos("Mpn", "pmos", "xlatch_outn", "xlatch_outp", "vdd", 1, 0.13),
+        mos("Mrp", "pmos", "xlatch_outp", "strobe", "vdd", 0.5, 0.13),
+        mos("Mrn", "pmos", "xlatch_outn", "strobe", "vdd", 0.5, 0.13),
+        mos("Mrdp", "pmos", "xlatch_dp", "strobe", "vdd", 0.5, 0.13),
+        mos("Mrdn", "pmos", "xlatch_dn", "strobe", "vdd", 0.5, 0.13),
+        NTAP,
+        mos("Ms1", "pmos", "xlatch_qi", "xlatch_outp", "vdd", 0.5, 0.13),
+        mos("Ms2", "pmos", "xlatch_qi", "xlatch_qbi", "vdd", 0.5, 0.13),
+        mos("Mr1", "pmos", "xlatch_qbi", "xlatch_outn", "vdd", 0.5, 0.13),
+        mos("Mr2", "pmos", "xlatch_qbi", "xlatch_qi", "vdd", 0.5, 0.13),
+        mos("Mr3", "pmos", "xlatch_qbi", "pd_b", "vdd", 0.5, 0.13),
+        NTAP,
+        mos("Mo2", "pmos", "xlatch_qb", "xlatch_qi", "vdd", 1, 0.13),
+        mos("Mo4", "pmos", "cmp", "xlatch_qb", "vdd", 2, 0.13),
+        NTAP,
+    ]),
+]
+
+PORTS = ["vdd", "vss", "bp", "nbias", "pd", "az", "en", "clk", "cmp"]
+PROBED = ["ins", "ind", "o1p", "o1n", "o3p", "o3n", "xlatch_qi", "xlatch_qbi"]
+
+CAP_SIDE = 25.75     # 1 pF at 1.5 fF/um2
+CAP_GAP = 6.0
+
+
+# Device drawing
+# Each returns where its terminals' Metal2 stubs start, and its right edge.
+def mos_width(size):
+    return 0.6 + 0.68 + size[1]
+
+
+def draw_mos(kind, nets, size, x, y):
+    w, l = size
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
+    here = pya.DCplxTrans()
+    left = min(b.left for b in shapes_of(cell, ACTIV, here))
+    moved = pya.DCplxTrans(1, 0, False, x + 0.6 - left, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), moved))
+    stripes = shapes_of(cell, METAL1, moved)
+    gate = shapes_of(cell, GATPOLY, moved)[0]
+
+    # gate contact below the channel, led left to the gate's own stub
+    gx = gate.center().x
+    half = max(gate.width(), 0.36) / 2
+    box(GATPOLY, gate.left, gate.bottom, gate.right, y - 0.25)
+    box(GATPOLY, gx - half, y - 0.61, gx + half, y - 0.25)
+    square(CONT, gx, y - 0.43, 0.08)
+    column = x + 0.15
+    box(METAL1, column - 0.15, y - 0.56, gx + 0.13, y - 0.30)
+    via(VIA1, METAL1, METAL2, column, y - 0.43)
+
+    # drain and source landings at the top of each stripe
+    points = []
+    for stripe in (stripes[-1], stripes[0]):
+        sx = stripe.center().x
+        square(METAL1, sx, stripe.top - 0.15, 0.15)
+        via(VIA1, METAL1, METAL2, sx, stripe.top - 0.15)
+        points.append((sx, stripe.top - 0.15))
+    ends = [(nets[0],) + points[0], (nets[1], column, y - 0.43), (nets[2],) + points[1]]
+    return ends, x + mos_width(size), y + w
+
+
+def draw_tap(kind, net, height, x, y):
+    cell = layout.create_cell(kind, "SG13_dev", {"w": "1u", "l": f"{max(height, 1):g}u"})
+    here = pya.DCplxTrans()
+    active = shapes_of(cell, ACTIV, here)[0]
+    moved = pya.DCplxTrans(1, 0, False, x - active.left, y - active.bottom)
+    top.insert(pya.DCellInstArray(cell.cell_index(), moved))
+    metal = shapes_of(cell, METAL1, moved)
+    cx = metal[0].center().x
+    ytop = max(b.top for b in metal) - 0.2
+    via(VIA1, METAL1, METAL2, cx, ytop)
+    return [(net, cx, ytop)], x + 1.0, y + max(height, 1)
+
+
+LOAD_PITCH = 1.0
+
+
+def load_width(size):
+    return 0.86 + (size[1] - 1) * LOAD_PITCH
+
+
+def draw_load(nets, size, x, y):
+    length, segments = size
+    params = {"w": "0.5u", "l": f"{length:g}u", "NumberOfSegments": segments,
+              "SegmentConnection": "Serial", "SegmentSpacing": f"{LOAD_PITCH:g}u"}
+    # mirrored, so both free ends face the channel above
+    cell = layout.create_cell("rsil", "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, True, x + 0.18, y + length + 0.53)))
+    heads = [(x + 0.43, y + length + 0.73), (x + 0.43 + (segments - 1) * LOAD_PITCH, y + length + 0.73)]
+    for hx, hy in heads:
+        via(VIA1, METAL1, METAL2, hx, hy)
+    # one EXTBlock over the whole array, since the segments' own leave notches under the rule's 0.31 um
+    box(EXTBLOCK, x, y, x + load_width(size), y + length + 1.06)
+    ends = [(nets[0],) + heads[0], (nets[1],) + heads[1]]
+    return ends, x + load_width(size), y + length + 1.06
+
+
+def width_of(device):
+    kind = device[1]
+    if kind in ("nmos", "pmos"):
+        return mos_width(device[3]) + ROW_GAP
+    if kind in ("ptap", "ntap"):
+        return 1.0 + ROW_GAP
+    return load_width(device[3]) + 2.0
+
+
+# Rows and channels, each row centred on the capacitors' axis
+y = CAP_SIDE + 12.0
+channels = []      # per row: {net: track y}
+stubs = []         # (net, x, y0, channel index)
+wells = []
+for name, devices in ROWS:
+    x = grid(-sum(width_of(d) for d in devices) / 2)
+    left, row_top, row_ends = x, y, []
+    tall = max((d[3][0] for d in devices if d[1] in ("nmos", "pmos")), default=1)
+    for device in devices:
+        label, kind, nets, size = device
+        if kind in ("nmos", "pmos"):
+            ends, right, high = draw_mos(kind, nets, size, x, y)
+        elif kind in ("ptap", "ntap"):
+            ends, right, high = draw_tap(kind + "1", nets[0], tall, x, y)
+        else:
+            ends, right, high = draw_load(nets, size, x, y)
+        row_ends += ends
+        row_top = max(row_top, high)
+        x += width_of(device)
+    if any(d[1] == "pmos" for d in devices):
+        wells.append((left - 0.5, y - 0.9, x, row_top + 0.5))
+    order = []
+    for net, _, _ in row_ends:
+        if net not in order:
+            order.append(net)
+    first = row_top + 1.0
+    channels.append({net: first + TRACK_PITCH * n for n, net in enumerate(order)})
+    stubs += [(net, sx, sy, len(channels) - 1) for net, sx, sy in row_ends]
+    y = first + TRACK_PITCH * len(order) + 1.5
+
+for x0, y0, x1, y1 in wells:
+    box(NWELL, x0, y0, x1, y1)
+
+
+# Offset storage: Cs on the left, Cd on the right, drawn alike
+# Each plate leaves by a tab on the side facing the rows, so both see the same wiring.
+caps = {}
+for n, (name, top_net, bottom_net) in enumerate([("Cs", "ins", "bp"), ("Cd", "ind", "vss")]):
+    cx0 = -CAP_SIDE - CAP_GAP / 2 + n * (CAP_SIDE + CAP_GAP)
+    cy0 = 0.0
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, cx0, cy0)))
+    edge = cy0 + CAP_SIDE + 0.6
+
+    # top plate: TopMetal1 tab, TopVia1 to a Metal5 island, Via4 to Metal4
+    tx = grid(cx0 + CAP_SIDE * 0.75)
+    box(TOPMETAL1, tx - 1.2, cy0 + CAP_SIDE - 2.0, tx + 1.2, edge + 4.6)
+    box(METAL5, tx - 0.9, edge + 2.0, tx + 0.9, edge + 4.2)
+    square(TOPVIA1, tx, edge + 3.5, 0.21)
+    via(VIA4, METAL4, METAL5, tx, edge + 2.4)
+
+    # bottom plate: Metal5 tab, Via4 to Metal4
+    bx = grid(cx0 + CAP_SIDE * 0.25)
+    box(METAL5, bx - 0.5, edge - 1.0, bx + 0.5, edge + 1.2)
+    via(VIA4, METAL4, METAL5, bx, edge + 0.9)
+    for px, py in ((tx, edge + 2.4), (bx, edge + 0.9)):
+        box(METAL4, px - 0.4, py - 0.15, px + 0.4, py + 0.15)
+    caps[top_net] = (tx, edge + 2.4)
+    caps[bottom_net] = (bx, edge + 0.9)
+
+
+# Tracks, stubs and spines
+track_span = {}
+for net, sx, sy, index in stubs:
+    ty = channels[index][net]
+    box(METAL2, sx - 0.1, min(sy, ty) - 0.15, sx + 0.1, max(sy, ty) + 0.15)
+    square(VIA2, sx, ty, 0.095)
+    low, high = track_span.get((index, net), (sx, sx))
+    track_span[(index, net)] = (min(low, sx), max(high, sx))
+
+spines = []   # (x, y0, y1)
+
+
+def free_x(wanted, y0, y1):
+    for step in range(400):
+        for x in (wanted + step * SPINE_PITCH, wanted - step * SPINE_PITCH):
+            if all(abs(x - sx) >= SPINE_PITCH - 1e-6 or y1 < sy0 - 0.5 or y0 > sy1 + 0.5 for sx, sy0, sy1 in spines):
+                return x
+    raise RuntimeError("no room for a spine")
+
+
+nets = sorted(caps) + sorted({net for net, *_ in stubs} - set(caps))
+for net in nets:
+    used = [index for index in range(len(channels)) if (index, net) in track_span]
+    points = [channels[index][net] for index in used]
+    if net in caps:
+        points.append(caps[net][1])
+    if len(points) < 2:
+        continue
+    y0, y1 = min(points), max(points)
+    if net in caps:
+        x = caps[net][0]
+        if any(abs(x - sx) < SPINE_PITCH and not (y1 < sy0 or y0 > sy1) for sx, sy0, sy1 in spines):
+            raise RuntimeError(f"capacitor spine {net} collides")
+    else:
+        xs = sorted(v for index in used for v in track_span[(index, net)])
+        x = free_x(round(xs[len(xs) // 2] / SPINE_PITCH) * SPINE_PITCH, y0, y1)
+    spines.append((x, y0, y1))
+    box(METAL4, x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
+    for index in used:
+        ty = channels[index][net]
+        square(VIA3, x, ty, 0.095)
+        low, high = track_span[(index, net)]
+        track_span[(index, net)] = (min(low, x), max(high, x))
+
+for (index, net), (low, high) in track_span.items():
+    ty = channels[index][net]
+    if high - low < 0.5:
+        low, high = (low + high) / 2 - 0.25, (low + high) / 2 + 0.25
+    box(METAL3, low - 0.15, ty - 0.1, high + 0.15, ty + 0.1)
+
+
+# Labels
+def label(net):
+    spans = [(index, span) for (index, name), span in track_span.items() if name == net]
+    if spans:
+        index, (low, high) = spans[0]
+        top.shapes(layout.layer(*TEXT[METAL3])).insert(pya.DText(net, (low + high) / 2, channels[index][net]))
+    elif net in caps:
+        x, y = caps[net]
+        top.shapes(layout.layer(*TEXT[METAL4])).insert(pya.DText(net, x, y))
+    else:
+        raise RuntimeError(f"nothing to label {net} on")
+
+
+for net in PORTS + PROBED:
+    label(net)
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
+print(f"wrote {OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
