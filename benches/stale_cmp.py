@@ -1,8 +1,17 @@
 """A 10% conversion with the comparator's SR latch forced high at the operating point, against a normal one."""
 
+import re
+from pathlib import Path
+
 import conversion
 
-FORCED = ".ic v(xadc.xcomparator.xlatch.qi)={vdd} v(xadc.xcomparator.xlatch.qbi)=0 v(xadc.cmp)={vdd}"
+
+def forced_lines(netlist):
+    """The .ic that sets the SR latch high. An extracted comparator is flat, so its xlatch.qi is xlatch_qi."""
+    text = Path(netlist).read_text()
+    flat = re.search(r"(?im)^\.subckt\s+comparator\b(?:(?!^\.ends).)*\bxlatch_qi\b", text, re.S | re.M)
+    inner = "xadc.xcomparator.xlatch" + ("_" if flat else ".")
+    return f".ic v({inner}qi)={{vdd}} v({inner}qbi)=0 v(xadc.cmp)={{vdd}}"
 
 
 def main():
@@ -11,7 +20,7 @@ def main():
     vin = 0.1 * conversion.FULL_SCALE
     stop = conversion.window_end()
     normal, normal_wave = conversion.deck(settings, "normal", vin, stop, captures=1)
-    forced, forced_wave = conversion.deck(settings, "forced", vin, stop, lines=[FORCED], captures=1)
+    forced, forced_wave = conversion.deck(settings, "forced", vin, stop, lines=[forced_lines(settings["SIGNOFF_NETLIST"])], captures=1)
     conversion.simulate([normal, forced])
     normal_code = conversion.code_of(normal_wave, vdd).code
     forced_code = conversion.code_of(forced_wave, vdd).code
