@@ -54,8 +54,9 @@ build/gds/comparator.gds: layout/comparator.py
 # The kit's deck alone, on one thread, while drawing; signoff runs it again in full.
 drc: build/gds/comparator.gds
 	mkdir -p build/drc
-	klayout -b -r $(KLAYOUT_PATH)/tech/drc/ihp-sg13g2.drc -rd in_gds=$(abspath $<) -rd topcell=comparator \
-		-rd report_file=$(abspath build/drc/comparator.lyrdb) -rd threads=1 -rd run_mode=flat
+	klayout -b -r $(KLAYOUT_PATH)/tech/drc/ihp-sg13g2.drc -rd input=$(abspath $<) -rd topcell=comparator \
+		-rd report=$(abspath build/drc/comparator.lyrdb) -rd log=$(abspath build/drc/comparator.log) -rd threads=1
+	@python3 -c "import sys, xml.etree.ElementTree as t; n = len(t.parse('build/drc/comparator.lyrdb').getroot().find('items')); print(n, 'DRC markers'); sys.exit(n > 0)"
 
 doc/plots/comparator_layout.png: build/gds/comparator.gds layout/plot.py
 	mkdir -p doc/plots

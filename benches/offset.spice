@@ -4,6 +4,9 @@
 .include spice/comparator.spice
 .include benches/reference.spice
 
+* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
+.option klu
+
 .param tck=31.25n edge=100p
 .param v0=0.384 span=2m taz={40*tck} tstep={42*tck} tramp={64*tck} tend={110*tck}
 .param rbias=1e15 vcm=0.85

@@ -1,8 +1,4 @@
-# agave-ramp comparator layout, run as: klayout -zz -r layout/comparator.py -rd out=build/gds/comparator.gds
-#
-# Devices are the kit's PCells, placed in rows. Every terminal rises on a Metal2 stub to its net's
-# Metal3 track in the channel above its row, and a net that uses several channels, or a capacitor plate,
-# is joined by a vertical Metal4 spine. Cs and Cd sit side by side under the rows with identical tabs.
+# agave-ramp comparator layout from the kit's PCells: klayout -zz -r layout/comparator.py -rd out=FILE
 import os
 import pya
 
@@ -17,7 +13,6 @@ TEXT = {METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
 ROW_GAP = 1.0        # between devices in a row
 TRACK_PITCH = 0.55
 SPINE_PITCH = 0.6
-PTAP_EVERY = 12.0    # well under the 20 um of LU.b
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -90,8 +85,8 @@ ROWS = [
         mos("Msa1", "pmos", "o1n", "az_b", "ms", 0.5, 1),
         mos("Msb1", "pmos", "ms", "az_b", "ins", 0.5, 1),
         NTAP,
-        mos("Msb2", "pmos", "ind", "az_b", "md", 0.5, 1),
-        mos("Msa2", "pmos", "md", "az_b", "o1p", 0.5, 1),
+        mos("Msb2", "pmos", "md", "az_b", "ind", 0.5, 1),
+        mos("Msa2", "pmos", "o1p", "az_b", "md", 0.5, 1),
         NTAP,
     ]),
     ("pair1_lower", [
@@ -197,6 +192,10 @@ ROWS = [
     ]),
 ]
 
+# nets whose wiring is drawn as mirror images, left net first
+MIRROR = {"ins": "ind", "ms": "md", "o1n": "o1p"}
+MIRROR_OF = {right: left for left, right in MIRROR.items()}
+
 PORTS = ["vdd", "vss", "bp", "nbias", "pd", "az", "en", "clk", "cmp"]
 PROBED = ["ins", "ind", "o1p", "o1n", "o3p", "o3n", "xlatch_qi", "xlatch_qbi"]
 
@@ -210,29 +209,37 @@ def mos_width(size):
     return 0.6 + 0.68 + size[1]
 
 
-def draw_mos(kind, nets, size, x, y):
+def draw_mos(kind, nets, size, x, y, flip=False):
     w, l = size
     cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
     here = pya.DCplxTrans()
-    left = min(b.left for b in shapes_of(cell, ACTIV, here))
-    moved = pya.DCplxTrans(1, 0, False, x + 0.6 - left, y)
+    active = shapes_of(cell, ACTIV, here)
+    left, right = min(b.left for b in active), max(b.right for b in active)
+    if flip:
+        moved = pya.DCplxTrans(1, 180, True, x + right - left, y)
+        column = x + right - left + 0.45
+    else:
+        moved = pya.DCplxTrans(1, 0, False, x + 0.6 - left, y)
+        column = x + 0.15
     top.insert(pya.DCellInstArray(cell.cell_index(), moved))
     stripes = shapes_of(cell, METAL1, moved)
     gate = shapes_of(cell, GATPOLY, moved)[0]
 
-    # gate contact below the channel, led left to the gate's own stub
+    # gate contact below the channel, led outwards to the gate's own stub
     gx = gate.center().x
     half = max(gate.width(), 0.36) / 2
     box(GATPOLY, gate.left, gate.bottom, gate.right, y - 0.25)
     box(GATPOLY, gx - half, y - 0.61, gx + half, y - 0.25)
     square(CONT, gx, y - 0.43, 0.08)
-    column = x + 0.15
-    box(METAL1, column - 0.15, y - 0.56, gx + 0.13, y - 0.30)
+    if flip:
+        box(METAL1, gx - 0.13, y - 0.56, column + 0.15, y - 0.30)
+    else:
+        box(METAL1, column - 0.15, y - 0.56, gx + 0.13, y - 0.30)
     via(VIA1, METAL1, METAL2, column, y - 0.43)
 
-    # drain and source landings at the top of each stripe
+    # drain and source landings at the top of each stripe, the drain on the side away from the gate stub
     points = []
-    for stripe in (stripes[-1], stripes[0]):
+    for stripe in ((stripes[0], stripes[-1]) if flip else (stripes[-1], stripes[0])):
         sx = stripe.center().x
         square(METAL1, sx, stripe.top - 0.15, 0.15)
         via(VIA1, METAL1, METAL2, sx, stripe.top - 0.15)
@@ -255,6 +262,7 @@ def draw_tap(kind, net, height, x, y):
 
 
 LOAD_PITCH = 1.0
+LOAD_GAP = 4.0
 
 
 def load_width(size):
@@ -277,52 +285,82 @@ def draw_load(nets, size, x, y):
     return ends, x + load_width(size), y + length + 1.06
 
 
+def drawn_width(device):
+    kind = device[1]
+    if kind in ("nmos", "pmos"):
+        return mos_width(device[3])
+    if kind in ("ptap", "ntap"):
+        return 1.0
+    return load_width(device[3])
+
+
 def width_of(device):
     kind = device[1]
     if kind in ("nmos", "pmos"):
         return mos_width(device[3]) + ROW_GAP
     if kind in ("ptap", "ntap"):
         return 1.0 + ROW_GAP
-    return load_width(device[3]) + 2.0
+    return load_width(device[3]) + LOAD_GAP
 
 
 # Rows and channels, each row centred on the capacitors' axis
+# Every terminal rises on a Metal2 stub to its net's Metal3 track in the channel above its row. A net
+# that uses several channels, or a capacitor plate, is joined by a vertical Metal4 spine.
 y = CAP_SIDE + 12.0
 channels = []      # per row: {net: track y}
+bodies = []        # resistor arrays, which spines must pass beside
 stubs = []         # (net, x, y0, channel index)
 wells = []
 for name, devices in ROWS:
-    x = grid(-sum(width_of(d) for d in devices) / 2)
+    x = grid(-(sum(width_of(d) for d in devices) - width_of(devices[-1]) + drawn_width(devices[-1])) / 2)
     left, row_top, row_ends = x, y, []
     tall = max((d[3][0] for d in devices if d[1] in ("nmos", "pmos")), default=1)
     for device in devices:
         label, kind, nets, size = device
+        # the right half is the mirror image of the left
+        flip = x + drawn_width(device) / 2 > 0
         if kind in ("nmos", "pmos"):
-            ends, right, high = draw_mos(kind, nets, size, x, y)
+            ends, right, high = draw_mos(kind, nets, size, x, y, flip)
         elif kind in ("ptap", "ntap"):
             ends, right, high = draw_tap(kind + "1", nets[0], tall, x, y)
         else:
-            ends, right, high = draw_load(nets, size, x, y)
+            ends, right, high = draw_load(nets[::-1] if flip else nets, size, x, y)
+            bodies.append((x, y, right, high))
         row_ends += ends
         row_top = max(row_top, high)
         x += width_of(device)
     if any(d[1] == "pmos" for d in devices):
-        wells.append((left - 0.5, y - 0.9, x, row_top + 0.5))
-    order = []
+        wells.append((left - 0.5, y - 0.9, x - width_of(devices[-1]) + drawn_width(devices[-1]) + 0.5, row_top + 0.5))
+
+    # track order: shielded top plates first, then mirror pairs that fit on one track side by side
+    extent = {}
+    for net, sx, _ in row_ends:
+        low, high = extent.get(net, (sx, sx))
+        extent[net] = (min(low, sx), max(high, sx))
+    slots = []
+    if "ins" in extent and "ind" in extent and extent["ins"][1] < 0 < extent["ind"][0]:
+        slots = [["vss@0"], ["ins", "ind"], ["vss@1"]]
+    elif "ins" in extent or "ind" in extent:
+        slots = [["vss@0"], ["ins"], ["vss@1"], ["ind"], ["vss@2"]]
     for net, _, _ in row_ends:
-        if net not in order:
-            order.append(net)
+        if any(net in slot for slot in slots):
+            continue
+        partner = MIRROR.get(net)
+        if partner in extent and extent[net][1] < 0 < extent[partner][0]:
+            slots.append([net, partner])
+        elif net not in MIRROR.values() or MIRROR_OF[net] not in extent or not extent[MIRROR_OF[net]][1] < 0 < extent[net][0]:
+            slots.append([net])
     first = row_top + 1.0
-    channels.append({net: first + TRACK_PITCH * n for n, net in enumerate(order)})
+    channels.append({net: first + TRACK_PITCH * n for n, slot in enumerate(slots) for net in slot})
     stubs += [(net, sx, sy, len(channels) - 1) for net, sx, sy in row_ends]
-    y = first + TRACK_PITCH * len(order) + 1.5
+    y = first + TRACK_PITCH * len(slots) + 1.5
 
 for x0, y0, x1, y1 in wells:
     box(NWELL, x0, y0, x1, y1)
 
 
-# Offset storage: Cs on the left, Cd on the right, drawn alike
-# Each plate leaves by a tab on the side facing the rows, so both see the same wiring.
+# Offset storage: Cs on the left, Cd on the right, mirror images of each other
+# Each plate leaves by a tab on the side facing the rows, the top plates' near the axis, so both see the same wiring.
 caps = {}
 for n, (name, top_net, bottom_net) in enumerate([("Cs", "ins", "bp"), ("Cd", "ind", "vss")]):
     cx0 = -CAP_SIDE - CAP_GAP / 2 + n * (CAP_SIDE + CAP_GAP)
@@ -332,14 +370,15 @@ for n, (name, top_net, bottom_net) in enumerate([("Cs", "ins", "bp"), ("Cd", "in
     edge = cy0 + CAP_SIDE + 0.6
 
     # top plate: TopMetal1 tab, TopVia1 to a Metal5 island, Via4 to Metal4
-    tx = grid(cx0 + CAP_SIDE * 0.75)
+    inner, outer = (0.75, 0.25) if n == 0 else (0.25, 0.75)
+    tx = grid(cx0 + CAP_SIDE * inner)
     box(TOPMETAL1, tx - 1.2, cy0 + CAP_SIDE - 2.0, tx + 1.2, edge + 4.6)
     box(METAL5, tx - 0.9, edge + 2.0, tx + 0.9, edge + 4.2)
     square(TOPVIA1, tx, edge + 3.5, 0.21)
     via(VIA4, METAL4, METAL5, tx, edge + 2.4)
 
     # bottom plate: Metal5 tab, Via4 to Metal4
-    bx = grid(cx0 + CAP_SIDE * 0.25)
+    bx = grid(cx0 + CAP_SIDE * outer)
     box(METAL5, bx - 0.5, edge - 1.0, bx + 0.5, edge + 1.2)
     via(VIA4, METAL4, METAL5, bx, edge + 0.9)
     for px, py in ((tx, edge + 2.4), (bx, edge + 0.9)):
@@ -360,37 +399,106 @@ for net, sx, sy, index in stubs:
 spines = []   # (x, y0, y1)
 
 
-def free_x(wanted, y0, y1):
-    for step in range(400):
-        for x in (wanted + step * SPINE_PITCH, wanted - step * SPINE_PITCH):
-            if all(abs(x - sx) >= SPINE_PITCH - 1e-6 or y1 < sy0 - 0.5 or y0 > sy1 + 0.5 for sx, sy0, sy1 in spines):
-                return x
-    raise RuntimeError("no room for a spine")
+# A spine over a resistor array couples to its body, which Magic extracts as a floating node. With
+# Sparse 1.3 those nodes made the transient's factoring 30 times slower, so spines keep 1 um beside
+# the arrays.
+def is_free(x, y0, y1):
+    return all(abs(x - sx) >= SPINE_PITCH - 1e-6 or y1 < sy0 - 0.5 or y0 > sy1 + 0.5 for sx, sy0, sy1 in spines) \
+        and all(x < bx0 - 1.0 or x > bx1 + 1.0 or y1 < by0 or y0 > by1 for bx0, by0, bx1, by1 in bodies)
 
 
-nets = sorted(caps) + sorted({net for net, *_ in stubs} - set(caps))
-for net in nets:
-    used = [index for index in range(len(channels)) if (index, net) in track_span]
-    points = [channels[index][net] for index in used]
-    if net in caps:
-        points.append(caps[net][1])
-    if len(points) < 2:
-        continue
-    y0, y1 = min(points), max(points)
-    if net in caps:
-        x = caps[net][0]
-        if any(abs(x - sx) < SPINE_PITCH and not (y1 < sy0 or y0 > sy1) for sx, sy0, sy1 in spines):
-            raise RuntimeError(f"capacitor spine {net} collides")
-    else:
-        xs = sorted(v for index in used for v in track_span[(index, net)])
-        x = free_x(round(xs[len(xs) // 2] / SPINE_PITCH) * SPINE_PITCH, y0, y1)
+def tracks_of(net):
+    return [(index, name) for index, channel in enumerate(channels) for name in channel
+            if name.split("@")[0] == net and ((index, name) in track_span or "@" in name)]
+
+
+def reach(net):
+    points = [channels[index][name] for index, name in tracks_of(net)] + ([caps[net][1]] if net in caps else [])
+    return min(points), max(points)
+
+
+def draw_spine(net, x):
+    y0, y1 = reach(net)
     spines.append((x, y0, y1))
     box(METAL4, x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
-    for index in used:
-        ty = channels[index][net]
-        square(VIA3, x, ty, 0.095)
-        low, high = track_span[(index, net)]
-        track_span[(index, net)] = (min(low, x), max(high, x))
+    for index, name in tracks_of(net):
+        square(VIA3, x, channels[index][name], 0.095)
+        low, high = track_span[(index, name)]
+        track_span[(index, name)] = (min(low, x), max(high, x))
+
+
+def wanted_x(net):
+    xs = sorted(v for index, name in tracks_of(net) for v in track_span[(index, name)])
+    return round(xs[len(xs) // 2] / SPINE_PITCH) * SPINE_PITCH
+
+
+# top plates from their capacitor tabs, which already lie in mirror image
+for net in ("ins", "ind"):
+    x = caps[net][0]
+    if not is_free(x, *reach(net)):
+        raise RuntimeError(f"capacitor spine {net} collides")
+    draw_spine(net, x)
+
+# shields span both top plates' tracks in their channel
+for index, channel in enumerate(channels):
+    if "vss@0" in channel:
+        spans = [track_span[(index, net)] for net in ("ins", "ind") if (index, net) in track_span]
+        low, high = min(span[0] for span in spans) - 0.5, max(span[1] for span in spans) + 0.5
+        for name in channel:
+            if name.startswith("vss@"):
+                track_span[(index, name)] = (low, high)
+
+# Cd's bottom plate rises straight to the nearest vss track
+for net, (x, pad) in caps.items():
+    if net in ("ins", "ind") or not tracks_of(net):
+        continue
+    index, name = min(tracks_of(net), key=lambda track: channels[track[0]][track[1]])
+    ty = channels[index][name]
+    if not is_free(x, pad, ty):
+        raise RuntimeError(f"capacitor spine {net} collides")
+    spines.append((x, pad, ty))
+    box(METAL4, x - 0.1, pad, x + 0.1, ty + 0.15)
+    square(VIA3, x, ty, 0.095)
+    low, high = track_span[(index, name)]
+    track_span[(index, name)] = (min(low, x), max(high, x))
+
+    # the same Metal4 on Cs's bottom plate (bp), so the two capacitors keep mirror-image surroundings
+    bx, bpad = caps["bp"]
+    box(METAL4, bx - 0.1, bpad, bx + 0.1, ty + 0.15)
+
+# mirror pairs, the left net's spine on the left and its partner's at the mirror image
+for left, right in MIRROR.items():
+    if left in caps:
+        continue
+    start = min(wanted_x(left), -SPINE_PITCH)
+    for step in range(400):
+        x = start - step * SPINE_PITCH
+        if is_free(x, *reach(left)) and is_free(-x, *reach(right)):
+            break
+    else:
+        raise RuntimeError(f"no room for the spines of {left} and {right}")
+    draw_spine(left, x)
+    draw_spine(right, -x)
+
+done = set(MIRROR) | set(MIRROR.values())
+for net in sorted({name.split("@")[0] for channel in channels for name in channel} - done):
+    if len(tracks_of(net)) + (net in caps) < 2:
+        continue
+    wanted = wanted_x(net)
+    for step in range(800):
+        x = wanted + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
+        if is_free(x, *reach(net)):
+            break
+    else:
+        raise RuntimeError(f"no room for a spine of {net}")
+    draw_spine(net, x)
+
+# In the front-end channels every other net's track is widened to its own mirror image.
+for (index, net), (low, high) in list(track_span.items()):
+    paired = net in MIRROR or net in MIRROR_OF
+    if "vss@0" in channels[index] and not paired and not net.startswith("vss@"):
+        reach_x = max(abs(low), abs(high))
+        track_span[(index, net)] = (-reach_x, reach_x)
 
 for (index, net), (low, high) in track_span.items():
     ty = channels[index][net]
@@ -418,3 +526,8 @@ for net in PORTS + PROBED:
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 print(f"wrote {OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+if globals().get("debug"):
+    for index, channel in enumerate(channels):
+        print(index, sorted(channel, key=channel.get))
+    for (x, y0, y1) in spines:
+        print(f"spine {x:7.2f} {y0:7.2f} {y1:7.2f}")
