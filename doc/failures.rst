@@ -93,3 +93,39 @@ tails off in power-down and the T-switches open, the top plates were held by not
 junction leakage, a few fA at -40 C. The T-switches are now closed while ``pd`` is high as well, so
 the plates sit at the preamplifier outputs (at vdd, since no tail current flows). The auto-zero
 phase pulls them down to the auto-zero level well inside its 24 cycles.
+
+EXTBlock notches between rsil segments
+--------------------------------------
+The first comparator layout placed the load segments at a 1 um pitch, and the kit's deck found 282
+EXTBlock space errors (EXTB.b, 0.31 um), because each segment's own EXTBlock ended 0.14 um from the
+next. One EXTBlock rectangle now covers each load's whole array.
+
+Off-grid and small metal in the first layout
+--------------------------------------------
+Capacitor tabs at a quarter of the plate width and spines at a median position fell off the 5 nm
+grid (74 Metal3 and 104 Metal4 markers among others). Via landings 0.3 um square on the same Metal3
+track left notches under M3.b (17 errors), and single-via tracks and pads were under the 0.144 um2
+minimum area. Every coordinate is now snapped to 5 nm with via centres first, tracks and spines
+enclose their own cuts, and a short track is drawn at least 0.8 um long.
+
+Slow transients on the extracted comparator
+-------------------------------------------
+The offset bench at typical took 123 s of CPU on the schematic and had not finished after 590 s on
+the extracted comparator, where signoff stopped it at the bench's 10 minutes. A 1 us cut of the same
+deck took 20 s and 114 s, with the matrix factoring at 2.4 s and 72 s. Magic extracts the body of
+every rsil segment as a floating node (100 of them), tied to ground through 1e15 Ohm and coupled to
+the loads' own nets, the supplies and nearby wires. Sparse 1.3 orders such a matrix badly. Dropping
+those couplings in a copy of the netlist brought the cut back to 27 s, and keeping spines 1 um
+beside the arrays was not enough (91 s). The transient decks that hold the comparator now ask for
+KLU, which took the cut to 28 s with the same iteration count.
+
+Top-plate coupling from asymmetric wiring
+-----------------------------------------
+The first extracted comparator read an offset after auto-zero of -1.28 mV at typical with no
+mismatch (bench offset, 0.10 mV on the schematic). The right half of the layout was a copy, not a
+mirror image, of the left, so the T-switch middle nodes coupled 1.1 fF into ins and 2.0 fF into ind,
+and ``az_b`` coupled 0.58 fF into ins and 0.22 fF into ind. All of them step when ``az`` falls.
+Removing the couplings of ins and ind in a copy of the netlist gave 0.03 mV. The right half of every
+row is now drawn mirrored, the two top plates share one track between vss shields in the switch
+channel and have vss shields in the pair channels, and mirror-paired spines sit at mirror-image
+places. The couplings into ins and ind now agree within 0.03 fF for every switching net.

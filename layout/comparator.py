@@ -106,9 +106,9 @@ ROWS = [
         dummy(7, 0.3), A3, B3, B3, A3, A3, B3, B3, A3, dummy(7, 0.3), PTAP,
     ]),
     ("loads", [
-        load("Ro2n", "vdd", "o2n", 125, 20), load("Ro2p", "vdd", "o2p", 125, 20),
+        load("Ro3n", "vdd", "o3n", 125, 20), load("Ro2n", "vdd", "o2n", 125, 20),
         load("Ro1n", "vdd", "o1n", 125, 10), load("Ro1p", "vdd", "o1p", 125, 10),
-        load("Ro3p", "vdd", "o3p", 125, 20), load("Ro3n", "vdd", "o3n", 125, 20),
+        load("Ro2p", "vdd", "o2p", 125, 20), load("Ro3p", "vdd", "o3p", 125, 20),
     ]),
     ("logic_n", [
         # input drivers
@@ -193,8 +193,14 @@ ROWS = [
 ]
 
 # nets whose wiring is drawn as mirror images, left net first
-MIRROR = {"ins": "ind", "ms": "md", "o1n": "o1p"}
+MIRROR = {"ins": "ind", "ms": "md", "o1n": "o1p", "o2n": "o2p", "o3n": "o3p"}
 MIRROR_OF = {right: left for left, right in MIRROR.items()}
+SUPPLIES = ("vdd", "vss")
+
+# Track order in a channel, lowest first. Each stage's outputs stay apart from the next stage's, since
+# o3n moves in phase with o1n at a gain of about 60 and a few fF between them would close a loop.
+RANK = {"ins": 0, "ind": 0, "ms": 1, "md": 1, "o1n": 2, "o1p": 2, "tail1": 3, "tail2": 3, "vss": 4,
+        "o2n": 5, "o2p": 5, "tail3": 6, "vdd": 7, "o3n": 8, "o3p": 8}
 
 PORTS = ["vdd", "vss", "bp", "nbias", "pd", "az", "en", "clk", "cmp"]
 PROBED = ["ins", "ind", "o1p", "o1n", "o3p", "o3n", "xlatch_qi", "xlatch_qbi"]
@@ -342,6 +348,7 @@ for name, devices in ROWS:
         slots = [["vss@0"], ["ins", "ind"], ["vss@1"]]
     elif "ins" in extent or "ind" in extent:
         slots = [["vss@0"], ["ins"], ["vss@1"], ["ind"], ["vss@2"]]
+    shielded = len(slots)
     for net, _, _ in row_ends:
         if any(net in slot for slot in slots):
             continue
@@ -350,6 +357,7 @@ for name, devices in ROWS:
             slots.append([net, partner])
         elif net not in MIRROR.values() or MIRROR_OF[net] not in extent or not extent[MIRROR_OF[net]][1] < 0 < extent[net][0]:
             slots.append([net])
+    slots[shielded:] = sorted(slots[shielded:], key=lambda slot: RANK.get(slot[0], 9))
     first = row_top + 1.0
     channels.append({net: first + TRACK_PITCH * n for n, slot in enumerate(slots) for net in slot})
     stubs += [(net, sx, sy, len(channels) - 1) for net, sx, sy in row_ends]
@@ -396,14 +404,24 @@ for net, sx, sy, index in stubs:
     low, high = track_span.get((index, net), (sx, sx))
     track_span[(index, net)] = (min(low, sx), max(high, sx))
 
-spines = []   # (x, y0, y1)
+spines = []   # (x, y0, y1, net)
+spine_nets = []
 
 
 # A spine over a resistor array couples to its body, which Magic extracts as a floating node. With
 # Sparse 1.3 those nodes made the transient's factoring 30 times slower, so spines keep 1 um beside
 # the arrays.
-def is_free(x, y0, y1):
-    return all(abs(x - sx) >= SPINE_PITCH - 1e-6 or y1 < sy0 - 0.5 or y0 > sy1 + 0.5 for sx, sy0, sy1 in spines) \
+# Two signal spines of the preamplifier chain keep 1.8 um apart, and a supply spine may run beside anything.
+def spacing(net, other):
+    analog = set(MIRROR) | set(MIRROR_OF)
+    if net in SUPPLIES or other in SUPPLIES or not ({net, other} & analog):
+        return SPINE_PITCH
+    return 1.8
+
+
+def is_free(x, y0, y1, net=""):
+    return all(abs(x - sx) >= spacing(net, other) - 1e-6 or y1 < sy0 - 0.5 or y0 > sy1 + 0.5
+               for sx, sy0, sy1, other in spines) \
         and all(x < bx0 - 1.0 or x > bx1 + 1.0 or y1 < by0 or y0 > by1 for bx0, by0, bx1, by1 in bodies)
 
 
@@ -419,7 +437,8 @@ def reach(net):
 
 def draw_spine(net, x):
     y0, y1 = reach(net)
-    spines.append((x, y0, y1))
+    spines.append((x, y0, y1, net))
+    spine_nets.append((net, (x, y0, y1)))
     box(METAL4, x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
     for index, name in tracks_of(net):
         square(VIA3, x, channels[index][name], 0.095)
@@ -435,7 +454,7 @@ def wanted_x(net):
 # top plates from their capacitor tabs, which already lie in mirror image
 for net in ("ins", "ind"):
     x = caps[net][0]
-    if not is_free(x, *reach(net)):
+    if not is_free(x, *reach(net), net):
         raise RuntimeError(f"capacitor spine {net} collides")
     draw_spine(net, x)
 
@@ -454,9 +473,9 @@ for net, (x, pad) in caps.items():
         continue
     index, name = min(tracks_of(net), key=lambda track: channels[track[0]][track[1]])
     ty = channels[index][name]
-    if not is_free(x, pad, ty):
+    if not is_free(x, pad, ty, net):
         raise RuntimeError(f"capacitor spine {net} collides")
-    spines.append((x, pad, ty))
+    spines.append((x, pad, ty, net))
     box(METAL4, x - 0.1, pad, x + 0.1, ty + 0.15)
     square(VIA3, x, ty, 0.095)
     low, high = track_span[(index, name)]
@@ -470,10 +489,9 @@ for net, (x, pad) in caps.items():
 for left, right in MIRROR.items():
     if left in caps:
         continue
-    start = min(wanted_x(left), -SPINE_PITCH)
-    for step in range(400):
-        x = start - step * SPINE_PITCH
-        if is_free(x, *reach(left)) and is_free(-x, *reach(right)):
+    wanted = wanted_x(left)
+    for x in sorted((-SPINE_PITCH * (step + 1) for step in range(400)), key=lambda x: abs(x - wanted)):
+        if is_free(x, *reach(left), left) and is_free(-x, *reach(right), right):
             break
     else:
         raise RuntimeError(f"no room for the spines of {left} and {right}")
@@ -484,10 +502,11 @@ done = set(MIRROR) | set(MIRROR.values())
 for net in sorted({name.split("@")[0] for channel in channels for name in channel} - done):
     if len(tracks_of(net)) + (net in caps) < 2:
         continue
-    wanted = wanted_x(net)
+    # vss runs up the axis, between the first stage's outputs
+    wanted = 0.0 if net == "vss" else wanted_x(net)
     for step in range(800):
         x = wanted + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-        if is_free(x, *reach(net)):
+        if is_free(x, *reach(net), net):
             break
     else:
         raise RuntimeError(f"no room for a spine of {net}")
@@ -529,5 +548,5 @@ print(f"wrote {OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 if globals().get("debug"):
     for index, channel in enumerate(channels):
         print(index, sorted(channel, key=channel.get))
-    for (x, y0, y1) in spines:
-        print(f"spine {x:7.2f} {y0:7.2f} {y1:7.2f}")
+    for net, (x, y0, y1) in spine_nets:
+        print(f"spine {net:12s} {x:7.2f} {y0:7.2f} {y1:7.2f}")
