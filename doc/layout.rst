@@ -1,0 +1,117 @@
+Comparator layout
+=================
+
+The comparator is drawn by layout/comparator.py, a klayout.db script that places the kit's PCells
+(library SG13_dev) one at a time and draws the wires between them. ``make layout`` writes
+build/gds/comparator.gds, which is never committed. The script holds its own copy of the netlist as
+rows of devices, so a change to spice/comparator.spice, spice/preamp.spice or spice/latch.spice must
+be made there too, and LVS will say so when it is not.
+
+.. image:: plots/comparator_layout.png
+   :width: 40%
+
+Floorplan
+---------
+
+From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - Contents
+   * - Capacitors
+     - Cs (left) and Cd (right), 25.75 um cap_cmim each, drawn as mirror images. Each top plate
+       leaves on TopMetal1 through a tab near the axis, each bottom plate on Metal5 through a tab on
+       the outer side.
+   * - T-switches
+     - The four PMOS of the T-switches, with well ties between them.
+   * - First pair, lower
+     - Clamp NMOS, dummy, A B B A, dummy, clamp NMOS. A takes ins and B takes ind, 14 um by 0.3 um
+       per finger.
+   * - First pair, upper
+     - Dummy, B A A B, dummy. With the lower row this is the common-centroid ABBA over BAAB.
+   * - Tails
+     - The eight 4 um by 2 um tail devices, those of the first stage in the middle.
+   * - Pairs 2 and 3
+     - A B B A A B B A for each stage, 7 um fingers, dummies at the ends.
+   * - Loads
+     - Six rsil loads of 125 um segments in series (10 for the first stage, 20 for the others), each
+       differential pair's two loads at mirror-image places, the first stage's in the middle.
+   * - Logic, NMOS and PMOS
+     - Input drivers, strobe clock gate, StrongARM latch and SR latch, at the top, more than 150 um
+       above the first pair.
+
+Every MOS finger is its own PCell instance with ng=1, so LVS sees the schematic's ng=4 devices as
+four parallel fingers and merges them. Dummies have gate, source and drain on vss, so LVS drops them.
+A substrate tie stands at each end of every NMOS row and between groups of devices, at most about
+26 um apart, so every N+ area lies within 15 um of a tie (LU.b allows 20 um).
+
+Wiring
+------
+
+Each terminal rises on a Metal2 stub to its net's Metal3 track in the channel just above its row. A
+net that is used in more than one channel, or that reaches a capacitor tab, gets a vertical Metal4
+spine with a Via3 on each of its tracks. Metal5 and TopMetal1 are used only at the capacitors.
+
+The right half of every row is the mirror image of the left, device for device, so the two sides of
+each differential net see the same neighbours. On top of that:
+
+- ins and ind have vss shield tracks on both sides in every channel where they appear. In the
+  T-switch channel they share one track, ins on the left and ind on the right.
+- The spines of ins and ind, ms and md, and each stage's two outputs are placed at mirror-image x
+  positions. Two such spines stay at least 1.8 um apart, and vss runs up the axis between o1n and
+  o1p.
+- Within a channel the tracks are ordered by stage. o3n moves in phase with o1n at a gain of about
+  60, so a few fF between them would close a loop around the second and third stages.
+- Spines keep 1 um beside the rsil arrays (see Simulating the extracted comparator).
+
+Ports and probed nets
+---------------------
+
+Every port and every inner net that a bench probes has a label in the top cell on its Metal3 track
+(bp on its Metal4 pad). After extraction the inner latch nets appear flat, as xlatch_qi and
+xlatch_qbi, and signoff rewrites a deck's ``v(xdut.xlatch.qi)`` to match. benches/stale_cmp.py,
+which writes its own decks, picks the flat name when the comparator subcircuit in the netlist holds
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Net
+     - Kind
+     - Note
+   * - vdd, vss
+     - supply
+     - vss is also the substrate, tied in every NMOS row
+   * - bp
+     - input
+     - Cs bottom plate
+   * - nbias
+     - input
+     - Tail gate line from the bias block
+   * - pd, az, en, clk
+     - input
+     - Buffered inside by the input drivers
+   * - cmp
+     - output
+     - SR latch output
+   * - ins, ind, o1p, o1n, o3p, o3n, xlatch_qi, xlatch_qbi
+     - probed
+     - Labelled inner nets
+
+Simulating the extracted comparator
+-----------------------------------
+
+Magic extracts the body of every rsil segment as a floating node, which signoff ties to ground
+through 1e15 Ohm. With its default Sparse 1.3 solver ngspice factors the resulting matrix about 30
+times slower than the schematic's, so the transient decks that hold the comparator ask for KLU with
+``.option klu``. The noise deck must stay on Sparse 1.3, because KLU breaks ``.noise``. These
+floating bodies also hold most of the wiring capacitance that signoff reports (about 1.3 pF of the
+total), but it loads no circuit node.
+
+The loads are drawn as the kit's rsil PCell with serial segments, not as one bent resistor. LVS
+merges each string back into the schematic's single device, and the extracted netlist simulates every
+segment with its own contact resistance, which adds about 1% to each load.
