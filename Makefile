@@ -1,17 +1,32 @@
 # agave-ramp build, benches and checks
 CONFIG = signoff/agave_ramp.toml
+OUTSIDE = benches/diagnostics.toml
 PYTHON ?= python3
+CROSSINGS = ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high
 
-.PHONY: all setup conversion test pytest signoff pending
+.PHONY: all setup conversion crossings test pytest signoff pending
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# One conversion at the typical corner, its codes printed
+# Three conversions at the typical corner, their codes printed. Each run is shown as it
+# starts and ends; the figures come when all three are done.
 conversion: setup rtl
-	signoff sim $(CONFIG) converter --corner typical
+	@rm -rf build/conversion build/conversion.txt
+	@signoff sim $(OUTSIDE) converter --corner typical --out build/conversion > build/conversion.txt 2>&1 & \
+	sim=$$!; tail -n +1 -F --pid=$$sim build/conversion/spec/converter/typical/progress.log 2>/dev/null; \
+	wait $$sim; status=$$?; cat build/conversion.txt; exit $$status
+
+# Short block benches and a 50% conversion at the crossings of process, supply,
+# temperature and passives, written to doc/crossings.rst
+crossings: setup rtl
+	@rm -rf build/crossings
+	signoff sim $(OUTSIDE) ramp sampler sampler_leak noise autozero_loop midscale \
+		--corner $(CROSSINGS) --out build/crossings > build/crossings.txt 2>&1; \
+	status=$$?; cat build/crossings.txt; \
+	$(PYTHON) benches/crossings.py build/crossings.txt doc/crossings.rst; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -16,10 +16,17 @@ PERIOD = 31.25e-9
 LSB = 3e-3
 FULL_SCALE = 0.768
 WAKE_CYCLES = 16
+STROBE_CYCLE = 26
 RELEASE_CYCLE = 28
 CONVERSION_CYCLES = 288
 RESET_CYCLES = 3
 CELLS = ["bias", "ramp", "sampler", "comparator"]
+
+# CPU seconds a simulated clock cycle, for the expected run times shown while decks run
+SECONDS_PER_CYCLE = 1.0
+MAX_STEP = "0.1n"
+
+planned_cycles = {}
 
 
 def environment():
@@ -70,10 +77,10 @@ def transient_steps(stop, captures, half):
     Each capture is a release of the ramp (rrst falling) followed by its reset (rrst rising).
     """
     if not captures:
-        return [f"tran 0.1n {stop}"]
+        return [f"tran {MAX_STEP} {stop}"]
     release = f"stop when v(xadc.rrst) < {half}"
     reset = f"stop when v(xadc.rrst) > {half}"
-    steps = [release, f"tran 0.1n {stop}", "delete all", reset, "resume"]
+    steps = [release, f"tran {MAX_STEP} {stop}", "delete all", reset, "resume"]
     for _ in range(captures - 1):
         steps += ["delete all", release, "resume", "delete all", reset, "resume"]
     return steps + ["delete all", f"let later = time[length(time)-1] + {2 * PERIOD}", "stop when time > $&later", "resume"]
@@ -123,8 +130,7 @@ Xadc vdd 0 vin iref ref_en clk rst_n start trim0 trim1 trim2 trim3
 + data0 data1 data2 data3 data4 data5 data6 data7 ready adc
 XCl ready 0 cparasitic c=10f
 
-* The bottom plate floats in power-down, which stalls the operating point without a guess.
-.nodeset v(xadc.bp)=0 v(xadc.ramp)=0
+* bias lines in power-down
 .nodeset v(xadc.pbias)={{vdd}} v(xadc.nbias)=0 v(iref)=0 v(ref_en)=0
 {chr(10).join(lines)}
 
@@ -145,12 +151,22 @@ wrdata {wave} clk rrst cmp ready {' '.join(f'data{bit}' for bit in range(8))}
 """
     path = folder / f"{name}.spice"
     path.write_text(text)
+    planned_cycles[path] = stop / PERIOD
     return path, wave
 
 
-# A co-simulation that lost its logic only warns, and ngspice still exits 0.
+# A co-simulation that lost its logic only warns, and ngspice still exits 0. An operating point
+# that falls back to a transient one is only noted, and leaves the latches undefined.
 FAILURES = re.compile(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|Unable to open input file|"
-                      r"mismatched XSPICE/co-simulator")
+                      r"mismatched XSPICE/co-simulator|Transient op started")
+
+
+def progress(line):
+    """A line on standard error and in progress.log beside the decks, for long runs."""
+    stamped = f"{time.strftime('%H:%M:%S')} {line}"
+    print(stamped, file=sys.stderr, flush=True)
+    with open(Path(os.environ.get("SIGNOFF_DIR", ".")) / "progress.log", "a") as log:
+        print(stamped, file=log)
 
 
 def simulate(paths, minutes=30):
@@ -159,11 +175,15 @@ def simulate(paths, minutes=30):
     for path in paths:
         with open(path.with_suffix(".log"), "w") as log:
             runs[subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log, stderr=subprocess.STDOUT).pid] = path
+        cycles = planned_cycles.get(path)
+        expected = f", up to {cycles:.0f} cycles, about {cycles * SECONDS_PER_CYCLE / 60:.1f} min" if cycles else ""
+        progress(f"{path.stem} started{expected}")
     deadline, done = time.monotonic() + minutes * 60, {}
     while len(done) < len(runs):
         pid, status, usage = os.wait4(-1, os.WNOHANG)
         if pid in runs:
             done[pid] = (os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime)
+            progress(f"{runs[pid].stem} ended, exit code {done[pid][0]}, {done[pid][1] / 60:.1f} CPU-min")
         elif time.monotonic() > deadline:
             for other in set(runs) - set(done):
                 os.kill(other, 9)

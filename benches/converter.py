@@ -1,4 +1,9 @@
-"""Three single conversions at 10, 50 and 75% of full scale, on transistors."""
+"""Three single conversions at 10, 50 and 75% of full scale, on transistors.
+
+Given fractions as arguments (for example 50), it runs only those conversions and prints their codes.
+"""
+
+import sys
 
 import conversion
 from measure import codes
@@ -6,13 +11,15 @@ from measure import codes
 FRACTIONS = {"10": 0.10, "50": 0.50, "75": 0.75}
 
 
-def main():
+def main(chosen):
     settings = conversion.environment()
     vdd = float(settings["SIGNOFF_VDD"])
     first = (conversion.RESET_CYCLES + 1 + conversion.WAKE_CYCLES) * conversion.PERIOD
     ready = first + conversion.CONVERSION_CYCLES * conversion.PERIOD
-    decks, waves = [], {}
+    decks, waves, middle_stop = [], {}, None
     for name, fraction in FRACTIONS.items():
+        if name not in chosen:
+            continue
         if name == "50":
             # The middle run goes on to ready, so its supply current averages a whole conversion.
             stop = middle_stop = ready + 2 * conversion.PERIOD
@@ -31,17 +38,29 @@ def main():
     found = {name: conversion.code_of(wave, vdd) for name, wave in waves.items()}
     for name, result in found.items():
         print(f"code_{name} = {result.code}")
-    middle = codes.data_code(codes.read_wave(waves["50"]), vdd)
-    if middle != found["50"].code:
-        raise SystemExit(f"the logic put out {middle} at ready, and the waveform counts {found['50'].code}")
+    if "50" in found:
+        middle = codes.data_code(codes.read_wave(waves["50"]), vdd)
+        if middle != found["50"].code:
+            raise SystemExit(f"the logic put out {middle} at ready, and the waveform counts {found['50'].code}")
+    report_power(logs, vdd, middle_stop)
+    if len(found) < len(FRACTIONS):
+        return
     for name, value in codes.figures(found["10"].code, found["50"].code, found["75"].code).items():
         print(f"{name} = {value:.6g}")
+
+
+def report_power(logs, vdd, stop):
+    if "convert_50" not in logs:
+        return
     text, seconds = logs["convert_50"]
     power = -conversion.measured(text, "supply_avg") * vdd * 1e6
     print(f"active_power_uw = {power:.6g}")
-    cycles = middle_stop / conversion.PERIOD
-    print(f"cpu_seconds_per_cycle = {seconds / cycles:.4g}")
+    print(f"cpu_seconds_per_cycle = {seconds / (stop / conversion.PERIOD):.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    wanted = sys.argv[1:] or list(FRACTIONS)
+    unknown = set(wanted) - set(FRACTIONS)
+    if unknown:
+        raise SystemExit(f"no conversion at {', '.join(sorted(unknown))}%; choose from {', '.join(FRACTIONS)}")
+    main(wanted)

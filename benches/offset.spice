@@ -27,25 +27,27 @@ Rins vins vin 1k
 * controls
 Vclk clks 0 PULSE(0 {vdd} 0 {edge} {edge} {tck/2-edge} {tck})
 Rclk clks clk 100
-Vpd pds 0 PWL(0 {vdd} {2*tck} {vdd} {2*tck+edge} 0)
+Vpd pds 0 dc 0 PWL(0 {vdd} {2*tck} {vdd} {2*tck+edge} 0)
 Rpd pds pd 100
 Vsmp smps 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd})
 Rsmp smps smp 100
-Vaz azs 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {azon*vdd} {taz} {azon*vdd} {taz+edge} 0)
+Vaz azs 0 dc 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd} {taz} {vdd} {taz+edge} 0)
 Raz azs az 100
 Ven ens 0 PWL(0 0 {taz+2*tck} 0 {taz+2*tck+edge} {vdd})
 Ren ens en 100
-.param azon=1
 .csparam tend={tend} taz={taz} tfrom={tstep+tck} half={vdd/2}
 
-* top-plate drive, open unless auto-zero is off
-Vts ts 0 PWL(0 {vcm} {tstep} {vcm} {tstep+1n} {vcm-span} {tstep+tramp} {vcm+span})
-Vtd td 0 {vcm}
+* top-plate drive, open in the transient
+* With auto-zero off, the offset before auto-zero is read from a DC sweep of the preamplifier
+* chain, its inputs driven at the auto-zero level, as the input difference where the latch
+* inputs cross. The latch's own offset, divided by the gain ahead of it, is left out.
+Vts ts 0 dc {vcm}
+Vtd td 0 dc {vcm}
 Rts ts xdut.ins {rbias}
 Rtd td xdut.ind {rbias}
 
 .control
-save v(bp) v(cmp) v(xdut.ins) v(xdut.ind)
+save v(bp) v(cmp) v(xdut.ins) v(xdut.ind) v(xdut.o3p) v(xdut.o3n)
 tran 0.1n $&tend
 meas tran sampled find v(bp) at=$&taz
 meas tran vaz find v(xdut.ind) at=$&taz
@@ -55,19 +57,16 @@ meas tran trip find v(bp) at=$&tdec
 let offset_az_mv = (trip - sampled)*1000
 print offset_az_mv
 
-* auto-zero off: top plates driven by the bench at the auto-zero level
-alterparam azon=0
+* auto-zero off: top plates driven at the auto-zero level
 alterparam rbias=1k
-alterparam span=10m
 alterparam vcm=$&vaz
 reset
-save v(cmp) v(xdut.ins) v(xdut.ind)
-tran 0.1n $&tend
-meas tran rawtripped when v(cmp)=$&half rise=1 from=$&tfrom
-let tdec = rawtripped - 0.5n
-let rawdiff = v(xdut.ins) - v(xdut.ind)
-meas tran rawtrip find rawdiff at=$&tdec
-let offset_raw_mv = rawtrip*1000
+let lower = vaz - 10m
+let upper = vaz + 10m
+dc vts $&lower $&upper 20u
+let chain = v(xdut.o3p) - v(xdut.o3n)
+meas dc rawtrip when chain=0 cross=1
+let offset_raw_mv = (rawtrip - tran1.vaz)*1000
 print offset_raw_mv
 .endc
 .end

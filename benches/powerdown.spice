@@ -47,8 +47,7 @@ XCwpd pd 0 cparasitic c=15f
 XCwclk clk 0 cparasitic c=20f
 XCwready ready 0 cparasitic c=10f
 
-* The bottom plate floats in power-down, which stalls the operating point without a guess.
-.nodeset v(bp)=0 v(ramp)=0
+* bias lines in power-down
 .nodeset v(pbias)={vdd} v(nbias)=0 v(iref)=0 v(ref_en)=0
 
 .control

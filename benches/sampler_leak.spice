@@ -3,7 +3,7 @@ sampler block: leakage from the ramp through the off input gate
 
 vsup vdd 0 {vdd}
 
-* 0.70 V is sampled, vin then drops to 0 V and the ramp runs on bp from 0 to 0.75 V at 96 mV/us.
+* 0.70 V is sampled until the plate moves to the ramp at 500 ns, vin then drops to 0 V and the ramp runs on bp from 0 to 0.75 V at 96 mV/us.
 * The ramp source stands in for the ramp block, with 100 Ohm behind it.
 vsource source 0 pwl(0 0.7 600n 0.7 610n 0)
 rsource source vin 1k
@@ -11,7 +11,7 @@ vramp rampsrc 0 pwl(0 0 800n 0 8.6125u 0.75)
 rramp rampsrc ramp 100
 vsmp smpsrc 0 pwl(0 {vdd} 500n {vdd} 500.1n 0)
 rsmp smpsrc smp 1k
-vrsel rselsrc 0 pwl(0 0 700n 0 700.1n {vdd})
+vrsel rselsrc 0 pwl(0 0 500n 0 500.1n {vdd})
 rrsel rselsrc rsel 1k
 Xsampler vdd 0 vin ramp smp rsel bp sampler
 

@@ -6,6 +6,8 @@
 // bottom plate to the ramp and releases the ramp reset at cycle 28. The number
 // of clock edges until the comparator first reads high, less its latency
 // DELAY, becomes the code, which is shown on data with a one-cycle ready pulse.
+// The ramp gate (rsel) holds the bottom plate on the reset ramp whenever the
+// input gate (smp) is off, so the plate never floats.
 
 module ctrl #(
     parameter int DELAY = 2
@@ -24,13 +26,13 @@ module ctrl #(
     output logic [7:0] data
 );
 
-    localparam int WAKE_CYCLES = 16;
-    localparam int AZ_END      = 24;
-    localparam int SAMPLE_END  = 25;
-    localparam int RAMP_SELECT = 26;
-    localparam int RAMP_START  = 28;
-    localparam int WINDOW_END  = 286;
-    localparam int LAST_CYCLE  = 287;
+    localparam int WAKE_CYCLES  = 16;
+    localparam int AZ_END       = 24;
+    localparam int SAMPLE_END   = 25;
+    localparam int STROBE_START = 26;
+    localparam int RAMP_START   = 28;
+    localparam int WINDOW_END   = 286;
+    localparam int LAST_CYCLE   = 287;
 
     typedef enum logic [1:0] {
         SLEEP,
@@ -59,7 +61,7 @@ module ctrl #(
             pd    <= 1'b1;
             smp   <= 1'b0;
             az    <= 1'b0;
-            rsel  <= 1'b0;
+            rsel  <= 1'b1;
             en    <= 1'b0;
             rrst  <= 1'b1;
             ready <= 1'b0;
@@ -82,6 +84,7 @@ module ctrl #(
                         cycle <= '0;
                         code  <= 8'd255;
                         smp   <= 1'b1;
+                        rsel  <= 1'b0;
                         az    <= 1'b1;
                         rrst  <= 1'b1;
                     end else begin
@@ -95,6 +98,7 @@ module ctrl #(
                         if (start) begin
                             code <= 8'd255;
                             smp  <= 1'b1;
+                            rsel <= 1'b0;
                             az   <= 1'b1;
                             rrst <= 1'b1;
                         end else begin
@@ -106,24 +110,28 @@ module ctrl #(
 
                         if (next_cycle == 9'(AZ_END))
                             az <= 1'b0;
-                        if (next_cycle == 9'(SAMPLE_END))
-                            smp <= 1'b0;
-                        if (next_cycle == 9'(RAMP_SELECT)) begin
+                        // The sampler turns the input gate off only once
+                        // the ramp gate conducts (make before break).
+                        if (next_cycle == 9'(SAMPLE_END)) begin
+                            smp  <= 1'b0;
                             rsel <= 1'b1;
-                            en   <= 1'b1;
                         end
+                        if (next_cycle == 9'(STROBE_START))
+                            en <= 1'b1;
                         if (next_cycle == 9'(RAMP_START))
                             rrst <= 1'b0;
 
                         // A low rrst marks the counting window, so the
                         // first high cmp after the release ends the count.
+                        // The strobes stop with the capture, so cmp stays high
+                        // until the next conversion's first strobe clears it.
                         if (next_cycle <= 9'(WINDOW_END) && !rrst && cmp) begin
                             code <= clamped;
                             rrst <= 1'b1;
+                            en   <= 1'b0;
                         end
 
                         if (next_cycle == 9'(LAST_CYCLE)) begin
-                            rsel  <= 1'b0;
                             en    <= 1'b0;
                             rrst  <= 1'b1;
                             ready <= 1'b1;

@@ -7,6 +7,7 @@ module ctrl_cosim (
 );
 
     logic pd;
+    logic rsel;
     logic rrst;
 
     ctrl control (
@@ -17,7 +18,7 @@ module ctrl_cosim (
         .pd    (pd),
         .smp   (outputs[13]),
         .az    (outputs[12]),
-        .rsel  (outputs[11]),
+        .rsel  (rsel),
         .en    (outputs[10]),
         .rrst  (rrst),
         .ready (outputs[8]),
@@ -25,9 +26,10 @@ module ctrl_cosim (
     );
 
     // d_cosim holds every output low until its first step, which the
-    // operating point sees. pd and rrst reset high, so they leave here
+    // operating point sees. pd, rsel and rrst reset high, so they leave here
     // inverted and the netlist inverts them back.
     assign outputs[14] = ~pd;
+    assign outputs[11] = ~rsel;
     assign outputs[9]  = ~rrst;
 
 endmodule

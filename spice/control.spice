@@ -10,11 +10,11 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(cmp vss)]
 
 * Sequencer
 * The first node of each vector is the top bit of the module's vector port.
-* pd and rrst arrive inverted so that the operating point, taken while
+* pd, rsel and rrst arrive inverted so that the operating point, taken while
 * d_cosim still holds its outputs low, sees the reset state.
 * The output delay is a flip-flop's clock to output, not the 1 ns default.
 alogic [clk_d rst_n_d start_d cmp_d]
-+ [~pd_d smp_d az_d rsel_d en_d ~rrst_d ready_d
++ [~pd_d smp_d az_d ~rsel_d en_d ~rrst_d ready_d
 + data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d] control_logic
 .model control_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=200p
 
