@@ -23,8 +23,8 @@ RESET_CYCLES = 3
 CELLS = ["bias", "ramp", "sampler", "comparator"]
 
 # CPU seconds a simulated clock cycle, for the expected run times shown while decks run
-SECONDS_PER_CYCLE = 1.0
-MAX_STEP = "0.1n"
+SECONDS_PER_CYCLE = 0.7
+MAX_STEP = "1n"  # the same codes and figures as at 0.1n (README, CI time)
 
 planned_cycles = {}
 

@@ -48,7 +48,7 @@ Rtd td xdut.ind {rbias}
 
 .control
 save v(bp) v(cmp) v(xdut.ins) v(xdut.ind) v(xdut.o3p) v(xdut.o3n)
-tran 0.1n $&tend
+tran 1n $&tend
 meas tran sampled find v(bp) at=$&taz
 meas tran vaz find v(xdut.ind) at=$&taz
 meas tran tripped when v(cmp)=$&half rise=1 from=$&tfrom

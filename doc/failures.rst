@@ -93,3 +93,42 @@ tails off in power-down and the T-switches open, the top plates were held by not
 junction leakage, a few fA at -40 C. The T-switches are now closed while ``pd`` is high as well, so
 the plates sit at the preamplifier outputs (at vdd, since no tail current flows). The auto-zero
 phase pulls them down to the auto-zero level well inside its 24 cycles.
+
+Floating bottom plate
+---------------------
+``bp`` was driven by nothing in power-down, during wake and for the cycle between ``smp`` falling and
+``rsel`` rising. At full-scale input the input gate's channel charge and its middle node landed on
+the floating plate when ``smp`` fell, and the plate rose 443.7 mV above its sampled level before the
+ramp release (bench bottom_plate, typical, schematic, on the logic and sampler as they were). The held
+top plate followed it upward.
+
+The ramp gate now holds the plate on the reset ramp whenever the input gate is off, which includes
+power-down and wake, and the operating point converges with no nodeset on ``bp``. A first try moved
+``rsel`` up one cycle ahead of ``smp`` in the logic. The two gates then conducted together for a
+whole cycle, the input charged the ramp node to 242 mV through them, and the reset switch had only
+brought it back to 12.9 mV by the release, an input-dependent start of the ramp (about 3.7 LSB at
+full scale, typical, schematic). Both signals now change on the same edge and the sampler makes
+before it breaks: its input gate turns off only once the ramp gate's NMOS gate is high. The plate's
+own charge then lifts the 10 pF ramp node by about 19 mV, and the reset switch clears that to within
+0.14 mV of its resting level by the release. The rise is now 0.014 mV at typical, 0.051 mV at
+slow_cold and -0.023 mV at fast_hot (bench bottom_plate, schematic).
+
+Operating point messages in the conversion logs
+-----------------------------------------------
+Every conversion log holds "Too many iterations without convergence" at the first ``stop when``.
+The operating point's direct Newton solve runs out of its 1000 iterations (itl1), as it has since
+the logic joined the loop (see "Operating point with the logic in the loop" above), and ngspice's
+dynamic gmin stepping then completes it, which the log notes as "Dynamic gmin stepping completed".
+The message is the failed first attempt's, kept by ngspice and printed when the first ``stop when``
+pauses the transient, so the 50% run, which never pauses, does not print it. The operating point
+itself is a converged DC solution with ``pd`` high and the SR latch reset (the 10% log of bench
+converter, typical, schematic). What would matter is the step after gmin and
+source stepping, a transient operating point, which ngspice only notes as "Transient op started";
+the conversion benches now fail on that note.
+
+At fast_hot the same logs also hold the kit's rsil warning "V(i1,c) voltage is greater than
+specified by vmax", three times for each load resistor. It comes from the resistor model's check of
+a terminal against its body and appears only among the operating point's lines, ahead of "Initial
+Transient Solution", while the Newton iterations move nodes far outside the rails, and never during
+the transient. In the converged operating point every load sits between vss and vdd, so we leave it
+as a note of the solver's path rather than of the circuit.
