@@ -2,7 +2,7 @@
 CONFIG = signoff/agave_ramp.toml
 PYTHON ?= python3
 
-.PHONY: all setup conversion test pytest signoff pending
+.PHONY: all setup conversion test pytest signoff pending rules
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -12,6 +12,10 @@ setup:
 # One conversion at the typical corner, its codes printed
 conversion: setup rtl
 	signoff sim $(CONFIG) converter --corner typical
+
+# The project's own LU.b and wide-metal spacing check on the comparator layout
+rules:
+	$(PYTHON) layout/rules.py build/gds/comparator.gds comparator
 
 pytest:
 	$(PYTHON) -m pytest -q tests
