@@ -54,7 +54,7 @@ and the bench or row that now covers it.
      - serious
      - Each source unit is a 1 um by 8 um PMOS under a 4 um by 2 um one with the same gate, and a
        one-shot wake boost adds two sink units for about 300 ns after ``pd`` falls.
-     - Row ramp_current_change (bench ramp) at slow_cold; ``pbias_error_mv`` in bench wakeup.
+     - Row ramp_current_change (bench ramp) at every corner; ``pbias_error_mv`` in bench wakeup.
    * - 6
      - Three full conversions per converter job and long wake runs would take CI past its time limit.
      - serious

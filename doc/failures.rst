@@ -15,13 +15,24 @@ pbias too slow after power-down
 -------------------------------
 The 10 uA pbias branch alone left the ramp current about 10% low at ramp start, 1.375 us after
 ``pd`` fell, because pbias carries the gates of 577 long source units. A one-shot built from
-transistors now switches two more sink units onto the branch for 300 to 380 ns. The current is then
-within 0.009% at slow_cold and 0.075% at fast_hot (wake transients of bias, reference and ramp).
+transistors now switches two more sink units onto the branch for a few hundred nanoseconds (see
+Wake boost length). The current is then within 0.014% at slow_cold and 0.082% at fast_hot (bench
+bias_wake, schematic).
 
 pbias sink off by up to 18%
 ---------------------------
 The bare sink unit that feeds the pbias diode sat at the diode voltage and ran 6 to 18% above
-10 uA over the corners. A cascode on the sink brings it to 1 to 6.5%.
+10 uA over the corners. A cascode on the sink brought it to 1 to 6.5%, because the cascode's gate
+came from a stack fed by a loose 2 to 4.5 uA, so the sink's Vds still missed the diode's. A copy of
+the cascode now sits, diode connected, between ``iref`` and the nbias diode, and the sink's cascode
+takes its gate from ``iref``. Both carry the same current, so the sink's drain sits at nbias and the
+sink is within -0.16 to +0.64% of the diode's current at every corner and crossing (operating point
+of bias and bench reference, schematic). The rest is the cascode's DIBL at fast_hot, where the two
+copies see 0.13 V and 0.7 V across them.
+
+The ``iref`` pin now sits one cascode Vgs higher, 0.76 V at slow_cold against 0.44 V before, and the
+bench reference's PMOS mirror delivers 9.80 uA there instead of 10.03 uA. A reference that drives the
+pin must keep its accuracy up to 0.32 V below vdd.
 
 Wide PMOS fingers in the sampler
 --------------------------------
@@ -93,3 +104,172 @@ tails off in power-down and the T-switches open, the top plates were held by not
 junction leakage, a few fA at -40 C. The T-switches are now closed while ``pd`` is high as well, so
 the plates sit at the preamplifier outputs (at vdd, since no tail current flows). The auto-zero
 phase pulls them down to the auto-zero level well inside its 24 cycles.
+
+Trim centred on the current
+---------------------------
+The converter's codes at trim code 8 in the last CI run before this change (schematic) put the gain
+at -0.4% at typical, -11.5% at slow_cold and +14% at fast_hot against 3 mV a code. With code 0 at
+42/50 and code 15 at 57/50 of code 8, code 0 moved the 50% code by about +19% at typical and code 15
+by about -12%, and at slow_cold code 15 reached only +0.9%, inside the 2% margin. The trim was
+centred on the current at code 8, while the gain also moves with the capacitor corner (0.9x to
+1.1x), the sink error above and the ramp's own load (sampler and comparator add about 1.8% to the
+10 pF). With the sink fixed, the base is now 40 units and the pbias diode 472 units, so code 7
+gives 96 mV/us at typical and every code moves the slope by 2.13% of code 7. The slopes against
+96 mV/us (bench ramp, schematic, ramp loaded by sampler and comparator) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 8
+     - Code 15
+   * - typical
+     - -14.9%
+     - +2.1%
+     - +17.0%
+   * - slow_cold
+     - -24.6%
+     - -9.5%
+     - +3.6%
+   * - fast_hot
+     - -2.8%
+     - +16.2%
+     - +32.9%
+   * - ss, -40 C, 1.32 V
+     - -22.9%
+     - -7.4%
+     - +6.0%
+   * - ss, 105 C, 1.08 V
+     - -22.7%
+     - -7.4%
+     - +5.9%
+   * - ff, 105 C, 1.08 V
+     - -4.2%
+     - +14.6%
+     - +31.1%
+   * - ff, -40 C, 1.32 V
+     - -4.4%
+     - +14.7%
+     - +31.3%
+   * - ss, bcs passives, -40 C, 1.08 V
+     - -8.3%
+     - +10.0%
+     - +26.0%
+   * - ff, wcs passives, 105 C, 1.32 V
+     - -20.0%
+     - -4.3%
+     - +9.4%
+
+Code 0 reaches fast_hot with 0.8% to spare beyond the 2% margin, and code 15 reaches slow_cold with
+1.6% to spare. The rows trim_reach_low, trim_reach_high and trim_step hold this at the three corners.
+
+Ramp bend judged at slow_cold only
+----------------------------------
+The source current change from 0 to 0.85 V was judged at slow_cold alone, where it reads 0.16%. It
+reads 0.69% at fast_hot and 0.78% at ff, 105 C and 1.08 V (bench ramp, schematic). The reset
+switch's leakage at 0.85 V (0.58 nA) is 0.06% of the source current, and the rest comes from the
+source array and the junctions on the output at 105 C. Both are inside the 1% row, which now runs at every corner.
+
+Ramp reset below ground and above zero
+--------------------------------------
+At every release the middle node of the two stacked reset devices fell to -0.33 V at typical and
+-0.40 V at ss, -40 C and 1.32 V, because the lower device's channel charge landed on a node with
+only junctions on it. A 96 fF MIM capacitor on that node now holds it to -14 mV at typical and -19 mV
+at worst (bench ramp, schematic).
+
+While reset, the ramp source keeps running into the switch, so the ramp rests at the source
+current times the switch's 1.8 kOhm. Widening the switch would raise its leakage at fast_hot, which
+bends the ramp. Steering the source current away during reset was not tried, because the
+self-cascode middle nodes would then have to recover after the release and the ramp would start
+late by an amount that depends on the corner. The offset stays and is part of the zero-scale error. Bench ramp prints the resting level (``reset_level_mv``) and the intercept of
+the ramp's straight line at the release (``ramp_intercept_mv``), both at code 8 on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Resting level
+     - Intercept
+   * - typical
+     - 1.87 mV
+     - 1.76 mV
+   * - slow_cold
+     - 2.22 mV
+     - 2.13 mV
+   * - fast_hot
+     - 2.01 mV
+     - 1.92 mV
+   * - ss, -40 C, 1.32 V
+     - 1.53 mV
+     - 1.41 mV
+   * - ss, 105 C, 1.08 V
+     - 2.72 mV
+     - 2.66 mV
+   * - ff, 105 C, 1.08 V
+     - 2.45 mV
+     - 2.39 mV
+   * - ff, -40 C, 1.32 V
+     - 1.51 mV
+     - 1.34 mV
+   * - ss, bcs passives, -40 C, 1.08 V
+     - 2.23 mV
+     - 2.11 mV
+   * - ff, wcs passives, 105 C, 1.32 V
+     - 1.99 mV
+     - 1.92 mV
+
+An input below the intercept meets a ramp that starts above it, so it reads code 0, and the whole
+transfer is offset by the intercept, 0.45 to 0.89 LSB.
+
+Wake boost length
+-----------------
+The boost was written down as lasting 300 to 380 ns after ``pd`` falls. That held at the three
+corners on the bias as it was (297, 336 and 381 ns at fast_hot, typical and slow_cold), but the MIM
+timing capacitor follows the passive corner while the pbias load does not. With the sink change
+above the boost spanned 282 ns (ff, 105 C, 1.08 V) to 479 ns (ss, -40 C, 1.32 V) over the crossings,
+and at ff with wcs passives, 105 C and 1.32 V it overshot and left the ramp current 0.17% high
+1.375 us after ``pd`` fell (0.16% before the sink change), against the 0.1% budget. These figures
+come from wake transients of bias, bench reference and ramp without the comparator's load on nbias.
+
+An NMOS gate as the timing capacitor brought every corner inside 0.085% but drew 0.31 uA through its
+oxide in power-down at fast_hot, where the node sits at vdd (power-down supply 1.33 uA against
+1.02 uA). The capacitor is now 68 um2 of PMOS gate, which draws 31 nA there. Bench bias_wake
+(schematic, comparator on nbias) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Boost
+     - Ramp current at ramp start
+   * - typical
+     - 343 ns
+     - +0.010%
+   * - slow_cold
+     - 369 ns
+     - -0.014%
+   * - fast_hot
+     - 321 ns
+     - +0.082%
+   * - ss, -40 C, 1.32 V
+     - 410 ns
+     - +0.011%
+   * - ss, 105 C, 1.08 V
+     - 326 ns
+     - -0.098%
+   * - ff, 105 C, 1.08 V
+     - 286 ns
+     - +0.027%
+   * - ff, -40 C, 1.32 V
+     - 351 ns
+     - +0.014%
+   * - ss, bcs passives, -40 C, 1.08 V
+     - 354 ns
+     - -0.012%
+   * - ff, wcs passives, 105 C, 1.32 V
+     - 330 ns
+     - +0.087%
+
+The margin is thin at ss, 105 C, 1.08 V, where the boost ends too early, and at the fast corners,
+where it overshoots. Row pbias_wake holds the 0.1% at the three corners.

@@ -2,16 +2,16 @@
 
 .subckt ramp vdd vss pbias rrst trim0 trim1 trim2 trim3 out
 
-* Every source unit is a self-cascode pair (1u/8u under 4u/2u, about 19.5 nA). From
+* Every source unit is a self-cascode pair (1u/8u under 4u/2u, about 21 nA). From
 * 0 to 0.85 V out at slow_cold a plain 8 um device changes its current by about 2% and
 * the pair by 0.15% (schematic DC sweeps), within the 0.23 V of headroom left at the top.
 
-* base segment, 42 units
-XMB0 nb0 pbias vdd vdd sg13_lv_pmos w=1u l=8u m=42 $ 84% of code 8
-XMB1 out pbias nb0 vdd sg13_lv_pmos w=4u l=2u m=42
+* base segment, 40 units
+XMB0 nb0 pbias vdd vdd sg13_lv_pmos w=1u l=8u m=40 $ code 0 is 40/47 of nominal, enough for fast_hot
+XMB1 out pbias nb0 vdd sg13_lv_pmos w=4u l=2u m=40
 
 * trim segments, 1 2 4 8 units
-XMS0A n0 g0 vdd vdd sg13_lv_pmos w=1u l=8u m=1 $ 2% step
+XMS0A n0 g0 vdd vdd sg13_lv_pmos w=1u l=8u m=1 $ 2.1% step
 XMS0B out g0 n0 vdd sg13_lv_pmos w=4u l=2u m=1
 XMS1A n1 g1 vdd vdd sg13_lv_pmos w=1u l=8u m=2
 XMS1B out g1 n1 vdd sg13_lv_pmos w=4u l=2u m=2
@@ -64,6 +64,9 @@ XMR2P rrstb rrstn vdd vdd sg13_lv_pmos w=1u l=0.13u
 * in this kit (about 20 nA/um at L = 0.5 um, 3 nA/um at 0.13 um, fast_hot schematic).
 XMRS1 out rrstb reset vss sg13_lv_nmos w=0.8u l=0.13u
 XMRS2 reset rrstb vss vss sg13_lv_nmos w=0.8u l=0.13u
+* The middle node carries only junctions, so the channel charge of the lower device pulled
+* it to about -0.35 V at every release. The capacitor holds it near ground.
+XCRM reset vss cap_cmim w=8u l=8u $ about 96 fF
 
 * integrating capacitor, 8 x 1.25 pF
 XC1 out vss cap_cmim w=28.86u l=28.86u
