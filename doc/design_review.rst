@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by working concrete cases through it by hand
 at the worst corners. A second reading of the plan and the specification added two cases (9 and 10).
+A review of the plan's changes after the first cut added cases 11 to 13, and simulations of the first
+cut on transistors added cases 14 to 20.
 Each case below failed in the plan as it stood. The table gives the fix that went into the design
 and the bench or row that now covers it.
 
@@ -87,3 +89,80 @@ and the bench or row that now covers it.
      - The model is to add the ramp gate's conductance and the charge drawn through Cs, measured against
        input voltage in short block decks at each corner, before computing INL.
      - Not built yet: the model stands in signoff/pending with this rule in its reason.
+   * - 11
+     - At full-scale input the bottom plate floated from ``smp`` falling to ``rsel`` rising, and in
+       power-down and wake. The input gate's channel charge and its middle node lifted it by 0.44 V
+       before the ramp release, and the held top plate followed it upward.
+     - major
+     - The ramp gate holds the plate whenever the input gate is off, including power-down and wake.
+       ``smp`` and ``rsel`` change on the same edge, and the sampler turns its input gate off only once
+       the ramp gate's NMOS gate is high (make before break), so the charge lands on the ramp node,
+       which the reset switch clears before the release. No nodeset on ``bp`` is needed.
+     - Row bottom_plate_rise (bench bottom_plate) at every corner: 443.7 mV at typical on the logic
+       and sampler as they were, 0.011, 0.051 and -0.009 mV at typical, slow_cold and fast_hot after.
+   * - 12
+     - Trim reach: code 8 gave a slope about 17.5% high at fast_hot and 11% low at slow_cold, and the
+       pbias sink ran 6.5% high at fast_hot, so codes 0 and 15 could not reach both ends.
+     - major
+     - The sink's cascode takes its gate from a diode-connected copy above the nbias diode, so the sink
+       sees the diode's own Vds. The nominal slope falls near code 7, in steps of 2.13%.
+     - Rows trim_reach_low, trim_reach_high and trim_step (bench ramp) at every corner.
+   * - 13
+     - CI on a 2-core machine: the offset bench's two transients per sample and the converter's nine
+       conversions came to about four fifths of 174 CPU-minutes.
+     - major
+     - The offset before auto-zero comes from a DC sweep of the preamplifier chain in each sample. Every
+       transient bench steps at 1 ns at most, which changed no code and moved no figure by more than a
+       tenth of its margin against 0.1 ns.
+     - The CPU-minutes of the whole CI run and the step comparison, in the README.
+   * - 14
+     - Bench stale_cmp could not fail: ``pd`` cleared the high ``cmp`` forced at the operating point
+       0.2 ns into the run.
+     - serious
+     - The strobes now stop with the capture, so each conversion that follows another with ``start``
+       held begins with ``cmp`` high. The bench runs two such 10% conversions and compares the codes.
+     - Rows stale_cmp_code and stale_cmp_present (``cmp`` high before the second conversion's first
+       strobe). With the first strobe one cycle after the release (``en`` at cycle 29, a copy of
+       rtl/ctrl.sv) the second code read 0 and code_change -24 at typical. With it on the release
+       cycle (cycle 28) the code was unchanged, because the logic first reads ``cmp`` at cycle 29 and
+       that strobe falls half a cycle earlier.
+   * - 15
+     - ramp_current_change was judged at slow_cold only, while the source current bends most at
+       105 C.
+     - minor
+     - The row runs at every corner (0.104, 0.159 and 0.694% at typical, slow_cold and fast_hot).
+     - Row ramp_current_change.
+   * - 16
+     - The conversion logs held "Too many iterations without convergence" and, at fast_hot, the rsil
+       model's vmax warning.
+     - minor
+     - Both come from the operating point's solution path, which completes by gmin stepping (Design
+       failures, Operating point messages in the conversion logs). A transient operating point would
+       be harmful, and the conversion benches now fail on it.
+     - Benches converter, wakeup, stale_cmp and bottom_plate.
+   * - 17
+     - Comments that disagreed with simulation: the plate-side T-switch's Vsg in hold, the sampler's
+       divider "near vdd/2" (it sits at 0.37 to 0.52 V) and the bias boost's length.
+     - minor
+     - Comments corrected from bench runs (droop, sampler_leak and bias_wake).
+     - Benches droop, sampler_leak and bias_wake.
+   * - 18
+     - The gate and switch currents in the droop diagnosis came from a deck outside the repository.
+     - minor
+     - The deck is bench droop_currents, run by ``make droop-currents``.
+     - ``make droop-currents``.
+   * - 19
+     - The ramp reset switch's middle node fell to -0.35 V at every release, and the ramp rests about
+       2 mV above ground while reset, so inputs below it read code 0.
+     - minor
+     - A 96 fF capacitor holds the middle node to -15 mV. The resting level stays (the source current
+       through the switch) and is reported as the zero-scale error.
+     - Bench ramp prints reset_level_mv, reset_node_min_mv and ramp_intercept_mv.
+   * - 20
+     - ``make conversion`` ran for six minutes with no output and then failed, because the converter
+       prints no model figure yet.
+     - minor
+     - It runs the converter through benches/diagnostics.toml, a configuration without rows for runs
+       outside CI, shows each run as it starts and ends with its expected time, and fails only when a
+       simulation fails.
+     - ``make conversion``.
