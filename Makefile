@@ -35,15 +35,15 @@ rules: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first one fails.
 signoff: rtl layout
-	signoff run $(CONFIG)
-	signoff run signoff/comparator.toml
+	signoff run $(CONFIG); first=$$?; signoff run signoff/comparator.toml; exit $$(( first || $$? ))
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: setup rtl layout pytest pending signoff
+test: setup rtl layout rules pytest pending signoff
 
 # rtl begin
 RTL_SOURCES = rtl/ctrl.sv rtl/ctrl_cosim.sv

@@ -7,6 +7,9 @@
 .include spice/comparator.spice
 .include benches/reference.spice
 
+* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
+.option klu
+
 .param tstep=300n edge=1n vstep=10m vstart=0.384
 
 * supply and reference

@@ -4,6 +4,9 @@ bias wake: boost length and ramp current at ramp start after power-down
 .include spice/comparator.spice
 .include benches/reference.spice
 
+* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
+.option klu
+
 vsup vdd 0 {vdd}
 
 * pd falls at 200 ns, the ramp is held at 0.4 V at trim code 8

@@ -98,6 +98,9 @@ def deck(settings, name, vin, stop, trim=8, lines=(), saves=(), measures=(), sta
 .include "{control_copy(folder)}"
 .include "{ROOT / 'spice' / 'adc.spice'}"
 .include "{ROOT / 'benches' / 'reference.spice'}"
+
+* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
+.option klu
 .param tck={PERIOD} edge=100p
 
 * supply and reference

@@ -4,6 +4,9 @@
 .include spice/comparator.spice
 .include benches/reference.spice
 
+* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
+.option klu
+
 .param tck=31.25n edge=100p
 .param v0=0.7 span=1m thold={2*tck} taz={40*tck} tstep={42*tck} tramp={128*tck}
 .param tback={tstep+thold} tend={tback+tramp+4*tck}

@@ -6,6 +6,9 @@
 .include spice/comparator.spice
 .include spice/control.spice
 .include benches/reference.spice
+
+* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
+.option klu
 .param tck=31.25n edge=100p tstop={110*tck}
 .csparam half={vdd/2}
 

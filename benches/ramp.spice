@@ -5,6 +5,9 @@ ramp block: source current against output voltage, trim, slope and reset
 .include spice/comparator.spice
 .include benches/reference.spice
 
+* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
+.option klu
+
 vsup vdd 0 {vdd}
 
 * held outputs, code 8 for the bend and code 15 for the trim segments
