@@ -107,10 +107,29 @@ Simulating the extracted comparator
 
 Magic extracts the body of every rsil segment as a floating node, which signoff ties to ground
 through 1e15 Ohm. With its default Sparse 1.3 solver ngspice factors the resulting matrix about 30
-times slower than the schematic's, so the transient decks that hold the comparator ask for KLU with
-``.option klu``. The noise deck must stay on Sparse 1.3, because KLU breaks ``.noise``. These
-floating bodies also hold most of the wiring capacitance that signoff reports (about 1.3 pF of the
-total), but it loads no circuit node.
+times slower than the schematic's, so every transient deck that holds the comparator asks for KLU
+with ``.option klu`` (benches/conversion.py writes it into the conversion decks). The noise deck must
+stay on Sparse 1.3, because KLU breaks ``.noise``.
+
+.. list-table:: CPU time of one run at typical, no mismatch, user seconds
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench
+     - Schematic, Sparse
+     - Schematic, KLU
+     - Extracted, Sparse
+     - Extracted, KLU
+   * - offset
+     - 29
+     - 28
+     - 153
+     - 43
+   * - bottom_plate
+     -
+     -
+     - 112
+     - 38
 
 The loads are drawn as the kit's rsil PCell with serial segments, not as one bent resistor. LVS
 merges each string back into the schematic's single device, and the extracted netlist simulates every
