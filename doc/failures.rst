@@ -348,3 +348,13 @@ Removing the couplings of ins and ind in a copy of the netlist gave 0.03 mV. The
 row is now drawn mirrored, the two top plates share one track between vss shields in the switch
 channel and have vss shields in the pair channels, and mirror-paired spines sit at mirror-image
 places. The couplings into ins and ind now agree within 0.03 fF for every switching net.
+
+Latch drawn as a copy
+---------------------
+With the front end mirrored the extracted comparator still read 0.31 mV after auto-zero at typical
+with no mismatch (bench offset, 0.10 mV on the schematic). Grounding every coupling capacitor in a
+copy of the netlist gave 0.01 mV, and dropping only the couplings of the latch, clock gate and driver
+nets gave 0.10 mV. The StrongARM core sat among the logic with its two halves drawn alike, so the
+strobe and the logic wires loaded outp, outn, dp and dn unequally. The core now has its own two rows,
+drawn in mirror image with the tail split in two halves, and the strobe track runs between outp and
+outn. The same run then reads -0.07 mV, which is within one strobe step (0.0625 mV) of the schematic.

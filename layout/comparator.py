@@ -110,6 +110,28 @@ ROWS = [
         load("Ro1n", "vdd", "o1n", 125, 10), load("Ro1p", "vdd", "o1p", 125, 10),
         load("Ro2p", "vdd", "o2p", 125, 20), load("Ro3p", "vdd", "o3p", 125, 20),
     ]),
+    # StrongARM core, its right half drawn as the mirror image of the left
+    ("latch_n", [
+        PTAP,
+        mos("Minn", "nmos", "xlatch_dn", "o3n", "xlatch_tail", 2, 0.25),
+        mos("Mnn", "nmos", "xlatch_outn", "xlatch_outp", "xlatch_dn", 1, 0.13),
+        mos("Mtail", "nmos", "xlatch_tail", "strobe", "vss", 1, 0.13),
+        mos("Mtail", "nmos", "xlatch_tail", "strobe", "vss", 1, 0.13),
+        mos("Mnp", "nmos", "xlatch_outp", "xlatch_outn", "xlatch_dp", 1, 0.13),
+        mos("Minp", "nmos", "xlatch_dp", "o3p", "xlatch_tail", 2, 0.25),
+        PTAP,
+    ]),
+    ("latch_p", [
+        NTAP,
+        mos("Mrdn", "pmos", "xlatch_dn", "strobe", "vdd", 0.5, 0.13),
+        mos("Mrn", "pmos", "xlatch_outn", "strobe", "vdd", 0.5, 0.13),
+        mos("Mpn", "pmos", "xlatch_outn", "xlatch_outp", "vdd", 1, 0.13),
+        NTAP,
+        mos("Mpp", "pmos", "xlatch_outp", "xlatch_outn", "vdd", 1, 0.13),
+        mos("Mrp", "pmos", "xlatch_outp", "strobe", "vdd", 0.5, 0.13),
+        mos("Mrdp", "pmos", "xlatch_dp", "strobe", "vdd", 0.5, 0.13),
+        NTAP,
+    ]),
     ("logic_n", [
         # input drivers
         PTAP,
@@ -134,13 +156,7 @@ ROWS = [
         mos("Mga4", "nmos", "ga1", "enl", "vss", 1, 0.13),
         mos("Mgb1", "nmos", "strobe", "stb_b", "vss", 1, 0.13),
         PTAP,
-        # latch
-        mos("Mtail", "nmos", "xlatch_tail", "strobe", "vss", 2, 0.13),
-        mos("Minp", "nmos", "xlatch_dp", "o3p", "xlatch_tail", 2, 0.25),
-        mos("Minn", "nmos", "xlatch_dn", "o3n", "xlatch_tail", 2, 0.25),
-        mos("Mnp", "nmos", "xlatch_outp", "xlatch_outn", "xlatch_dp", 1, 0.13),
-        mos("Mnn", "nmos", "xlatch_outn", "xlatch_outp", "xlatch_dn", 1, 0.13),
-        PTAP,
+        # SR latch and output buffer
         mos("Ms3", "nmos", "xlatch_qi", "xlatch_outp", "xlatch_s1", 0.5, 0.13),
         mos("Ms4", "nmos", "xlatch_s1", "xlatch_qbi", "vss", 0.5, 0.13),
         mos("Mr4", "nmos", "xlatch_qbi", "xlatch_outn", "xlatch_r1", 0.75, 0.13),
@@ -173,13 +189,6 @@ ROWS = [
         mos("Mga2", "pmos", "stb_b", "enl", "vdd", 1, 0.13),
         mos("Mgb2", "pmos", "strobe", "stb_b", "vdd", 2, 0.13),
         NTAP,
-        mos("Mpp", "pmos", "xlatch_outp", "xlatch_outn", "vdd", 1, 0.13),
-        mos("Mpn", "pmos", "xlatch_outn", "xlatch_outp", "vdd", 1, 0.13),
-        mos("Mrp", "pmos", "xlatch_outp", "strobe", "vdd", 0.5, 0.13),
-        mos("Mrn", "pmos", "xlatch_outn", "strobe", "vdd", 0.5, 0.13),
-        mos("Mrdp", "pmos", "xlatch_dp", "strobe", "vdd", 0.5, 0.13),
-        mos("Mrdn", "pmos", "xlatch_dn", "strobe", "vdd", 0.5, 0.13),
-        NTAP,
         mos("Ms1", "pmos", "xlatch_qi", "xlatch_outp", "vdd", 0.5, 0.13),
         mos("Ms2", "pmos", "xlatch_qi", "xlatch_qbi", "vdd", 0.5, 0.13),
         mos("Mr1", "pmos", "xlatch_qbi", "xlatch_outn", "vdd", 0.5, 0.13),
@@ -193,14 +202,16 @@ ROWS = [
 ]
 
 # nets whose wiring is drawn as mirror images, left net first
-MIRROR = {"ins": "ind", "ms": "md", "o1n": "o1p", "o2n": "o2p", "o3n": "o3p"}
+MIRROR = {"ins": "ind", "ms": "md", "o1n": "o1p", "o2n": "o2p", "o3n": "o3p",
+          "xlatch_dn": "xlatch_dp", "xlatch_outn": "xlatch_outp"}
 MIRROR_OF = {right: left for left, right in MIRROR.items()}
 SUPPLIES = ("vdd", "vss")
 
 # Track order in a channel, lowest first. Each stage's outputs stay apart from the next stage's, since
 # o3n moves in phase with o1n at a gain of about 60 and a few fF between them would close a loop.
 RANK = {"ins": 0, "ind": 0, "ms": 1, "md": 1, "o1n": 2, "o1p": 2, "tail1": 3, "tail2": 3, "vss": 4,
-        "o2n": 5, "o2p": 5, "tail3": 6, "vdd": 7, "o3n": 8, "o3p": 8}
+        "o2n": 5, "o2p": 5, "tail3": 6, "vdd": 7, "o3n": 8, "o3p": 8, "xlatch_dn": 9, "xlatch_dp": 9,
+        "xlatch_outn": 10, "strobe": 11, "xlatch_outp": 12}
 
 PORTS = ["vdd", "vss", "bp", "nbias", "pd", "az", "en", "clk", "cmp"]
 PROBED = ["ins", "ind", "o1p", "o1n", "o3p", "o3n", "xlatch_qi", "xlatch_qbi"]
@@ -357,7 +368,7 @@ for name, devices in ROWS:
             slots.append([net, partner])
         elif net not in MIRROR.values() or MIRROR_OF[net] not in extent or not extent[MIRROR_OF[net]][1] < 0 < extent[net][0]:
             slots.append([net])
-    slots[shielded:] = sorted(slots[shielded:], key=lambda slot: RANK.get(slot[0], 9))
+    slots[shielded:] = sorted(slots[shielded:], key=lambda slot: RANK.get(slot[0], 13))
     first = row_top + 1.0
     channels.append({net: first + TRACK_PITCH * n for n, slot in enumerate(slots) for net in slot})
     stubs += [(net, sx, sy, len(channels) - 1) for net, sx, sy in row_ends]
