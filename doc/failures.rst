@@ -357,4 +357,5 @@ copy of the netlist gave 0.01 mV, and dropping only the couplings of the latch, 
 nets gave 0.10 mV. The StrongARM core sat among the logic with its two halves drawn alike, so the
 strobe and the logic wires loaded outp, outn, dp and dn unequally. The core now has its own two rows,
 drawn in mirror image with the tail split in two halves, and the strobe track runs between outp and
-outn. The same run then reads -0.07 mV, which is within one strobe step (0.0625 mV) of the schematic.
+outn. The same run then reads -0.07 mV. The bench resolves 0.0625 mV, one strobe of its ramp, so
+the extracted and schematic figures now differ by between two and three steps.
