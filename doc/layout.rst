@@ -39,9 +39,11 @@ From the bottom up:
    * - Loads
      - Six rsil loads of 125 um segments in series (10 for the first stage, 20 for the others), each
        differential pair's two loads at mirror-image places, the first stage's in the middle.
+   * - StrongARM core, NMOS and PMOS
+     - The input pair, cross-coupled pair, precharge devices and the tail (split in two halves), in
+       mirror image with the n side on the left, more than 150 um above the first pair.
    * - Logic, NMOS and PMOS
-     - Input drivers, strobe clock gate, StrongARM latch and SR latch, at the top, more than 150 um
-       above the first pair.
+     - Input drivers, strobe clock gate, SR latch and output buffer.
 
 Every MOS finger is its own PCell instance with ng=1, so LVS sees the schematic's ng=4 devices as
 four parallel fingers and merges them. Dummies have gate, source and drain on vss, so LVS drops them.
@@ -63,6 +65,7 @@ each differential net see the same neighbours. On top of that:
 - The spines of ins and ind, ms and md, and each stage's two outputs are placed at mirror-image x
   positions. Two such spines stay at least 1.8 um apart, and vss runs up the axis between o1n and
   o1p.
+- In the StrongARM channels the strobe track runs between outp and outn.
 - Within a channel the tracks are ordered by stage. o3n moves in phase with o1n at a gain of about
   60, so a few fF between them would close a loop around the second and third stages.
 - Spines keep 1 um beside the rsil arrays (see Simulating the extracted comparator).
