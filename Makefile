@@ -23,7 +23,7 @@ conversion: setup rtl
 # temperature and passives, written to doc/crossings.rst
 crossings: setup rtl
 	@rm -rf build/crossings
-	signoff sim $(OUTSIDE) ramp sampler sampler_leak noise autozero_loop midscale \
+	signoff sim $(OUTSIDE) bias_wake ramp sampler sampler_leak noise autozero_loop midscale \
 		--corner $(CROSSINGS) --out build/crossings > build/crossings.txt 2>&1; \
 	status=$$?; cat build/crossings.txt; \
 	$(PYTHON) benches/crossings.py build/crossings.txt doc/crossings.rst; exit $$status

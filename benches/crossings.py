@@ -5,6 +5,7 @@ figure outside that limit is marked as missed. Lines that are not figures are li
 """
 
 import re
+import subprocess
 import sys
 import time
 import tomllib
@@ -23,6 +24,24 @@ def limits():
             if not spec.get("stretch") and ("min" in spec or "max" in spec):
                 found[spec["figure"]] = (spec.get("min"), spec.get("max"))
     return found
+
+
+def describe(corners):
+    """Process, supply, temperature and passives of each corner, from the configuration that ran them."""
+    table = {entry["name"]: entry for entry in tomllib.loads((ROOT / "benches" / "diagnostics.toml").read_text())["corner"]}
+    lines = []
+    for name in corners:
+        entry = table[name]
+        passives = entry.get("res", "typical")
+        lines.append(f"- {name}: {entry['process']}, {entry['vdd']} V, {entry['temp']} C, {passives} passives")
+    return lines
+
+
+def revision():
+    found = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True, text=True)
+    if found.returncode:
+        raise SystemExit(f"git describe failed: {found.stderr.strip()}")
+    return found.stdout.strip()
 
 
 def read(text):
@@ -58,10 +77,11 @@ def main(source, target):
     corners = sorted({corner for values in figures.values() for corner in values})
     bounds = limits()
     lines = ["Crossings", "=========", "",
-             f"Figures from `make crossings`, run on {time.strftime('%Y-%m-%d')} on the schematic (no extracted",
-             "layout), written by benches/crossings.py from what `signoff sim` printed. A limit is that of the",
-             "row which judges the figure in CI at the specification's corners; here it is only compared.", "",
-             ".. list-table::", "   :header-rows: 1", ""]
+             f"Figures from ``make crossings``, run on {time.strftime('%Y-%m-%d')} on revision {revision()}, on the",
+             "schematic (no extracted layout), written by benches/crossings.py from what ``signoff sim`` printed.",
+             "A limit is that of the row which judges the figure in CI at the specification's corners. Here it",
+             "is only compared, and a figure outside it is marked as missed. Trim code 8 throughout.", ""]
+    lines += describe(corners) + ["", ".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - Figure")
     lines.append("     - Limit")
     lines += [f"     - {corner}" for corner in corners]
