@@ -2,7 +2,7 @@
 CONFIG = signoff/agave_ramp.toml
 PYTHON ?= python3
 
-.PHONY: all setup conversion test pytest signoff pending
+.PHONY: all setup conversion droop-currents test pytest signoff pending
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -12,6 +12,10 @@ setup:
 # One conversion at the typical corner, its codes printed
 conversion: setup rtl
 	signoff sim $(CONFIG) converter --corner typical
+
+# Gate and T-switch currents on the held top plates, fast_hot (no row, not in CI)
+droop-currents:
+	signoff sim benches/diagnostics.toml droop_currents --corner fast_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests

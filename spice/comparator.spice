@@ -2,23 +2,28 @@
 .include preamp.spice
 .include latch.spice
 
-* Cs, Cd and their T-switches, shared with the auto-zero loop bench
-.subckt frontend vdd vss bp ins ind fbs fbd az_b azd_b
-* offset storage
+* Cs and Cd with their wire loads
+.subckt storage vdd vss bp ins ind
 XCs ins bp cap_cmim w=25.75u l=25.75u $ 1 pF, sets kT/C and the auto-zero loop's dominant pole
 XCd ind vss cap_cmim w=25.75u l=25.75u $ matched dummy on the other input
 XCwb bp vss cparasitic c=20f
 XCws ins vss cparasitic c=10f
 XCwd ind vss cparasitic c=10f
+.ends storage
 
-* auto-zero T-switches
+* auto-zero T-switch
 * PMOS only, because the held plates go below ground at full scale. The clamp keeps the plate-side device at Vsg of -0.35 V or less.
-XMsa1 fbs az_b ms vdd sg13_lv_pmos w=0.5u l=1u
-XMsb1 ms az_b ins vdd sg13_lv_pmos w=0.5u l=1u $ narrow, so its leakage and charge stay small
-XMsc1 ms azd_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMsa2 fbd az_b md vdd sg13_lv_pmos w=0.5u l=1u
-XMsb2 md az_b ind vdd sg13_lv_pmos w=0.5u l=1u
-XMsc2 md azd_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+.subckt tswitch vdd vss fb plate sw_b clamp_b
+XMa fb sw_b mid vdd sg13_lv_pmos w=0.5u l=1u
+XMb mid sw_b plate vdd sg13_lv_pmos w=0.5u l=1u $ narrow, so its leakage and charge stay small
+XMc mid clamp_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends tswitch
+
+* Cs, Cd and their T-switches, shared with the auto-zero loop bench
+.subckt frontend vdd vss bp ins ind fbs fbd az_b azd_b
+Xstore vdd vss bp ins ind storage
+Xsws vdd vss fbs ins az_b azd_b tswitch
+Xswd vdd vss fbd ind az_b azd_b tswitch
 .ends frontend
 
 .subckt comparator vdd vss bp nbias pd az en clk cmp
