@@ -5,8 +5,8 @@
 .include benches/reference.spice
 
 .param tck=31.25n edge=100p
-.param v0=0.7 span=1m thold={2*tck} taz={40*tck} tstep={42*tck} tramp={128*tck}
-.param tback={tstep+thold} tend={tback+tramp+4*tck}
+.param v0=0.7 below=4m above=1m thold={2*tck} taz={40*tck} tstep={42*tck} tramp={320*tck}
+.param tback={tstep+thold} tend={tback+tramp-tck}
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -22,7 +22,10 @@ XCl cmp 0 cparasitic c=5f
 
 * input through a real source impedance
 * bottom plate 0.7 V down for thold, then a slow ramp through the trip point
-Vins vins 0 PWL(0 {v0} {tstep} {v0} {tstep+1n} 0 {tback} 0 {tback+1n} {v0-span} {tback+tramp} {v0+span})
+* The ramp starts 4 mV below v0 because gate current can pull the trip point that far down at
+* fast_hot. It rises 15.6 uV a cycle. The transient ends a cycle before the ramp's last corner,
+* where it stopped on a too-small step at fast_hot.
+Vins vins 0 PWL(0 {v0} {tstep} {v0} {tstep+1n} 0 {tback} 0 {tback+1n} {v0-below} {tback+tramp} {v0+above})
 Rins vins vin 1k
 
 * controls
@@ -36,7 +39,7 @@ Vaz azs 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd} {taz} {vdd} {taz+edge} 0)
 Raz azs az 100
 Ven ens 0 PWL(0 0 {taz+2*tck} 0 {taz+2*tck+edge} {vdd})
 Ren ens en 100
-.csparam tend={tend} taz={taz} tfrom={tback+tck} half={vdd/2}
+.csparam tend={tend} taz={taz} tfrom={tback+tck} tclip={tback+8*tck} half={vdd/2} tazpt={tstep-5n} tlow={tstep+4u}
 
 .control
 save v(bp) v(cmp)
@@ -46,17 +49,34 @@ meas tran tripped when v(cmp)=$&half rise=1 from=$&tfrom
 let tdec = tripped - 0.5n
 meas tran trip find v(bp) at=$&tdec
 let short = trip - sampled
+let clip_short = tripped lt tclip
 
 * the same after 8 us held low
 alterparam thold=8u
 reset
-save v(bp) v(cmp)
+save v(bp) v(cmp) v(xdut.ins) v(xdut.az_b) v(xdut.xfront.xsws.mid)
 tran 0.1n $&tend
+
+* plate-side T-switch device at the auto-zero point and with the bottom plate low
+* Its source is whichever of the plate and the clamped middle node is higher.
+let vtop = v(xdut.ins)
+let vmid = v(xdut.xfront.xsws.mid)
+let vsg = (vtop + vmid + abs(vtop - vmid))/2 - v(xdut.az_b)
+meas tran clamp_vsg_az_v find vsg at=$&tazpt
+meas tran clamp_vsg_low_v find vsg at=$&tlow
+meas tran clamp_mid_low_v find v(xdut.xfront.xsws.mid) at=$&tlow
 meas tran sampled find v(bp) at=$&taz
 meas tran tripped when v(cmp)=$&half rise=1 from=$&tfrom
 let tdec = tripped - 0.5n
 meas tran trip find v(bp) at=$&tdec
 let shift_mv = (trip - sampled - tran1.short)*1000
-print shift_mv
+
+* A trip in the ramp's first cycles means the trip point lay below the ramp, so no figure is printed.
+let clipped = tran1.clip_short + (tripped lt tclip)
+if clipped > 0
+  echo "trip point below the ramp start, shift not measured"
+else
+  print shift_mv
+end
 .endc
 .end
