@@ -16,7 +16,7 @@ rrsel rselsrc rsel 1k
 Xsampler vdd 0 vin ramp smp rsel bp sampler
 
 * next stage
-XCS bp top cap_cmim w=25.8u l=25.8u $ Cs, 1 pF
+XCS bp top cap_cmim w=36.5u l=36.5u $ Cs, 2 pF
 vtop topsrc 0 0.85
 rtop topsrc top 10k
 XCP bp 0 cparasitic c=0.3p

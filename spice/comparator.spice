@@ -4,15 +4,18 @@
 
 * Cs and Cd with their wire loads
 .subckt storage vdd vss bp ins ind
-XCs ins bp cap_cmim w=25.75u l=25.75u $ 1 pF, sets kT/C and the auto-zero loop's dominant pole
-XCd ind vss cap_cmim w=25.75u l=25.75u $ matched dummy on the other input
+XCs ins bp cap_cmim w=36.5u l=36.5u $ 2 pF halves the plate's drift from gate current in hold, and sets kT/C and the auto-zero loop's dominant pole
+XCd ind vss cap_cmim w=36.5u l=36.5u $ matched dummy on the other input
 XCwb bp vss cparasitic c=20f
 XCws ins vss cparasitic c=10f
 XCwd ind vss cparasitic c=10f
 .ends storage
 
 * auto-zero T-switch
-* PMOS only, because the held plates go below ground at full scale. The clamp keeps the plate-side device at Vsg of -0.35 V or less.
+* PMOS only, because the held plates go below ground at full scale. The clamp holds the middle node at vss,
+* so the plate-side device has the plate as its source and sits at Vsg = Vplate - vdd. That is only -0.29 V
+* at slow_cold and -0.39 V at fast_hot at the auto-zero point, and about -1 V with the bottom plate low
+* (droop bench, schematic).
 .subckt tswitch vdd vss fb plate sw_b clamp_b
 XMa fb sw_b mid vdd sg13_lv_pmos w=0.5u l=1u
 XMb mid sw_b plate vdd sg13_lv_pmos w=0.5u l=1u $ narrow, so its leakage and charge stay small
@@ -56,6 +59,7 @@ XMdl4 azd_b azm vdd vdd sg13_lv_pmos w=0.3u l=1u
 
 * preamplifiers
 Xpre1 vdd vss ins ind o1p o1n nbias preamp wpair=56u lpair=0.3u rl=1250u tails=4 $ WL of 16.8 um2 per device near IC of 1, 17.5 kOhm
+Xclamp1 vss o1p o1n swingclamp
 Xpre2 vdd vss o1p o1n o2p o2n nbias preamp wpair=28u lpair=0.3u rl=2500u tails=2 $ WL of 8.4 um2, 35 kOhm
 Xpre3 vdd vss o2p o2n o3p o3n nbias preamp wpair=28u lpair=0.3u rl=2500u tails=2
 

@@ -17,3 +17,13 @@ XRn vdd outn vss rsil w=0.5u l={rl}
 XCwp outp vss cparasitic c=10f
 XCwn outn vss cparasitic c=10f
 .ends preamp
+
+* output swing clamp of the first preamplifier
+* In hold the bottom plate can sit 0.7 V low for 8 us. Without the clamp the off input device's drain
+* rose to vdd and tunnelled 239 pA into its gate (droop_currents bench, fast_hot, schematic). The two
+* diodes hold the outputs within a threshold of each other, so the off drain stays near 1.11 V and the
+* on drain near 0.73 V. They carry nothing at the auto-zero point.
+.subckt swingclamp vss outp outn
+XMa outp outp outn vss sg13_lv_nmos w=6u l=0.13u $ 2 um left the off drain 40 mV higher, and wider adds load for little
+XMb outn outn outp vss sg13_lv_nmos w=6u l=0.13u
+.ends swingclamp
