@@ -69,21 +69,64 @@ command benches therefore run each conversion in its own ngspice process and fai
 
 Hold droop from gate tunnelling
 -------------------------------
-The droop bench reads -0.30 mV at typical and -1.04 mV at fast_hot against the 0.1 mV row. The
-T-switch leakage is not the cause: at fast_hot it is 15 pA into the Cs plate and 6 pA into the Cd
-plate, read from ammeters in series with the switches in a copy of the fast_hot droop deck. The
-first pair's thin-oxide gate current is. Ammeters in series with its gates in the same copy read
--244 pA out of the Cs-side gate and 93 pA into the Cd-side gate while the bottom plate is held low.
-A lone 56 um by 0.3 um device at ff, 1.32 V and 105 C, biased by DC sources, draws 23 pA into its
-gate at the auto-zero point (gate at drain), -259 pA when it is off with its gate at 0.28 V and its
-drain at vdd, and 114 pA when it is on with its drain pulled 0.35 V below its gate. The off device's
-gate-to-drain overlap current is the largest term; with its drain held at 0.5 V it falls to -9 pA.
+The droop bench read -0.30 mV at typical and -1.04 mV at fast_hot against the 0.1 mV row. The
+fast_hot figure was clipped: its ramp spanned only 1 mV, and the trip point lay below the ramp's
+start. With the ramp now starting 4 mV low, the same circuit reads -3.34 mV (droop, fast_hot,
+schematic), and a trip in the ramp's first cycles leaves the figure unprinted.
 
-Not fixed yet. The row allows about 16 pA of difference between the two gates on 1.3 pF over 8 us,
-which is less than the balanced gate current of the present pair at fast_hot. Holding the first
-pair's drains with a cascode removes the overlap term but leaves the balanced current that the off
-device loses; larger Cs and Cd and a smaller first-pair gate area divide what is left, at a cost in
-gain, offset and settling that has to be simulated at every corner.
+The T-switches are not the cause. The droop currents bench (``make droop-currents``) builds the
+front end and the first preamplifier from their subcircuits with 0 V ammeters between them, and
+averages the currents into each top plate over the 8 us hold. At fast_hot (schematic, before the
+fixes below) it reads:
+
+============================  ==========  ==========
+Current into the plate        Cs side     Cd side
+============================  ==========  ==========
+First-pair gate               +239 pA     -97 pA
+T-switch                      +15 pA      +6 pA
+============================  ==========  ==========
+
+The Cs-side device is off while the bottom plate is low, with its gate at 0.28 V and its drain at
+1.32 V, so its gate-to-drain overlap tunnels 239 pA onto the plate. The Cd-side device carries the
+whole tail with its gate at 0.92 V and its drain at 0.54 V and loses 97 pA through its gate. Both
+move the differential plate voltage the same way, 346 pA in all, which is 2.85 mV over the hold.
+
+Three changes were tried, each at fast_hot first.
+
+1. A cascode on the first pair's drains, gates at vdd. The droop bench still read -1.04 mV, but
+   that was the clipped bench. The droop currents bench over a 2 us hold (a scratch copy, fast_hot,
+   schematic) read 574 pA into the Cs-side gate against 240 pA without the cascode. The off
+   device's drain is then held by nothing but the cascode's leakage and creeps up to 1.29 V
+   during the hold, and its overlap capacitance carries that onto the plate. Not kept.
+2. Two diode-connected NMOS (6 um by 0.13 um) across the first preamplifier's outputs. They hold
+   the off drain near 1.11 V and the on drain near 0.73 V, and a scratch copy of the currents
+   bench with the clamp reads +118 pA and -15 pA at the gates (fast_hot, schematic). The droop
+   bench reads -1.34 mV at fast_hot and -0.17 mV at typical (schematic). A 2 um clamp left the off
+   drain at 1.15 V and the gates at +133 pA and -19 pA (same bench). Kept.
+3. Cs and Cd of 2 pF in place of 1 pF, with the clamp. The droop bench reads -0.73 mV at fast_hot
+   (schematic), -0.094 mV at typical and -0.014 mV at slow_cold. Kept.
+
+With both kept changes the other rows hold on the schematic:
+
+==============================================  ===========  ===========  ===========
+Row (bench)                                     typical      slow_cold    fast_hot
+==============================================  ===========  ===========  ===========
+Hold droop (droop)                              -0.094 mV    -0.014 mV    -0.73 mV
+Phase margin (autozero_loop)                    100.1 deg    104.1 deg    101.4 deg
+Input noise (noise)                             78.7 uV      66.9 uV      94.9 uV
+Offset after auto-zero, worst of 10 (offset)    0.84 mV      not run      1.10 mV
+Sampler settling error (sampler)                             -0.0003 mV
+==============================================  ===========  ===========  ===========
+
+All figures are from the schematic.
+
+The loop's crossover falls from 7.5 to 4.2 MHz with 2 pF (autozero_loop, every corner). With 1 pF the
+worst offset samples were -0.78 mV at typical and -0.97 mV at fast_hot in the CI run of 2026-12-25. The sampler bench's
+own copy of Cs is 2 pF as well.
+
+The row is still missed at fast_hot, by a factor of seven. What is left grows with the first
+pair's gate area and falls with the storage capacitance, and the on device's share depends on its
+Vgs more than on its drain.
 
 Floating top plates in power-down
 ---------------------------------
