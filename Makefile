@@ -4,7 +4,7 @@ OUTSIDE = benches/diagnostics.toml
 PYTHON ?= python3
 CROSSINGS = ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high
 
-.PHONY: all setup conversion crossings test pytest signoff pending rules
+.PHONY: all setup conversion crossings droop-currents test pytest signoff pending rules
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -31,6 +31,10 @@ crossings: setup rtl
 # The project's own LU.b and wide-metal spacing check on the comparator layout
 rules:
 	$(PYTHON) layout/rules.py build/gds/comparator.gds comparator
+
+# Gate and T-switch currents on the held top plates, fast_hot (no row, not in CI)
+droop-currents:
+	signoff sim $(OUTSIDE) droop_currents --corner fast_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests
