@@ -4,7 +4,7 @@ OUTSIDE = benches/diagnostics.toml
 PYTHON ?= python3
 CROSSINGS = ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high
 
-.PHONY: all setup conversion crossings test pytest signoff pending rules layout drc
+.PHONY: all setup conversion crossings droop-currents test pytest signoff pending rules layout drc
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -23,7 +23,7 @@ conversion: setup rtl
 # temperature and passives, written to doc/crossings.rst
 crossings: setup rtl
 	@rm -rf build/crossings
-	signoff sim $(OUTSIDE) ramp sampler sampler_leak noise autozero_loop midscale \
+	signoff sim $(OUTSIDE) bias_wake ramp sampler sampler_leak noise autozero_loop midscale \
 		--corner $(CROSSINGS) --out build/crossings > build/crossings.txt 2>&1; \
 	status=$$?; cat build/crossings.txt; \
 	$(PYTHON) benches/crossings.py build/crossings.txt doc/crossings.rst; exit $$status
@@ -31,6 +31,10 @@ crossings: setup rtl
 # The project's own LU.b and wide-metal spacing check on the comparator layout
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/comparator.gds comparator
+
+# Gate and T-switch currents on the held top plates, fast_hot (no row, not in CI)
+droop-currents:
+	signoff sim $(OUTSIDE) droop_currents --corner fast_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -82,20 +82,22 @@ def tail(net):
 ROWS = [
     ("switches", [
         NTAP,
-        mos("Msa1", "pmos", "o1n", "az_b", "ms", 0.5, 1),
-        mos("Msb1", "pmos", "ms", "az_b", "ins", 0.5, 1),
+        mos("Msa1", "pmos", "o1n", "az_b", "xfront_xsws_mid", 0.5, 1),
+        mos("Msb1", "pmos", "xfront_xsws_mid", "az_b", "ins", 0.5, 1),
         NTAP,
-        mos("Msb2", "pmos", "md", "az_b", "ind", 0.5, 1),
-        mos("Msa2", "pmos", "o1p", "az_b", "md", 0.5, 1),
+        mos("Msb2", "pmos", "xfront_xswd_mid", "az_b", "ind", 0.5, 1),
+        mos("Msa2", "pmos", "o1p", "az_b", "xfront_xswd_mid", 0.5, 1),
         NTAP,
     ]),
     ("pair1_lower", [
-        mos("Msc1", "nmos", "ms", "azd_b", "vss", 0.3, 0.13), PTAP,
+        mos("Msc1", "nmos", "xfront_xsws_mid", "azd_b", "vss", 0.3, 0.13), PTAP,
         dummy(14, 0.3), A1, B1, B1, A1, dummy(14, 0.3),
-        PTAP, mos("Msc2", "nmos", "md", "azd_b", "vss", 0.3, 0.13),
+        PTAP, mos("Msc2", "nmos", "xfront_xswd_mid", "azd_b", "vss", 0.3, 0.13),
     ]),
     ("pair1_upper", [
-        PTAP, dummy(14, 0.3), B1, A1, A1, B1, dummy(14, 0.3), PTAP,
+        mos("Mclampb", "nmos", "o1n", "o1n", "o1p", 6, 0.13), PTAP,
+        dummy(14, 0.3), B1, A1, A1, B1, dummy(14, 0.3),
+        PTAP, mos("Mclampa", "nmos", "o1p", "o1p", "o1n", 6, 0.13),
     ]),
     ("tails", [
         PTAP, tail("tail2"), tail("tail2"), PTAP, tail("tail1"), tail("tail1"), PTAP,
@@ -202,21 +204,21 @@ ROWS = [
 ]
 
 # nets whose wiring is drawn as mirror images, left net first
-MIRROR = {"ins": "ind", "ms": "md", "o1n": "o1p", "o2n": "o2p", "o3n": "o3p",
-          "xlatch_dn": "xlatch_dp", "xlatch_outn": "xlatch_outp"}
+MIRROR = {"ins": "ind", "xfront_xsws_mid": "xfront_xswd_mid", "o1n": "o1p", "o2n": "o2p",
+          "o3n": "o3p", "xlatch_dn": "xlatch_dp", "xlatch_outn": "xlatch_outp"}
 MIRROR_OF = {right: left for left, right in MIRROR.items()}
 SUPPLIES = ("vdd", "vss")
 
 # Track order in a channel, lowest first. Each stage's outputs stay apart from the next stage's, since
 # o3n moves in phase with o1n at a gain of about 60 and a few fF between them would close a loop.
-RANK = {"ins": 0, "ind": 0, "ms": 1, "md": 1, "o1n": 2, "o1p": 2, "tail1": 3, "tail2": 3, "vss": 4,
-        "o2n": 5, "o2p": 5, "tail3": 6, "vdd": 7, "o3n": 8, "o3p": 8, "xlatch_dn": 9, "xlatch_dp": 9,
-        "xlatch_outn": 10, "strobe": 11, "xlatch_outp": 12}
+RANK = {"ins": 0, "ind": 0, "xfront_xsws_mid": 1, "xfront_xswd_mid": 1, "o1n": 2, "o1p": 2,
+        "tail1": 3, "tail2": 3, "vss": 4, "o2n": 5, "o2p": 5, "tail3": 6, "vdd": 7, "o3n": 8, "o3p": 8,
+        "xlatch_dn": 9, "xlatch_dp": 9, "xlatch_outn": 10, "strobe": 11, "xlatch_outp": 12}
 
 PORTS = ["vdd", "vss", "bp", "nbias", "pd", "az", "en", "clk", "cmp"]
-PROBED = ["ins", "ind", "o1p", "o1n", "o3p", "o3n", "xlatch_qi", "xlatch_qbi"]
+PROBED = ["ins", "ind", "o1p", "o1n", "o3p", "o3n", "az_b", "xfront_xsws_mid", "xlatch_qi", "xlatch_qbi"]
 
-CAP_SIDE = 25.75     # 1 pF at 1.5 fF/um2
+CAP_SIDE = 36.5      # 2 pF at 1.5 fF/um2
 CAP_GAP = 6.0
 
 
@@ -347,7 +349,8 @@ for name, devices in ROWS:
         row_top = max(row_top, high)
         x += width_of(device)
     if any(d[1] == "pmos" for d in devices):
-        wells.append((left - 0.5, y - 0.9, x - width_of(devices[-1]) + drawn_width(devices[-1]) + 0.5, row_top + 0.5))
+        right = x - width_of(devices[-1]) + drawn_width(devices[-1])
+        wells.append((left - 0.5, y - 0.9, right + 0.5, row_top + 0.5))
 
     # track order: shielded top plates first, then mirror pairs that fit on one track side by side
     extent = {}
@@ -366,8 +369,10 @@ for name, devices in ROWS:
         partner = MIRROR.get(net)
         if partner in extent and extent[net][1] < 0 < extent[partner][0]:
             slots.append([net, partner])
-        elif net not in MIRROR.values() or MIRROR_OF[net] not in extent or not extent[MIRROR_OF[net]][1] < 0 < extent[net][0]:
-            slots.append([net])
+        else:
+            mirrored = MIRROR_OF.get(net)
+            if not (mirrored in extent and extent[mirrored][1] < 0 < extent[net][0]):
+                slots.append([net])
     slots[shielded:] = sorted(slots[shielded:], key=lambda slot: RANK.get(slot[0], 13))
     first = row_top + 1.0
     channels.append({net: first + TRACK_PITCH * n for n, slot in enumerate(slots) for net in slot})
@@ -379,7 +384,8 @@ for x0, y0, x1, y1 in wells:
 
 
 # Offset storage: Cs on the left, Cd on the right, mirror images of each other
-# Each plate leaves by a tab on the side facing the rows, the top plates' near the axis, so both see the same wiring.
+# Each plate leaves by a tab on the side facing the rows, the top plates' near the axis, so both see
+# the same wiring.
 caps = {}
 for n, (name, top_net, bottom_net) in enumerate([("Cs", "ins", "bp"), ("Cd", "ind", "vss")]):
     cx0 = -CAP_SIDE - CAP_GAP / 2 + n * (CAP_SIDE + CAP_GAP)
@@ -442,7 +448,9 @@ def tracks_of(net):
 
 
 def reach(net):
-    points = [channels[index][name] for index, name in tracks_of(net)] + ([caps[net][1]] if net in caps else [])
+    points = [channels[index][name] for index, name in tracks_of(net)]
+    if net in caps:
+        points.append(caps[net][1])
     return min(points), max(points)
 
 
