@@ -213,7 +213,8 @@ SUPPLIES = ("vdd", "vss")
 # o3n moves in phase with o1n at a gain of about 60 and a few fF between them would close a loop.
 RANK = {"ins": 0, "ind": 0, "xfront_xsws_mid": 1, "xfront_xswd_mid": 1, "o1n": 2, "o1p": 2,
         "tail1": 3, "tail2": 3, "vss": 4, "o2n": 5, "o2p": 5, "tail3": 6, "vdd": 7, "o3n": 8, "o3p": 8,
-        "xlatch_dn": 9, "xlatch_dp": 9, "xlatch_outn": 10, "strobe": 11, "xlatch_outp": 12}
+        "xlatch_tail": 8.5, "xlatch_dn": 9, "xlatch_dp": 9, "xlatch_outn": 10, "strobe": 11,
+        "xlatch_outp": 12}
 
 PORTS = ["vdd", "vss", "bp", "nbias", "pd", "az", "en", "clk", "cmp"]
 PROBED = ["ins", "ind", "o1p", "o1n", "o3p", "o3n", "az_b", "xfront_xsws_mid", "xlatch_qi", "xlatch_qbi"]
@@ -373,7 +374,13 @@ for name, devices in ROWS:
             mirrored = MIRROR_OF.get(net)
             if not (mirrored in extent and extent[mirrored][1] < 0 < extent[net][0]):
                 slots.append([net])
-    slots[shielded:] = sorted(slots[shielded:], key=lambda slot: RANK.get(slot[0], 13))
+    # where the latch outputs run, the supply track closes their group, so outp has no logic neighbour
+    def rank(slot):
+        if slot[0] in SUPPLIES and "xlatch_outp" in extent:
+            return 12.5
+        return RANK.get(slot[0], 13)
+
+    slots[shielded:] = sorted(slots[shielded:], key=rank)
     first = row_top + 1.0
     channels.append({net: first + TRACK_PITCH * n for n, slot in enumerate(slots) for net in slot})
     stubs += [(net, sx, sy, len(channels) - 1) for net, sx, sy in row_ends]
