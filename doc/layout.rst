@@ -22,7 +22,7 @@ From the bottom up:
    * - Row
      - Contents
    * - Capacitors
-     - Cs (left) and Cd (right), 25.75 um cap_cmim each, drawn as mirror images. Each top plate
+     - Cs (left) and Cd (right), 36.5 um cap_cmim each (2 pF), drawn as mirror images. Each top plate
        leaves on TopMetal1 through a tab near the axis, each bottom plate on Metal5 through a tab on
        the outer side.
    * - T-switches
@@ -31,7 +31,8 @@ From the bottom up:
      - Clamp NMOS, dummy, A B B A, dummy, clamp NMOS. A takes ins and B takes ind, 14 um by 0.3 um
        per finger.
    * - First pair, upper
-     - Dummy, B A A B, dummy. With the lower row this is the common-centroid ABBA over BAAB.
+     - Swing clamp NMOS, dummy, B A A B, dummy, swing clamp NMOS. With the lower row this is the
+       common-centroid ABBA over BAAB.
    * - Tails
      - The eight 4 um by 2 um tail devices, those of the first stage in the middle.
    * - Pairs 2 and 3
@@ -74,10 +75,9 @@ Ports and probed nets
 ---------------------
 
 Every port and every inner net that a bench probes has a label in the top cell on its Metal3 track
-(bp on its Metal4 pad). After extraction the inner latch nets appear flat, as xlatch_qi and
-xlatch_qbi, and signoff rewrites a deck's ``v(xdut.xlatch.qi)`` to match. benches/stale_cmp.py,
-which writes its own decks, picks the flat name when the comparator subcircuit in the netlist holds
-it.
+(bp on its Metal4 pad). After extraction the nets of subcircuits inside the comparator appear flat,
+for example xlatch_qi and xfront_xsws_mid, and signoff rewrites a deck's ``v(xdut.xlatch.qi)`` to
+match.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ it.
    * - cmp
      - output
      - SR latch output
-   * - ins, ind, o1p, o1n, o3p, o3n, xlatch_qi, xlatch_qbi
+   * - ins, ind, o1p, o1n, o3p, o3n, az_b, xfront_xsws_mid, xlatch_qi, xlatch_qbi
      - probed
      - Labelled inner nets
 
@@ -123,11 +123,16 @@ stay on Sparse 1.3, because KLU breaks ``.noise``.
      - Schematic, KLU
      - Extracted, Sparse
      - Extracted, KLU
-   * - offset
+   * - offset, 1 pF first stage
      - 29
      - 28
      - 153
      - 43
+   * - offset, 2 pF first stage
+     -
+     - 36
+     -
+     - 55
    * - bottom_plate
      -
      -
