@@ -224,7 +224,7 @@ CAP_GAP = 6.0
 
 
 # Device drawing
-# Each returns where its terminals' Metal2 stubs start, and its right edge.
+# Each returns where its terminals' Metal2 stubs start, its right edge and its top.
 def mos_width(size):
     return 0.6 + 0.68 + size[1]
 
@@ -336,7 +336,7 @@ for name, devices in ROWS:
     left, row_top, row_ends = x, y, []
     tall = max((d[3][0] for d in devices if d[1] in ("nmos", "pmos")), default=1)
     for device in devices:
-        label, kind, nets, size = device
+        _, kind, nets, size = device
         # the right half is the mirror image of the left
         flip = x + drawn_width(device) / 2 > 0
         if kind in ("nmos", "pmos"):
@@ -429,7 +429,6 @@ for net, sx, sy, index in stubs:
     track_span[(index, net)] = (min(low, sx), max(high, sx))
 
 spines = []   # (x, y0, y1, net)
-spine_nets = []
 
 
 # A spine over a resistor array couples to its body, which Magic extracts as a floating node. With
@@ -464,7 +463,6 @@ def reach(net):
 def draw_spine(net, x):
     y0, y1 = reach(net)
     spines.append((x, y0, y1, net))
-    spine_nets.append((net, (x, y0, y1)))
     box(METAL4, x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
     for index, name in tracks_of(net):
         square(VIA3, x, channels[index][name], 0.095)
@@ -571,8 +569,3 @@ for net in PORTS + PROBED:
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 print(f"wrote {OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
-if globals().get("debug"):
-    for index, channel in enumerate(channels):
-        print(index, sorted(channel, key=channel.get))
-    for net, (x, y0, y1) in spine_nets:
-        print(f"spine {net:12s} {x:7.2f} {y0:7.2f} {y1:7.2f}")
