@@ -142,3 +142,42 @@ stay on Sparse 1.3, because KLU breaks ``.noise``.
 The loads are drawn as the kit's rsil PCell with serial segments, not as one bent resistor. LVS
 merges each string back into the schematic's single device, and the extracted netlist simulates every
 segment with its own contact resistance, which adds about 1% to each load.
+
+Results
+-------
+
+Figures from the extracted comparator unless a line says otherwise, with the 2 pF first stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check or figure (run)
+     - Result
+   * - DRC, kit deck with the extra rules (signoff run signoff/comparator.toml)
+     - 0 errors
+   * - LVS (same run)
+     - match
+   * - Area, CELL.area_um2 (same run)
+     - 37,462 um2 (122.7 um by 305.3 um)
+   * - Wiring capacitance, CELL.wiring_fF (same run)
+     - 2,117 fF, about 1.3 pF of it on the floating rsil bodies
+   * - Input noise, typical / slow_cold / fast_hot (same run, bench noise)
+     - 78.5 / 66.7 / 94.7 uV
+   * - LU.b and wide-metal spacing (make rules)
+     - 0 and 0 violations
+   * - Auto-zero step, undershoot, every corner (autozero_step)
+     - 0%
+   * - Auto-zero step, settling to 0.05 mV, typical / slow_cold / fast_hot (autozero_step)
+     - 175 / 213 / 169 ns
+   * - Phase margin of the auto-zero loop, typical (autozero_loop, schematic frontend and
+       preamplifiers, since the bench instantiates them directly)
+     - 100.3 deg
+   * - Offset after auto-zero, no mismatch, typical (offset)
+     - -0.08 mV (0.07 mV on the schematic)
+   * - Offset after auto-zero, 10 mismatch samples, typical (offset)
+     - -0.20 to 1.30 mV, sigma 0.45 mV (schematic -1.05 to 0.95 mV, sigma 0.63 mV)
+
+The extracted comparator draws its own mismatch for every finger of the preamplifier pairs and every
+rsil segment, where the schematic draws one for each ng=4 device and each load. Its samples are
+therefore not the schematic's samples with the same seed, and only their spread compares.
