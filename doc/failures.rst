@@ -402,3 +402,17 @@ strobe and the logic wires loaded outp, outn, dp and dn unequally. The core now 
 drawn in mirror image with the tail split in two halves, and the strobe track runs between outp and
 outn. The same run then reads -0.07 mV. The bench resolves 0.0625 mV, one strobe of its ramp, so
 the extracted and schematic figures now differ by between two and three steps.
+
+Offset after auto-zero at fast_hot on the extracted comparator
+--------------------------------------------------------------
+With the 2 pF first stage the extracted comparator reads 0.70 mV after auto-zero at fast_hot with no
+mismatch, against 0.12 mV on the schematic (bench offset). Ten mismatch samples give -0.10 to
+1.75 mV at fast_hot (mean 0.93 mV), so one sample misses the specification's 1.5 mV, and -0.20 to
+1.30 mV at typical (mean 0.54 mV, schematic -1.05 to 0.95 mV, mean 0.04 mV). The typical corner
+reads -0.08 mV with no mismatch. In copies of the fast_hot netlist, dropping every wiring
+capacitor gives 0.12 mV, and grounding every coupling capacitor gives 0.54 mV. Dropping the wiring
+capacitors of ins and ind, or those of the T-switch middle nodes, leaves 0.67 and 0.66 mV, while
+dropping both groups gives 0.13 mV. The figure jumps between about 0.13 and 0.67 mV rather than
+moving smoothly, which points to a threshold or a memory from one strobe to the next, such as
+kickback left on the held plates, more than to a plain capacitive imbalance. Since the bench's ramp
+always rises, such a memory reads as a positive offset. Not fixed yet.

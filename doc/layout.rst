@@ -175,8 +175,12 @@ Figures from the extracted comparator unless a line says otherwise, with the 2 p
      - 100.3 deg
    * - Offset after auto-zero, no mismatch, typical (offset)
      - -0.08 mV (0.07 mV on the schematic)
+   * - Offset after auto-zero, no mismatch, fast_hot (offset)
+     - 0.70 mV (0.12 mV on the schematic)
    * - Offset after auto-zero, 10 mismatch samples, typical (offset)
      - -0.20 to 1.30 mV, sigma 0.45 mV (schematic -1.05 to 0.95 mV, sigma 0.63 mV)
+   * - Offset after auto-zero, 10 mismatch samples, fast_hot (offset)
+     - -0.10 to 1.75 mV, misses the 1.5 mV row in one sample (see Design failures)
 
 The extracted comparator draws its own mismatch for every finger of the preamplifier pairs and every
 rsil segment, where the schematic draws one for each ng=4 device and each load. Its samples are
