@@ -5,7 +5,7 @@
 .include benches/reference.spice
 
 .param tck=31.25n edge=100p
-.param v0=0.7 below=4m above=1m thold={2*tck} taz={40*tck} tstep={42*tck} tramp={320*tck}
+.param v0=0.7 below=2.5m above=1m thold={2*tck} taz={40*tck} tstep={42*tck} tramp={224*tck}
 .param tback={tstep+thold} tend={tback+tramp-tck}
 
 * supply and reference
@@ -22,8 +22,8 @@ XCl cmp 0 cparasitic c=5f
 
 * input through a real source impedance
 * bottom plate 0.7 V down for thold, then a slow ramp through the trip point
-* The ramp starts 4 mV below v0 because gate current can pull the trip point that far down at
-* fast_hot. It rises 15.6 uV a cycle. The transient ends a cycle before the ramp's last corner,
+* The ramp starts 2.5 mV below v0, well below the trip points seen at fast_hot, and rises 15.6 uV
+* a cycle. Each transient stops a cycle after the trip, and never reaches the ramp's last corner,
 * where it stopped on a too-small step at fast_hot.
 Vins vins 0 PWL(0 {v0} {tstep} {v0} {tstep+1n} 0 {tback} 0 {tback+1n} {v0-below} {tback+tramp} {v0+above})
 Rins vins vin 1k
@@ -39,11 +39,19 @@ Vaz azs 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd} {taz} {vdd} {taz+edge} 0)
 Raz azs az 100
 Ven ens 0 PWL(0 0 {taz+2*tck} 0 {taz+2*tck+edge} {vdd})
 Ren ens en 100
-.csparam tend={tend} taz={taz} tfrom={tback+tck} tclip={tback+8*tck} half={vdd/2} tazpt={tstep-5n} tlow={tstep+4u}
+.csparam tend={tend} taz={taz} tfrom={tback+tck} tck={tck} tclip={tback+8*tck} half={vdd/2} tazpt={tstep-5n} tlow={tstep+4u}
 
 .control
 save v(bp) v(cmp)
-tran 0.1n $&tend
+stop when time > $&tfrom
+tran 1n $&tend
+delete all
+stop when v(cmp) > $&half
+resume
+delete all
+let later = time[length(time)-1] + tck
+stop when time > $&later
+resume
 meas tran sampled find v(bp) at=$&taz
 meas tran tripped when v(cmp)=$&half rise=1 from=$&tfrom
 let tdec = tripped - 0.5n
@@ -55,7 +63,16 @@ let clip_short = tripped lt tclip
 alterparam thold=8u
 reset
 save v(bp) v(cmp) v(xdut.ins) v(xdut.az_b) v(xdut.xfront.xsws.mid)
-tran 0.1n $&tend
+delete all
+stop when time > $&tfrom
+tran 1n $&tend
+delete all
+stop when v(cmp) > $&half
+resume
+delete all
+let later = time[length(time)-1] + tck
+stop when time > $&later
+resume
 
 * plate-side T-switch device at the auto-zero point and with the bottom plate low
 * Its source is whichever of the plate and the clamped middle node is higher.
