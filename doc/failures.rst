@@ -412,7 +412,8 @@ mismatch, against 0.12 mV on the schematic (bench offset). Ten mismatch samples 
 reads -0.08 mV with no mismatch. In copies of the fast_hot netlist, dropping every wiring
 capacitor gives 0.12 mV, and grounding every coupling capacitor gives 0.54 mV. Dropping the wiring
 capacitors of ins and ind, or those of the T-switch middle nodes, leaves 0.67 and 0.66 mV, while
-dropping both groups gives 0.13 mV. The figure jumps between about 0.13 and 0.67 mV rather than
-moving smoothly, which points to a threshold or a memory from one strobe to the next, such as
-kickback left on the held plates, more than to a plain capacitive imbalance. Since the bench's ramp
-always rises, such a memory reads as a positive offset. Not fixed yet.
+dropping both groups gives 0.13 mV. With the ramp falling instead of rising (a copy of the fast_hot
+deck, trip on the falling edge of ``cmp``) the extracted comparator reads 0.52 mV and the schematic
+-0.50 mV. Half the sum of the two directions is then about +0.6 mV for the extracted comparator and
+-0.19 mV for the schematic, so most of the shift is a true offset at fast_hot and not decision
+delay. Its mechanism is not found yet, and the row is not met on the extracted comparator.
