@@ -5,8 +5,10 @@ ramp block: source current against output voltage, trim, slope and reset
 .include spice/comparator.spice
 .include benches/reference.spice
 
-* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
-.option klu
+* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower.
+* With three comparators and five bias copies the operating point at slow_cold fell back to a transient
+* one. 1 TOhm from every node to ground lets it converge, and draws 0.85 pA from the ramp at most.
+.option klu rshunt=1e12
 
 vsup vdd 0 {vdd}
 
@@ -73,14 +75,14 @@ Xcomparator15 vdd 0 bp15 nbias15 pdinb az en clk cmp15 comparator
 set num_threads=1
 
 * current against output voltage, code 8
-alter vouta dc = 0
-op
-let izero = i(vouta)
-alter vouta dc = 0.85
-op
-let itop = i(vouta)
-let current_change_pct = 100*abs(itop - op1.izero)/op1.izero
-let source_current_ua = 1e6*op1.izero
+* A two-point sweep, so the 0.85 V point starts from the 0 V solution. Alone it found no
+* operating point at slow_cold and fell back to a transient one.
+dc vouta 0 0.85 0.85
+let isource = i(vouta)
+let izero = isource[0]
+let itop = isource[1]
+let current_change_pct = 100*abs(itop - izero)/izero
+let source_current_ua = 1e6*izero
 print current_change_pct
 print source_current_ua
 
@@ -110,6 +112,7 @@ print trim_low_pct trim_high_pct
 print trim_step_max_pct trim_step_min_pct
 
 * slopes after the release at 200 ns, against 96 mV/us (57.6 mV in 0.6 us)
+alter vouta dc = 0.4
 save v(out0) v(out8) v(out15) v(xramp8.reset)
 tran 4n 1u
 meas tran rest8 avg v(out8) from=120n to=195n
