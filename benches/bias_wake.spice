@@ -4,8 +4,10 @@ bias wake: boost length and ramp current at ramp start after power-down
 .include spice/comparator.spice
 .include benches/reference.spice
 
-* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
-.option klu
+* KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower.
+* The operating point at ss, -40 C and 1.32 V found no solution, not even a transient one, until
+* 1 TOhm was put from every node to ground (make crossings).
+.option klu rshunt=1e12
 
 vsup vdd 0 {vdd}
 

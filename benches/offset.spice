@@ -38,7 +38,7 @@ Vaz azs 0 dc 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd} {taz} {vdd} {taz+edge} 0)
 Raz azs az 100
 Ven ens 0 PWL(0 0 {taz+2*tck} 0 {taz+2*tck+edge} {vdd})
 Ren ens en 100
-.csparam tend={tend} taz={taz} tfrom={tstep+tck} half={vdd/2}
+.csparam tend={tend} taz={taz} tfrom={tstep+tck} half={vdd/2} tck={tck}
 
 * top-plate drive, open in the transient
 * With auto-zero off, the offset before auto-zero is read from a DC sweep of the preamplifier
@@ -51,7 +51,16 @@ Rtd td xdut.ind {rbias}
 
 .control
 save v(bp) v(cmp) v(xdut.ins) v(xdut.ind) v(xdut.o3p) v(xdut.o3n)
+stop when time > $&tfrom
 tran 1n $&tend
+delete all
+stop when v(cmp) > $&half
+resume
+delete all
+let later = time[length(time)-1] + tck
+stop when time > $&later
+resume
+delete all
 meas tran sampled find v(bp) at=$&taz
 meas tran vaz find v(xdut.ind) at=$&taz
 meas tran tripped when v(cmp)=$&half rise=1 from=$&tfrom

@@ -12,13 +12,15 @@
 .param tck=31.25n edge=100p tstop={110*tck}
 .csparam half={vdd/2}
 
-* supply, with an ammeter on each block
+* supply, with a 1 Ohm sense resistor on each block
+* Zero-volt ammeters in series with the supplies stopped KLU on a too-small step at the first clock
+* edge with the extracted comparator. The resistors drop 0.1 mV at most while converting.
 Vdd vdd 0 {vdd}
-Vibias vdd vdd_bias 0
-Viramp vdd vdd_ramp 0
-Visampler vdd vdd_sampler 0
-Vicomparator vdd vdd_comparator 0
-Viref vdd vdd_ref 0
+Rsbias vdd vdd_bias 1
+Rsramp vdd vdd_ramp 1
+Rssampler vdd vdd_sampler 1
+Rscomparator vdd vdd_comparator 1
+Rsref vdd vdd_ref 1
 
 * bench reference and its pin current
 Xref vdd_ref 0 irefs ref_en reference
@@ -54,17 +56,17 @@ XCwready ready 0 cparasitic c=10f
 .nodeset v(pbias)={vdd} v(nbias)=0 v(iref)=0 v(ref_en)=0
 
 .control
-save v(pd) v(iref) i(vdd) i(vibias) i(viramp) i(visampler) i(vicomparator) i(viref) i(vipin)
-tran 0.2n 17u
+save v(pd) v(iref) i(vdd) v(vdd) v(vdd_bias) v(vdd_ramp) v(vdd_sampler) v(vdd_comparator) v(vdd_ref) i(vipin)
+tran 1n 17u
 meas tran slept when v(pd)=$&half rise=1
 let from = slept + 2u
 let to = slept + 7u
 meas tran supply_avg avg i(vdd) from=$&from to=$&to
-meas tran bias_avg avg i(vibias) from=$&from to=$&to
-meas tran ramp_avg avg i(viramp) from=$&from to=$&to
-meas tran sampler_avg avg i(visampler) from=$&from to=$&to
-meas tran comparator_avg avg i(vicomparator) from=$&from to=$&to
-meas tran reference_avg avg i(viref) from=$&from to=$&to
+meas tran bias_avg avg v(vdd,vdd_bias) from=$&from to=$&to
+meas tran ramp_avg avg v(vdd,vdd_ramp) from=$&from to=$&to
+meas tran sampler_avg avg v(vdd,vdd_sampler) from=$&from to=$&to
+meas tran comparator_avg avg v(vdd,vdd_comparator) from=$&from to=$&to
+meas tran reference_avg avg v(vdd,vdd_ref) from=$&from to=$&to
 meas tran iref_avg avg i(vipin) from=$&from to=$&to
 meas tran viref_avg avg v(iref) from=$&from to=$&to
 let supply_ua = -supply_avg*1e6
