@@ -24,14 +24,14 @@ CELLS = ["bias", "ramp", "sampler", "comparator"]
 
 # CPU seconds a simulated clock cycle, for the expected run times shown while decks run
 SECONDS_PER_CYCLE = 0.7
-MAX_STEP = "1n"  # the same codes and figures as at 0.1n (README, CI time)
+MAX_STEP = "2n"  # the same codes and figures as at 1 ns and 0.1 ns (README, CI time)
 
 planned_cycles = {}
 
 
 def environment():
     """The sign-off tool's settings for this run, or a clear failure."""
-    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in wanted if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"missing {', '.join(missing)}: run this bench through signoff")

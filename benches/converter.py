@@ -3,6 +3,9 @@
 Given fractions as arguments (for example 50), it runs only those conversions and prints their codes.
 """
 
+# The 50% run goes on to ready, for the supply power over a whole conversion, at typical (where the
+# power row is judged) and when it runs alone. Every other run ends two cycles after its capture.
+
 import sys
 
 import conversion
@@ -20,8 +23,7 @@ def main(chosen):
     for name, fraction in FRACTIONS.items():
         if name not in chosen:
             continue
-        if name == "50":
-            # The middle run goes on to ready, so its supply current averages a whole conversion.
+        if name == "50" and (settings["SIGNOFF_CORNER"] == "typical" or chosen == ["50"]):
             stop = middle_stop = ready + 2 * conversion.PERIOD
             half = vdd / 2
             measures = [f"meas tran sampling when v(xadc.smp)={half} rise=1", f"meas tran done when v(ready)={half} rise=1",
@@ -29,16 +31,15 @@ def main(chosen):
         else:
             stop = conversion.window_end()
             measures = []
-        # The 10 and 75% runs end two cycles after their capture.
         path, waves[name] = conversion.deck(settings, f"convert_{name}", fraction * conversion.FULL_SCALE, stop,
-                                            saves=["v(xadc.smp)"], measures=measures, captures=0 if name == "50" else 1)
+                                            saves=["v(xadc.smp)"], measures=measures, captures=0 if measures else 1)
         decks.append(path)
     logs = conversion.simulate(decks)
 
     found = {name: conversion.code_of(wave, vdd) for name, wave in waves.items()}
     for name, result in found.items():
         print(f"code_{name} = {result.code}")
-    if "50" in found:
+    if middle_stop:
         middle = codes.data_code(codes.read_wave(waves["50"]), vdd)
         if middle != found["50"].code:
             raise SystemExit(f"the logic put out {middle} at ready, and the waveform counts {found['50'].code}")
@@ -50,7 +51,7 @@ def main(chosen):
 
 
 def report_power(logs, vdd, stop):
-    if "convert_50" not in logs:
+    if not stop:
         return
     text, seconds = logs["convert_50"]
     power = -conversion.measured(text, "supply_avg") * vdd * 1e6

@@ -8,7 +8,7 @@
 .option klu
 
 .param tck=31.25n edge=100p
-.param v0=0.7 below=2.5m above=1m thold={2*tck} taz={40*tck} tstep={42*tck} tramp={224*tck}
+.param v0=0.7 below=1.5m above=1m thold={2*tck} taz={40*tck} tstep={42*tck} tramp={160*tck}
 .param tback={tstep+thold} tend={tback+tramp-tck}
 
 * supply and reference
@@ -25,7 +25,7 @@ XCl cmp 0 cparasitic c=5f
 
 * input through a real source impedance
 * bottom plate 0.7 V down for thold, then a slow ramp through the trip point
-* The ramp starts 2.5 mV below v0, well below the trip points seen at fast_hot, and rises 15.6 uV
+* The ramp starts 1.5 mV below v0, below every trip point seen at fast_hot, and rises 15.6 uV
 * a cycle. Each transient stops a cycle after the trip, and never reaches the ramp's last corner,
 * where it stopped on a too-small step at fast_hot.
 Vins vins 0 PWL(0 {v0} {tstep} {v0} {tstep+1n} 0 {tback} 0 {tback+1n} {v0-below} {tback+tramp} {v0+above})

@@ -1,5 +1,5 @@
 * agave-ramp power-down supply current after a conversion, fast_hot
-* The blocks are placed as in spice/adc.spice, each with its own supply ammeter.
+* The blocks are placed as in spice/adc.spice.
 .include spice/bias.spice
 .include spice/ramp.spice
 .include spice/sampler.spice
@@ -12,18 +12,13 @@
 .param tck=31.25n edge=100p tstop={110*tck}
 .csparam half={vdd/2}
 
-* supply, with a 1 Ohm sense resistor on each block
-* Zero-volt ammeters in series with the supplies stopped KLU on a too-small step at the first clock
-* edge with the extracted comparator. The resistors drop 0.1 mV at most while converting.
+* supply
+* Zero-volt ammeters on the blocks' supplies stopped KLU on a too-small step at the first clock edge
+* with the extracted comparator, so only the total and the reference pin are measured.
 Vdd vdd 0 {vdd}
-Rsbias vdd vdd_bias 1
-Rsramp vdd vdd_ramp 1
-Rssampler vdd vdd_sampler 1
-Rscomparator vdd vdd_comparator 1
-Rsref vdd vdd_ref 1
 
 * bench reference and its pin current
-Xref vdd_ref 0 irefs ref_en reference
+Xref vdd 0 irefs ref_en reference
 Vipin irefs iref 0
 
 * input, clock, reset; start falls during the first conversion, so the macro sleeps after it
@@ -44,10 +39,10 @@ Rtrim3 trims3 trim3 1k
 * macro
 Xctrl vdd 0 clk rst_n start cmp pd smp az rsel en rrst ready
 + data0 data1 data2 data3 data4 data5 data6 data7 control
-Xbias vdd_bias 0 iref pd nbias pbias ref_en bias
-Xramp vdd_ramp 0 pbias rrst trim0 trim1 trim2 trim3 ramp ramp
-Xsampler vdd_sampler 0 vin ramp smp rsel bp sampler
-Xcomparator vdd_comparator 0 bp nbias pd az en clk cmp comparator
+Xbias vdd 0 iref pd nbias pbias ref_en bias
+Xramp vdd 0 pbias rrst trim0 trim1 trim2 trim3 ramp ramp
+Xsampler vdd 0 vin ramp smp rsel bp sampler
+Xcomparator vdd 0 bp nbias pd az en clk cmp comparator
 XCwpd pd 0 cparasitic c=15f
 XCwclk clk 0 cparasitic c=20f
 XCwready ready 0 cparasitic c=10f
@@ -56,27 +51,17 @@ XCwready ready 0 cparasitic c=10f
 .nodeset v(pbias)={vdd} v(nbias)=0 v(iref)=0 v(ref_en)=0
 
 .control
-save v(pd) v(iref) i(vdd) v(vdd) v(vdd_bias) v(vdd_ramp) v(vdd_sampler) v(vdd_comparator) v(vdd_ref) i(vipin)
+save v(pd) v(iref) i(vdd) i(vipin)
 tran 1n 17u
 meas tran slept when v(pd)=$&half rise=1
 let from = slept + 2u
 let to = slept + 7u
 meas tran supply_avg avg i(vdd) from=$&from to=$&to
-meas tran bias_avg avg v(vdd,vdd_bias) from=$&from to=$&to
-meas tran ramp_avg avg v(vdd,vdd_ramp) from=$&from to=$&to
-meas tran sampler_avg avg v(vdd,vdd_sampler) from=$&from to=$&to
-meas tran comparator_avg avg v(vdd,vdd_comparator) from=$&from to=$&to
-meas tran reference_avg avg v(vdd,vdd_ref) from=$&from to=$&to
 meas tran iref_avg avg i(vipin) from=$&from to=$&to
 meas tran viref_avg avg v(iref) from=$&from to=$&to
 let supply_ua = -supply_avg*1e6
-let bias_ua = bias_avg*1e6
-let ramp_ua = ramp_avg*1e6
-let sampler_ua = sampler_avg*1e6
-let comparator_ua = comparator_avg*1e6
-let reference_ua = reference_avg*1e6
 let iref_ua = iref_avg*1e6
 let iref_v = viref_avg
-print supply_ua bias_ua ramp_ua sampler_ua comparator_ua reference_ua iref_ua iref_v
+print supply_ua iref_ua iref_v
 .endc
 .end

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Figures from ``make crossings``, run on 2026-12-25 on revision 4384d7a, on the
+Figures from ``make crossings``, run on 2026-12-25 on revision 7bc06ec-dirty, on the
 schematic (no extracted layout), written by benches/crossings.py from what ``signoff sim`` printed.
 A limit is that of the row which judges the figure in CI at the specification's corners. Here it
 is only compared, and a figure outside it is marked as missed. Trim code 8 throughout.
@@ -26,20 +26,20 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - ss_hot_low
    * - autozero_loop.crossover
      - 
-     - 7.63e+06
-     - 2.246e+06
-     - 3.071e+06
-     - 5.281e+06
-     - 7.366e+06
-     - 1.719e+06
+     - 7.665e+06
+     - 2.257e+06
+     - 3.085e+06
+     - 5.302e+06
+     - 7.403e+06
+     - 1.726e+06
    * - autozero_loop.crossover_deg
      - 
-     - -81.18
-     - -78.58
-     - -80.14
-     - -73.76
-     - -80.96
-     - -78.28
+     - -80.97
+     - -78.49
+     - -80.01
+     - -73.57
+     - -80.75
+     - -78.2
    * - autozero_loop.dc_gain
      - 
      - 6.416
@@ -50,12 +50,12 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 5.39
    * - autozero_loop.phase_margin_deg
      - at least 60
-     - 98.82
-     - 101.4
-     - 99.86
-     - 106.2
-     - 99.04
-     - 101.7
+     - 99.03
+     - 101.5
+     - 99.99
+     - 106.4
+     - 99.25
+     - 101.8
    * - bias_wake.boost_ns
      - 
      - 356.7
@@ -85,7 +85,7 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 1.036e-06
      - 1.033e-06
      - 1.045e-06
-     - 9.949e-07
+     - 9.948e-07
      - 1.018e-06
      - 1.015e-06
    * - bias_wake.released
@@ -98,11 +98,11 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 2.001e-07
    * - bias_wake.wake_current_error_pct
      - -0.1 to 0.1
-     - 0.01458
+     - 0.01449
      - 0.02489
      - 0.08436
-     - -0.01177
-     - 0.01042
+     - -0.01258
+     - 0.01012
      - -0.09599
    * - midscale.active_power_uw
      - 
@@ -117,57 +117,57 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 122
      - 122
      - 132
-     - 115
-     - 125
+     - 114
      - 124
+     - 123
    * - midscale.cpu_seconds_per_cycle
      - 
-     - 0.6057
-     - 0.5604
-     - 0.5828
-     - 0.642
-     - 0.6307
-     - 0.5825
+     - 0.6205
+     - 0.5864
+     - 0.6099
+     - 0.6425
+     - 0.6457
+     - 0.6243
    * - noise.att_mid
      - 
-     - 0.928
-     - 0.9352
-     - 0.9385
-     - 0.9287
-     - 0.9304
-     - 0.9374
+     - 0.9323
+     - 0.9396
+     - 0.9429
+     - 0.9331
+     - 0.9348
+     - 0.9418
    * - noise.chain_uv
      - 
-     - 33.66
-     - 52.64
-     - 47.13
-     - 42.49
-     - 33.75
-     - 53.94
+     - 34.24
+     - 53.64
+     - 48.09
+     - 43.24
+     - 34.35
+     - 55.01
    * - noise.gain_mid
      - 
-     - 229
-     - 118.7
-     - 151.1
-     - 168.4
-     - 264
-     - 137.8
+     - 230
+     - 119.2
+     - 151.8
+     - 169.2
+     - 265.2
+     - 138.5
    * - noise.ktc_uv
      - 
-     - 58.84
-     - 74.63
-     - 71.04
-     - 61.99
-     - 58.76
-     - 74.54
+     - 58.7
+     - 74.45
+     - 70.87
+     - 61.84
+     - 58.63
+     - 74.36
    * - noise.noise_uv
      - at most 300
-     - 67.79
-     - 91.32
-     - 85.25
-     - 75.16
-     - 67.77
-     - 92.01
+     - 67.96
+     - 91.76
+     - 85.65
+     - 75.46
+     - 67.95
+     - 92.5
    * - noise.rchk_ohm
      - 
      - 1.337e+04
@@ -186,35 +186,35 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 1
    * - ramp.current_change_pct
      - at most 1
-     - 0.1385
-     - 0.7791
-     - 0.6943
-     - 0.1588
-     - 0.09802
-     - 0.5991
+     - 0.1392
+     - 0.7799
+     - 0.695
+     - 0.1591
+     - 0.09836
+     - 0.5999
    * - ramp.ramp_intercept_mv
      - 
-     - 1.348
-     - 2.38
+     - 1.347
+     - 2.379
      - 1.909
-     - 2.102
+     - 2.101
      - 1.393
-     - 2.65
+     - 2.649
    * - ramp.reset_leak_na
      - 
-     - 0.0006712
-     - 0.5818
-     - 0.5818
-     - 3.7e-06
-     - 3.704e-06
-     - 0.01231
+     - 0.0007263
+     - 0.5819
+     - 0.5819
+     - 3.413e-06
+     - 3.413e-06
+     - 0.01238
    * - ramp.reset_level_mv
      - 
-     - 1.506
+     - 1.507
      - 2.441
-     - 1.988
-     - 2.235
-     - 1.539
+     - 1.99
+     - 2.236
+     - 1.537
      - 2.727
    * - ramp.reset_low
      - 
@@ -234,44 +234,44 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - -11.85
    * - ramp.rest8
      - 
-     - 0.001506
+     - 0.001507
      - 0.002441
-     - 0.001988
-     - 0.002235
-     - 0.001539
+     - 0.00199
+     - 0.002236
+     - 0.001537
      - 0.002727
    * - ramp.slope_code0_error_pct
      - at most -2
-     - -13.83
-     - -13.58
-     - -20.04
-     - -8.376
-     - -15.41
-     - -15.28
+     - -13.59
+     - -13.34
+     - -19.82
+     - -8.123
+     - -15.17
+     - -15.04
    * - ramp.slope_code15_error_pct
      - at least 2
-     - 18.47
-     - 18.36
-     - 9.375
-     - 25.97
-     - 16.31
-     - 16.18
+     - 18.8
+     - 18.69
+     - 9.679
+     - 26.32
+     - 16.63
+     - 16.5
    * - ramp.slope_code8_error_pct
      - 
-     - 3.386
-     - 3.432
-     - -4.374
-     - 9.941
-     - 1.504
-     - 1.5
+     - 3.674
+     - 3.718
+     - -4.108
+     - 10.25
+     - 1.786
+     - 1.782
    * - ramp.slope_mv_cycle
      - 
-     - 3.102
-     - 3.103
-     - 2.869
-     - 3.298
-     - 3.045
-     - 3.045
+     - 3.11
+     - 3.111
+     - 2.877
+     - 3.307
+     - 3.054
+     - 3.053
    * - ramp.source_current_ua
      - 
      - 1.036
@@ -282,52 +282,52 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 1.018
    * - ramp.start0
      - 
-     - 0.01766
-     - 0.01857
-     - 0.01694
-     - 0.01934
-     - 0.01739
-     - 0.01847
+     - 0.0177
+     - 0.01862
+     - 0.01699
+     - 0.01938
+     - 0.01744
+     - 0.01851
    * - ramp.start15
      - 
-     - 0.0243
-     - 0.02546
-     - 0.02319
-     - 0.0266
-     - 0.02394
-     - 0.02535
+     - 0.02436
+     - 0.02552
+     - 0.02325
+     - 0.02667
+     - 0.024
+     - 0.02541
    * - ramp.start8
      - 
-     - 0.0212
-     - 0.02224
-     - 0.02027
-     - 0.02321
-     - 0.02088
-     - 0.02214
+     - 0.02125
+     - 0.02229
+     - 0.02032
+     - 0.02327
+     - 0.02093
+     - 0.02219
    * - ramp.stop0
      - 
-     - 0.06729
-     - 0.06835
-     - 0.063
-     - 0.07211
-     - 0.06612
-     - 0.06727
+     - 0.06747
+     - 0.06853
+     - 0.06317
+     - 0.07231
+     - 0.0663
+     - 0.06745
    * - ramp.stop15
      - 
-     - 0.09253
-     - 0.09363
-     - 0.08619
-     - 0.09916
-     - 0.09093
-     - 0.09227
+     - 0.09279
+     - 0.09388
+     - 0.08642
+     - 0.09943
+     - 0.09118
+     - 0.09251
    * - ramp.stop8
      - 
-     - 0.08075
-     - 0.08181
-     - 0.07535
-     - 0.08654
-     - 0.07935
-     - 0.0806
+     - 0.08097
+     - 0.08203
+     - 0.07555
+     - 0.08677
+     - 0.07956
+     - 0.08082
    * - ramp.trim_high_pct
      - 
      - 17.02

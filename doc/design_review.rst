@@ -74,7 +74,9 @@ and the bench or row that now covers it.
      - minor
      - The clock is gated with ``pd`` at the comparator's first gate, and the current is averaged from
        2 us after ``pd`` over 5 us.
-     - Bench powerdown, which also prints each block's current.
+     - Bench powerdown. It printed each block's current until the extracted comparator, whose
+       deck stops with zero-volt ammeters on the blocks' supplies (Design failures, Supply ammeters
+       and KLU), and now prints the total.
    * - 9
      - At fast_hot, with vin falling to 0 V after sampling 0.70 V, the off input gate leaks ramp
        current into the input, about 2.4 LSB high.

@@ -417,3 +417,21 @@ deck, trip on the falling edge of ``cmp``) the extracted comparator reads 0.52 m
 -0.50 mV. Half the sum of the two directions is then about +0.6 mV for the extracted comparator and
 -0.19 mV for the schematic, so most of the shift is a true offset at fast_hot and not decision
 delay. Its mechanism is not found yet, and the row is not met on the extracted comparator.
+
+Operating points of the block benches with several copies
+---------------------------------------------------------
+Bench ramp drives three loaded ramps, each with its own reference, bias, sampler and comparator, and
+two held copies. At slow_cold its operating points fell back to a transient one (signoff's note in
+a CI run on the schematic), and bench bias_wake found no operating point at all at ss, -40 C and
+1.32 V (``make crossings``), although both converged at the other corners. Both decks now put 1 TOhm
+from every node to ground (``.option rshunt``), after which every corner and crossing converges
+directly. The resistors draw 0.85 pA from the ramp at most, a millionth of its current.
+
+Supply ammeters and KLU
+-----------------------
+With the extracted comparator the powerdown deck stopped on a too-small step at the first clock edge
+(15.6 ns, fast_hot), while every conversion deck ran on. Without the clock, or with Sparse 1.3 in
+place of KLU, or with no ammeters on the blocks' supplies, the same deck ran through. 1 Ohm sense
+resistors ran through as well, but a microampere drops a microvolt on them, far below the solver's
+voltage tolerance, so the deck now measures only the total supply current and the reference pin,
+and no longer each block's share.
