@@ -101,7 +101,8 @@ and the bench or row that now covers it.
        the ramp gate's NMOS gate is high (make before break), so the charge lands on the ramp node,
        which the reset switch clears before the release. No nodeset on ``bp`` is needed.
      - Row bottom_plate_rise (bench bottom_plate) at every corner: 443.7 mV at typical on the logic
-       and sampler as they were, 0.011, 0.051 and -0.009 mV at typical, slow_cold and fast_hot after.
+       and sampler as they were (schematic), 0.009, 0.042 and -0.036 mV at typical, slow_cold and
+       fast_hot after (extracted comparator, CI run of 2026-12-25 on 2462245).
    * - 12
      - Trim reach: code 8 gave a slope about 17.5% high at fast_hot and 11% low at slow_cold, and the
        pbias sink ran 6.5% high at fast_hot, so codes 0 and 15 could not reach both ends.
@@ -125,14 +126,15 @@ and the bench or row that now covers it.
        held begins with ``cmp`` high. The bench runs two such 10% conversions and compares the codes.
      - Rows stale_cmp_code and stale_cmp_present (``cmp`` high before the second conversion's first
        strobe). With the first strobe one cycle after the release (``en`` at cycle 29, a copy of
-       rtl/ctrl.sv) the second code read 0 and code_change -24 at typical. With it on the release
+       rtl/ctrl.sv, schematic, 1 ns step) the second code read 0 and code_change -24 at typical. With it on the release
        cycle (cycle 28) the code was unchanged, because the logic first reads ``cmp`` at cycle 29 and
        that strobe falls half a cycle earlier.
    * - 15
      - ramp_current_change was judged at slow_cold only, while the source current bends most at
        105 C.
      - minor
-     - The row runs at every corner (0.104, 0.159 and 0.694% at typical, slow_cold and fast_hot).
+     - The row runs at every corner (0.105, 0.159 and 0.695% at typical, slow_cold and fast_hot,
+       schematic ramp, CI run of 2026-12-25 on 2462245).
      - Row ramp_current_change.
    * - 16
      - The conversion logs held "Too many iterations without convergence" and, at fast_hot, the rsil

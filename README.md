@@ -3,7 +3,7 @@
 agave-ramp is an 8-bit single-slope ADC hard macro for the telemetry channel of a power-management
 chip on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C). It converts 0 to 0.768 V with a
 3 mV LSB by counting a 32 MHz clock, 288 cycles (9 us) a conversion with sampling and auto-zero. The
-input is sampled onto the bottom plate of a 1 pF capacitor while the first preamplifier is
+input is sampled onto the bottom plate of a 2 pF capacitor while the first preamplifier is
 auto-zeroed, and the bottom plate then moves to a rising ramp. The comparator's input returns to its
 own auto-zero point exactly when the ramp crosses the input, so the comparator always decides at
 the same voltage and its offset drops out of the code. The macro sleeps between conversions and
@@ -27,48 +27,83 @@ wakes into a valid first conversion.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | spice/bias.spice | NMOS diode on `iref`, `nbias` for the tails, cascoded `pbias` branch with a wake boost, power-down clamps, `ref_en` |
-| ramp | spice/ramp.spice | Stacked long-channel PMOS source units on `pbias`, 4-bit gate-switched trim, 10 pF cap_cmim, NMOS reset |
-| sampler | spice/sampler.spice | Split input transmission gate with a held middle node, ramp transmission gate |
-| comparator | spice/comparator.spice | Cs and Cd, PMOS T-switches, three rsil-loaded preamplifiers (spice/preamp.spice), StrongARM latch with NAND SR output (spice/latch.spice), latch-based strobe gate |
+| bias | spice/bias.spice | NMOS diode under a cascode copy on `iref`, `nbias` for the tails, `pbias` branch whose sink sees the diode's own Vds, wake boost timed by a PMOS gate capacitor, power-down clamps, `ref_en` |
+| ramp | spice/ramp.spice | Self-cascoded long-channel PMOS source units on `pbias` (40 base units and a 1, 2, 4, 8 trim, nominal slope near code 7), 10 pF cap_cmim, stacked NMOS reset with a held middle node |
+| sampler | spice/sampler.spice | Split input transmission gate with a held middle node, ramp transmission gate, make-before-break interlock so the bottom plate is driven at every moment |
+| comparator | spice/comparator.spice | 2 pF Cs and Cd, PMOS T-switches, three rsil-loaded preamplifiers (spice/preamp.spice) with a swing clamp on the first, StrongARM latch with NAND SR output (spice/latch.spice), latch-based strobe gate. Drawn by layout/comparator.py |
 | control | rtl/ctrl.sv, spice/control.spice | Sequencer and counter, co-simulated in ngspice through d_cosim with Icarus Verilog |
 | adc | spice/adc.spice | Top level joining the blocks |
 
 ## Results
 
-All figures below are from the schematic (no layout is extracted yet), made by the CI run of
-2026-12-25: `bash .ci/run` on a clean clone of main with the specification beside it, which ended in
-SIGNOFF OPEN with every open row on signoff/pending. Since that run only documents have changed, and benches/conversion.py, which was reorganised and writes the same control lines into the decks. Corners: typical (tt, 1.2 V, 27 C), slow_cold
-(ss, 1.08 V, -40 C), fast_hot (ff, 1.32 V, 105 C). Codes are at trim code 8, before any gain trim.
+The figures below come from the CI run of 2026-12-25 on revision 2462245: `bash .ci/run` on a clean
+clone of main with the specification beside it, which ended in SIGNOFF OPEN for agave_ramp (every
+failure on signoff/pending) and SIGNOFF PASS for the comparator. Since that run only documents and
+the wording of one reason in signoff/pending have changed. Every bench that holds the comparator
+simulates its extracted layout (Magic, capacitance only); bias, ramp and sampler are schematic, with estimated wire loads. Corners: typical (tt, 1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 105 C, bcs passives).
+Codes are at trim code 8, one step above the nominal slope, before any gain trim. The model, the
+logic bench and the logic's flow are not built yet, so their rows are open.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Codes at 10, 50 and 75% of full scale | | 24, 127, 191 | 27, 143, 215 | 21, 111, 167 | |
-| Smallest step between the three codes | at least 1 | 64 | 72 | 56 | met |
-| Distance of the 10 and 75% codes from 0 and 255 | at least 1 | 24 | 27 | 21 | met |
-| 50% code against the line through the other two | -1 to 1 LSB | 0.23 | 0.31 | 0.15 | met |
-| Offset after auto-zero, worst of 10 mismatch samples | -1.5 to 1.5 mV | -0.78 | -0.67 | -0.97 | met |
-| Same, stretch goal | -0.5 to 0.5 mV | -0.78 | -0.67 | -0.97 | missed (stretch, gates nothing) |
-| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.23 mV | 1.33 mV | 1.12 mV | |
-| Input-referred noise, an estimate from .noise and sampled kT/C | at most 300 uV | 106.7 | 90.2 | 128.1 | met |
-| Phase margin of the auto-zero loop | at least 60 deg | 97.5 | 100.3 | 99.2 | met |
-| Power-down release to the end of the first conversion | at most 10 us | 9.485 | 9.485 | 9.485 | met |
-| First conversion after power-down less the next one | -1 to 1 LSB | 0 | 0 | 0 | met |
-| Power-down supply current, reference included | at most 2 uA | | | 1.02 | met |
-| Supply power over a conversion at 50% input, reference included | at most 200 uW | 144.7 | (123.4) | (166.4) | met at typical |
-| Trip-point shift after the bottom plate is held 0.7 V down for 8 us | -0.1 to 0.1 mV | -0.297 | -0.032 | -1.043 | missed, pending |
-| Bottom plate error after 24 cycles sampling 0.576 V from 0 V | -0.3 to 0.3 mV | | -0.0002 | | met |
-| Ramp current drawn by the off input gate, vin falling to 0 V | at most 1 nA | | | 0.185 | met |
-| Ramp source current change from 0 to 0.85 V | at most 1% | | 0.154 | | met |
-| Code with a stale high decision less the normal code | 0 | 0 | | | met |
-| Model INL and model against transistors | | | | | not built, pending |
-| Logic bench, reset test, setup and hold slack, route | | | | | not built, pending |
+| Row | Limit | typical | slow_cold | fast_hot | View | Status |
+|---|---|---|---|---|---|---|
+| Codes at 10, 50 and 75% of full scale | | 24, 124, 187 | 27, 139, 210 | 21, 109, 165 | extracted | |
+| Smallest step between the three codes (codes_ordered, typical_codes_ordered) | at least 1 | 63 | 71 | 56 | extracted | met |
+| Distance of the 10 and 75% codes from 0 and 255 (codes_unclipped) | at least 1 | 24 | 27 | 21 | extracted | met |
+| 50% code against the line through the other two (mid_code_error) | -1 to 1 LSB | -0.31 | -0.62 | -0.62 | extracted | met |
+| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.20 to 1.30 | -0.24 to 0.91 | -0.10 to 1.75 | extracted | missed at fast_hot, pending |
+| Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | missed (stretch, gates nothing) |
+| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.28 mV | 1.27 mV | 1.31 mV | extracted | |
+| Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 78.5 | 66.7 | 94.7 | extracted | met |
+| Phase margin of the auto-zero loop (autozero_phase_margin) | at least 60 deg | 100.3 | 104.5 | 101.5 | schematic sub-blocks | met |
+| Power-down release to the end of the first conversion (wake_conversion_time) | at most 10 us | 9.485 | 9.485 | 9.485 | extracted | met |
+| First conversion after power-down less the next one (wake_code_error) | -1 to 1 LSB | 0 | -1 | 0 | extracted | met |
+| Power-down supply current, reference included (powerdown_current) | at most 2 uA | | | 1.035 | extracted | met |
+| Supply power over a conversion at 50% input, reference included (active_power) | at most 200 uW | 141.0 | | | extracted | met |
+| Model INL, model against transistors, logic bench, reset test, setup and hold slack, route | | | | | | not built, pending |
+| Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.078 | -0.016 | -0.531 | extracted | missed at fast_hot, pending |
+| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | 0.009 | 0.042 | -0.036 | extracted | met |
+| Step response of the auto-zero loop, undershoot (autozero_step_overshoot) | at most 10% | 0 | 0 | 0 | extracted | met |
+| Same, settling to 0.05 mV (autozero_step_settling) | at most 750 ns | 175 | 213 | 169 | extracted | met |
+| Ramp slope at trim code 0 against 96 mV/us (trim_reach_low) | at most -2% | -15.1 | -24.8 | -3.1 | schematic ramp, extracted load | met |
+| Ramp slope at trim code 15 against 96 mV/us (trim_reach_high) | at least 2% | 16.8 | 3.4 | 32.6 | schematic ramp, extracted load | met |
+| Largest trim step (trim_step) | at most 2.2% | 2.13 | 2.13 | 2.13 | schematic | met |
+| Ramp source current change from 0 to 0.85 V (ramp_current_change) | at most 1% | 0.105 | 0.159 | 0.695 | schematic | met |
+| Ramp current 1.375 us after pd falls (pbias_wake) | -0.1 to 0.1% | 0.009 | -0.016 | 0.081 | schematic | met |
+| Bottom plate error after 24 cycles sampling 0.576 V from 0 V (sampler_settling) | -0.3 to 0.3 mV | | -0.0003 | | schematic | met |
+| Ramp current drawn by the off input gate, vin falling to 0 V (sampler_off_leak) | at most 1 nA | | | 0.185 | schematic | met |
+| Second of two back-to-back 10% codes less the first, cmp left high (stale_cmp_code) | 0 | 0 | | | extracted | met |
+| cmp before the second conversion's first strobe (stale_cmp_present) | at least 0.9 of vdd | 1 | | | extracted | met |
 
-The power figures in brackets are printed by the converter bench at the other corners and are not
-judged; the row is the typical corner's. The hold-droop miss is explained under "Hold droop from gate
-tunnelling" in doc/failures.rst. The planted fault (tests/faults/nbias_unclamped.patch, a bias gate
-left without its power-down clamp) was caught in the same run: the power-down current read
-75.8 uA against 2 uA.
+Two rows stay open on their figures. hold_droop is missed at fast_hot after three recorded
+attempts (Design failures, Hold droop from gate tunnelling). offset_after_autozero, a row of the
+specification, is missed in one fast_hot sample of the extracted comparator, which shifts its trip
+point by about 0.6 mV there where the schematic shifts it by 0.12 mV, for a reason not yet found
+(Design failures, Offset after auto-zero at fast_hot on the extracted comparator). The stretch row
+for the offset (0.5 mV) is missed at every corner and gates nothing.
+
+The offset before auto-zero is a DC sweep of the preamplifier chain in each sample. Its sigma of
+ten samples is 1.28, 1.27 and 1.31 mV on the extracted comparator (typical, slow_cold, fast_hot) against
+1.76, 1.80 and 1.76 mV on the schematic (a clean-clone run of .ci/run on revision d04d742, before the layout was merged).
+
+The comparator's own configuration, signoff/comparator.toml (kind analog), judges the drawn
+comparator alone: DRC clean in the kit's deck, LVS matched, input noise 78.5, 66.7 and 94.7 uV at typical,
+slow_cold and fast_hot (an estimate from .noise plus sampled kT/C), and the project's own LU.b and
+wide-metal spacing script with no violation. Its area is 37,462 um2 (122.7 by 305.3 um). The
+auto-zero loop's phase margin comes from the schematic's front end and first preamplifier (bench
+autozero_loop). On the extracted comparator its stability is shown by a step with the T-switches
+closed (bench autozero_step): no undershoot, and settling to 0.05 mV in 169 to 213 ns.
+
+Two planted faults are caught in the same run: tests/faults/nbias_unclamped.patch (a bias gate left
+without its power-down clamp) reads 75.7 uA against the 2 uA power-down row, and
+tests/faults/pair_finger_swapped.patch (a first-pair finger wired to the wrong side in the layout
+script) fails LVS.
+
+The crossings of process, supply, temperature and passives are in doc/crossings.rst, from
+`make crossings` on the schematic (revision 7bc06ec, with the bias_wake fix of the next commit in the
+work tree). Every block bench and a 50% conversion ran at all six, and no figure is outside the
+limit of its row. An earlier run found no operating point for bench bias_wake at ss, -40 C and
+1.32 V (Design failures, Operating points of the block benches with several copies).
 
 ## Set-up and use
 
@@ -76,37 +111,52 @@ left without its power-down clamp) was caught in the same run: the power-down cu
 it judges every bench against the specification's rows. Only a run whose last line is SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-On a fresh machine, one command sets up and runs a conversion at the typical corner, printing the
-three codes and the figures made from them:
-
-    make conversion
-
-and one sets up, builds the logic, runs the tests and the whole sign-off and prints signoff/pending:
-
-    make test
+| Command | What it does |
+|---|---|
+| `make conversion` | Three conversions at typical (about 4 minutes), each run shown as it starts and ends, then the three codes and the figures made from them. It fails only when a simulation fails |
+| `make test` | Sets up, builds the logic and the comparator layout, runs the own layout-rule script and pytest, prints signoff/pending and runs `signoff run` on both configurations. `.ci/run` calls it |
+| `make crossings` | The block benches and a 50% conversion at the six crossings, written to doc/crossings.rst (about 35 CPU-minutes) |
+| `make droop-currents` | Gate and T-switch currents into the held top plates at fast_hot |
+| `make layout`, `make drc`, `make rules` | The comparator's GDS, the kit's DRC deck on one thread, the own LU.b and wide-metal check |
 
 `.ci/run` installs the Debian packages (make, patch, rsync) and calls `make test`. The Python
-packages are pinned in requirements.txt.
+packages are pinned in requirements.txt. Runs outside CI use benches/diagnostics.toml, a
+configuration without rows, so they print figures and judge none.
 
 ## CI time
 
-CPU time per simulated clock cycle, printed by the converter bench as `cpu_seconds_per_cycle`:
-0.874 s at typical in the CI run of 2026-12-25 (0.975 s at slow_cold, 0.852 s at fast_hot), on the
-schematic, one ngspice thread per run. Each bench's `minutes` in signoff/agave_ramp.toml was set from
-the cycles it simulates at an earlier reading of 1.3 to 1.43 s per cycle, taken while other runs
-shared the machine, with room to spare. In the CI run of 2026-12-25 the longest job of each bench
-took, against its limit:
+The whole of `.ci/run`, faults included, took 89.0 CPU-minutes (user plus system, from
+/usr/bin/time) and 17.9 minutes of wall time on this machine's 8 cores, in the run named above.
+On a 2-core machine that is about 45 to 55 minutes, inside the 120-minute limit.
 
-| Bench | Longest job | Limit |
-|---|---|---|
-| converter | 6.7 min (slow_cold) | 25 min |
-| wakeup | 8.4 min (slow_cold) | 30 min |
-| powerdown | 5.1 min (fast_hot) | 30 min |
-| droop | 4.8 min (slow_cold) | 15 min |
-| offset | 3.0 min (a typical sample) | 10 min |
-| stale_cmp | 1.1 min | 10 min |
-| ramp, sampler, sampler_leak, noise, autozero_loop | under 0.2 min | 5 min |
+Most of it is transient simulation with the extracted comparator, which costs about 1.6 times the
+schematic's CPU time a cycle even with KLU (Design failures, Slow transients on the extracted
+comparator). Three levers brought the first cut's 174 CPU-minutes down. The offset before auto-zero
+is a DC sweep rather than a second transient, the offset and droop transients stop a cycle after
+their trip, and every transient bench takes a larger maximum step (2 ns for the conversion decks,
+1 ns for the offset, droop and powerdown decks). The step was chosen by running each bench at the
+smaller and the larger step and keeping the larger only where no code changed and no figure moved
+by more than a tenth of its margin:
 
-The whole CI run took 1367 s (22.8 min) on this machine's 8 cores: 1063 s for the specification's
-rows, 296 s for the planted fault, and the rest for packages, the logic build and pytest. CI aims at
-30 minutes and must finish within 120.
+| Bench (view, revision) | Figure | Smaller step | Larger step |
+|---|---|---|---|
+| converter (schematic, e4305f8), 0.1 and 1 ns | codes, typical, slow_cold, fast_hot | 24/127/191, 27/143/215, 21/111/167 | the same |
+| | active power, slow_cold and fast_hot | 122.69, 165.08 uW | 122.69, 165.08 uW |
+| wakeup (schematic, e4305f8), 0.1 and 1 ns | first and second codes | 127/127, 143/143, 111/111 | the same |
+| | pbias error at ramp start | -0.0089, -0.0030, -0.033 mV | -0.0089, -0.0029, -0.033 mV |
+| droop (schematic, e4305f8, earlier bench), 0.1 and 1 ns | trip-point shift | -0.3126, -0.0309, -1.0432 mV | -0.3125, -0.0309, -1.0433 mV |
+| offset (schematic, e4305f8, two typical samples), 0.1 and 1 ns | after auto-zero | -0.0282, 0.4717 mV | the same |
+| | before auto-zero | -0.2574, 1.1131 mV | -0.2574, 1.1132 mV |
+| bottom_plate (schematic, e4305f8), 0.1 and 1 ns | rise | 0.014, 0.051, -0.023 mV | 0.011, 0.051, -0.009 mV |
+| stale_cmp (schematic, e4305f8, typical), 0.1 and 1 ns | code change | 0 | 0 |
+| powerdown (schematic, e4305f8, fast_hot), 0.2 and 1 ns | supply current | 1.0046 uA | 1.0044 uA |
+| converter (extracted, 7bc06ec and a82b213), 1 and 2 ns | codes | 24/124/187, 27/139/210, 21/109/165 | the same |
+| | active power | 141.00, 120.25, 162.09 uW | 141.00, 120.25, 162.08 uW |
+| wakeup (extracted, 7bc06ec and a82b213), 1 and 2 ns | first and second codes, wake time | 124/124, 139/140, 109/109, 9.4847 us | the same |
+| bottom_plate (extracted, 7bc06ec and a82b213), 1 and 2 ns | rise | 0.003, 0.030, -0.013 mV | 0.009, 0.042, -0.036 mV |
+| stale_cmp (extracted, typical), 1 and 2 ns | code change | 0 | 0 |
+
+At 1 ns the powerdown bench first stopped on a too-small step at slow_cold on the schematic, while
+zero-volt ammeters sat in the blocks' supplies. With 1 Ohm sense resistors in their place it ran at
+1 ns at slow_cold and fast_hot on the extracted comparator, and the deck now measures the total
+supply alone (Design failures, Supply ammeters and KLU): 1.035 uA at fast_hot.
