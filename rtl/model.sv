@@ -1,0 +1,268 @@
+`timescale 1ns/1ps
+
+// Real-number model of the ramp, sampler and comparator, driven by rtl/ctrl.sv as on the die.
+// The ramp node integrates its source current into its own capacitance and the charge drawn
+// through Cs, the bottom plate follows it through the ramp gate, and at each strobe (clk low
+// while en) the comparator decides whether the bottom plate has passed the sampled input.
+// A decision reaches cmp only if the latch resolves before the logic reads it at the next
+// rising clock edge. Parameters come from a file of "name value" lines (+model=FILE), fitted
+// to block simulations at one corner. Without the plusarg the nominal design values stand.
+
+module model (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       smp,
+    input  logic       rsel,
+    input  logic       en,
+    input  logic       rrst,
+    input  logic [3:0] trim,
+    input  real        vin,
+    output logic       cmp
+);
+
+    localparam int BASE_UNITS = 40;
+    localparam int TABLE_SIZE = 16;
+    localparam int SUBSTEPS   = 4;
+
+    // Ramp source and ramp node
+    real slope_ref;        // V/s, source current over c_ramp at trim code trim_ref, nothing drawn through Cs
+    int  trim_ref;
+    real lambda;           // 1/V, loss of source current per volt on the ramp node
+    real c_ramp;           // F, ramp node without the load through Cs
+    real v_start;          // V, ramp node just after the reset switch opens
+
+    // Load through Cs and the ramp gate
+    real cs;               // F
+    real top_u [TABLE_SIZE];     // V, bottom plate less sampled input
+    real top_gain [TABLE_SIZE];  // top-plate swing over bottom-plate swing at top_u
+    int  top_points;
+    real gate_v [TABLE_SIZE];    // V, ramp node
+    real gate_r [TABLE_SIZE];    // Ohm, ramp gate at gate_v
+    int  gate_points;
+
+    // Comparator
+    real offset;           // V, input-referred, after auto-zero
+    real noise;            // V rms, input-referred
+    real chain_delay;      // s, lag of the preamplifier chain behind the bottom plate
+    real latch_delay;      // s, strobe to cmp at 1 mV of overdrive
+    real latch_tau;        // s, extra latch delay for each e-fold less overdrive
+    int  seed;
+
+    real v_ramp;
+    real v_held;
+    real half_period;
+    real last_rise;
+    real t_last;
+    logic released;
+    int unsigned random_state;
+
+    // Parameters
+
+    // Linear interpolation in the two tables, held flat beyond their ends
+    function automatic real top_follow(input real u);
+        if (top_points == 1 || u <= top_u[0])
+            return top_gain[0];
+        for (int i = 1; i < top_points; i++)
+            if (u <= top_u[i])
+                return top_gain[i-1] + (top_gain[i] - top_gain[i-1]) * (u - top_u[i-1]) / (top_u[i] - top_u[i-1]);
+        return top_gain[top_points-1];
+    endfunction
+
+    function automatic real gate_resistance(input real v);
+        if (gate_points == 1 || v <= gate_v[0])
+            return gate_r[0];
+        for (int i = 1; i < gate_points; i++)
+            if (v <= gate_v[i])
+                return gate_r[i-1] + (gate_r[i] - gate_r[i-1]) * (v - gate_v[i-1]) / (gate_v[i] - gate_v[i-1]);
+        return gate_r[gate_points-1];
+    endfunction
+
+    task automatic nominal();
+        slope_ref   = 96e3 * real'(BASE_UNITS + 8) / real'(BASE_UNITS + 7);
+        trim_ref    = 8;
+        lambda      = 0.0;
+        c_ramp      = 10e-12;
+        v_start     = 0.0;
+        cs          = 2e-12;
+        top_u[0]    = 0.0;
+        top_gain[0] = 1.0;
+        top_points  = 1;
+        gate_v[0]   = 0.0;
+        gate_r[0]   = 0.0;
+        gate_points = 1;
+        offset      = 0.0;
+        noise       = 0.0;
+        chain_delay = 0.0;
+        latch_delay = 0.0;
+        latch_tau   = 0.0;
+        seed        = 1;
+    endtask
+
+    task automatic read_parameters(input string path);
+        int    file;
+        string name;
+        real   first;
+        real   second;
+        int    found;
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "model: cannot open parameter file %s", path);
+        top_points  = 0;
+        gate_points = 0;
+
+        while (!$feof(file)) begin
+            found = $fscanf(file, "%s %f %f\n", name, first, second);
+            if (found <= 0)
+                break;
+            if (found < 2)
+                $fatal(1, "model: no value for %s in %s", name, path);
+            case (name)
+                "slope_ref":   slope_ref = first;
+                "trim_ref":    trim_ref = int'(first);
+                "lambda":      lambda = first;
+                "c_ramp":      c_ramp = first;
+                "v_start":     v_start = first;
+                "cs":          cs = first;
+                "offset":      offset = first;
+                "noise":       noise = first;
+                "chain_delay": chain_delay = first;
+                "latch_delay": latch_delay = first;
+                "latch_tau":   latch_tau = first;
+                "seed":        seed = int'(first);
+                "top_gain": begin
+                    if (found != 3 || top_points == TABLE_SIZE)
+                        $fatal(1, "model: bad top_gain row in %s", path);
+                    top_u[top_points] = first;
+                    top_gain[top_points] = second;
+                    top_points++;
+                end
+                "gate_r": begin
+                    if (found != 3 || gate_points == TABLE_SIZE)
+                        $fatal(1, "model: bad gate_r row in %s", path);
+                    gate_v[gate_points] = first;
+                    gate_r[gate_points] = second;
+                    gate_points++;
+                end
+                default: $fatal(1, "model: unknown parameter %s in %s", name, path);
+            endcase
+        end
+        $fclose(file);
+
+        if (top_points == 0 || gate_points == 0 || c_ramp <= 0.0 || slope_ref <= 0.0)
+            $fatal(1, "model: %s lacks the ramp or its load", path);
+    endtask
+
+    initial begin
+        string path;
+        nominal();
+        if ($value$plusargs("model=%s", path))
+            read_parameters(path);
+        random_state = 32'(seed) ^ 32'h2545_f491;
+        v_ramp   = 0.0;
+        v_held   = 0.0;
+        t_last   = 0.0;
+        released = 1'b0;
+        cmp      = 1'b0;
+        half_period = 15.625e-9;
+        last_rise   = -1.0;
+    end
+
+    // Ramp equations
+
+    // Slope of the ramp node: source current over the ramp capacitance and the part of Cs
+    // that the top plate does not follow.
+    function automatic real slope(input real v);
+        real units;
+        real source;
+        real load;
+        units  = real'(BASE_UNITS + int'(trim)) / real'(BASE_UNITS + trim_ref);
+        source = slope_ref * units * (1.0 - lambda * v);
+        load   = cs * (1.0 - top_follow(v - v_held));
+        return source * c_ramp / (c_ramp + load);
+    endfunction
+
+    // Bottom plate: the ramp node less the drop across the ramp gate, which carries the
+    // current into Cs.
+    function automatic real bottom_plate(input real v);
+        real load;
+        load = cs * (1.0 - top_follow(v - v_held));
+        return v - gate_resistance(v) * load * slope(v);
+    endfunction
+
+    // Fourth-order Runge-Kutta from t_last to t, in seconds
+    task automatic advance(input real t);
+        real step;
+        real k1, k2, k3, k4;
+        step = (t - t_last) / SUBSTEPS;
+        for (int i = 0; i < SUBSTEPS; i++) begin
+            k1 = slope(v_ramp);
+            k2 = slope(v_ramp + 0.5 * step * k1);
+            k3 = slope(v_ramp + 0.5 * step * k2);
+            k4 = slope(v_ramp + step * k3);
+            v_ramp += step * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
+        end
+        t_last = t;
+    endtask
+
+    // Comparator noise
+
+    // xorshift32, so that both simulators draw the same sequence from one seed
+    function automatic real uniform();
+        random_state ^= random_state << 13;
+        random_state ^= random_state >> 17;
+        random_state ^= random_state << 5;
+        return (real'(random_state) + 0.5) / 4294967296.0;
+    endfunction
+
+    function automatic real gaussian();
+        return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+    endfunction
+
+    // Sampler and ramp
+
+    always @(negedge smp)
+        v_held <= vin;
+
+    always @(rrst) begin
+        if (rrst) begin
+            released = 1'b0;
+            v_ramp   = 0.0;
+        end else begin
+            released = 1'b1;
+            v_ramp   = v_start;
+            t_last   = $realtime * 1e-9;
+        end
+    end
+
+    // Strobe
+
+    // The latch decides while clk is low and is precharged when clk rises. A decision that
+    // takes longer than that half cycle is lost and the SR output keeps its state.
+    always @(negedge clk or posedge pd) begin
+        real t;
+        real overdrive;
+        real resolve;
+        if (pd) begin
+            cmp <= 1'b0;
+        end else if (en) begin
+            t = $realtime * 1e-9;
+            if (released)
+                advance(t);
+            overdrive = (rsel ? bottom_plate(v_ramp) : vin) - v_held - offset;
+            if (released)
+                overdrive -= slope(v_ramp) * chain_delay;
+            overdrive += noise * gaussian();
+            resolve = latch_delay - latch_tau * $ln(((overdrive < 0.0 ? -overdrive : overdrive) + 1e-12) / 1e-3);
+            if (resolve < half_period)
+                cmp <= overdrive > 0.0;
+        end
+    end
+
+    always @(posedge clk) begin
+        if (last_rise >= 0.0)
+            half_period <= 0.5 * ($realtime * 1e-9 - last_rise);
+        last_rise <= $realtime * 1e-9;
+    end
+
+endmodule
