@@ -4,7 +4,7 @@ OUTSIDE = benches/diagnostics.toml
 PYTHON ?= python3
 CROSSINGS = ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high
 
-.PHONY: all setup conversion crossings droop-currents test pytest signoff pending rules layout drc
+.PHONY: all setup conversion crossings droop-currents logic test pytest signoff pending rules layout drc
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -27,6 +27,10 @@ crossings: setup rtl
 		--corner $(CROSSINGS) --out build/crossings > build/crossings.txt 2>&1; \
 	status=$$?; cat build/crossings.txt; \
 	$(PYTHON) benches/crossings.py build/crossings.txt doc/crossings.rst; exit $$status
+
+# ctrl around the model in Verilator and Icarus, and the Icarus reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 # The project's own LU.b and wide-metal spacing check on the comparator layout
 rules: layout

@@ -117,6 +117,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pend
 | `make test` | Sets up, builds the logic and the comparator layout, runs the own layout-rule script and pytest, prints signoff/pending and runs `signoff run` on both configurations. `.ci/run` calls it |
 | `make crossings` | The block benches and a 50% conversion at the six crossings, written to doc/crossings.rst (about 35 CPU-minutes) |
 | `make droop-currents` | Gate and T-switch currents into the held top plates at fast_hot |
+| `make logic` | ctrl around the real-number model in Verilator and Icarus, every code checked against the ideal transfer, then the Icarus reset test (about 12 CPU-seconds) |
 | `make layout`, `make drc`, `make rules` | The comparator's GDS, the kit's DRC deck on one thread, the own LU.b and wide-metal check |
 
 `.ci/run` installs the Debian packages (make, patch, rsync) and calls `make test`. The Python
