@@ -104,6 +104,9 @@ def current_deck(settings):
     """The ramp source current with its output held at 0.4 V."""
     folder = Path(settings["SIGNOFF_DIR"])
     text = _head(settings, "agave-ramp model: ramp source current") + f"""
+* Alone, this operating point fell back to a transient one at slow_cold. 1 TOhm from every node
+* lets it converge, and draws 0.4 pA from the held output.
+.option rshunt=1e12
 Vpd pd 0 0
 Vrrst rrst 0 0
 Xbias vdd 0 iref pd nbias pbias ref_en bias

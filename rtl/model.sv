@@ -100,10 +100,10 @@ module model (
 
     task automatic read_parameters(input string path);
         int    file;
+        string line;
         string name;
         real   first;
         real   second;
-        int    found;
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -111,41 +111,53 @@ module model (
         top_points  = 0;
         gate_points = 0;
 
-        while (!$feof(file)) begin
-            found = $fscanf(file, "%s %f %f\n", name, first, second);
-            if (found <= 0)
-                break;
-            if (found < 2)
+        // Line by line, and each line scanned for exactly the fields it must hold, because
+        // $sscanf in Verilator returns -1 where a format asks for more fields than there are
+        while ($fgets(line, file) != 0) begin
+            if ($sscanf(line, "%s", name) != 1)
+                continue;
+            if ($sscanf(line, "%s %f", name, first) != 2)
                 $fatal(1, "model: no value for %s in %s", name, path);
-            case (name)
-                "slope_ref":   slope_ref = first;
-                "trim_ref":    trim_ref = int'(first);
-                "lambda":      lambda = first;
-                "c_ramp":      c_ramp = first;
-                "v_start":     v_start = first;
-                "cs":          cs = first;
-                "offset":      offset = first;
-                "noise":       noise = first;
-                "chain_delay": chain_delay = first;
-                "latch_delay": latch_delay = first;
-                "latch_tau":   latch_tau = first;
-                "seed":        seed = int'(first);
-                "top_gain": begin
-                    if (found != 3 || top_points == TABLE_SIZE)
-                        $fatal(1, "model: bad top_gain row in %s", path);
-                    top_u[top_points] = first;
-                    top_gain[top_points] = second;
-                    top_points++;
-                end
-                "gate_r": begin
-                    if (found != 3 || gate_points == TABLE_SIZE)
-                        $fatal(1, "model: bad gate_r row in %s", path);
-                    gate_v[gate_points] = first;
-                    gate_r[gate_points] = second;
-                    gate_points++;
-                end
-                default: $fatal(1, "model: unknown parameter %s in %s", name, path);
-            endcase
+
+            // An if chain, because Icarus compares strings in a case statement wrongly
+            if (name == "slope_ref")
+                slope_ref = first;
+            else if (name == "trim_ref")
+                trim_ref = int'(first);
+            else if (name == "lambda")
+                lambda = first;
+            else if (name == "c_ramp")
+                c_ramp = first;
+            else if (name == "v_start")
+                v_start = first;
+            else if (name == "cs")
+                cs = first;
+            else if (name == "offset")
+                offset = first;
+            else if (name == "noise")
+                noise = first;
+            else if (name == "chain_delay")
+                chain_delay = first;
+            else if (name == "latch_delay")
+                latch_delay = first;
+            else if (name == "latch_tau")
+                latch_tau = first;
+            else if (name == "seed")
+                seed = int'(first);
+            else if (name == "top_gain") begin
+                if ($sscanf(line, "%s %f %f", name, first, second) != 3 || top_points == TABLE_SIZE)
+                    $fatal(1, "model: bad top_gain row in %s", path);
+                top_u[top_points] = first;
+                top_gain[top_points] = second;
+                top_points++;
+            end else if (name == "gate_r") begin
+                if ($sscanf(line, "%s %f %f", name, first, second) != 3 || gate_points == TABLE_SIZE)
+                    $fatal(1, "model: bad gate_r row in %s", path);
+                gate_v[gate_points] = first;
+                gate_r[gate_points] = second;
+                gate_points++;
+            end else
+                $fatal(1, "model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
 
@@ -249,7 +261,12 @@ module model (
             t = $realtime * 1e-9;
             if (released)
                 advance(t);
-            overdrive = (rsel ? bottom_plate(v_ramp) : vin) - v_held - offset;
+            if (!rsel)
+                overdrive = vin - v_held - offset;
+            else if (released)
+                overdrive = bottom_plate(v_ramp) - v_held - offset;
+            else
+                overdrive = v_ramp - v_held - offset;
             if (released)
                 overdrive -= slope(v_ramp) * chain_delay;
             overdrive += noise * gaussian();
