@@ -4,7 +4,7 @@ OUTSIDE = benches/diagnostics.toml
 PYTHON ?= python3
 CROSSINGS = ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high
 
-.PHONY: all setup conversion crossings droop-currents test pytest signoff pending rules layout drc
+.PHONY: all setup conversion crossings droop-currents test pytest signoff pending rules layout drc flow
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -64,6 +64,12 @@ build/rtl/ctrl.vvp: $(RTL_SOURCES)
 	@if [ -s build/rtl/iverilog.log ]; then cat build/rtl/iverilog.log; rm -f $@.tmp; exit 1; fi
 	mv $@.tmp $@
 # rtl end
+
+# flow begin
+# The control logic through ORFS on sg13g2_stdcell, into build/flow (FLOW_HOME must be set)
+flow:
+	$(PYTHON) flow/flow.py
+# flow end
 
 # layout begin
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
