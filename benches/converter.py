@@ -9,7 +9,8 @@ Given fractions as arguments (for example 50), it runs only those conversions an
 import sys
 
 import conversion
-from measure import codes
+import model_blocks
+from measure import codes, linearity
 
 FRACTIONS = {"10": 0.10, "50": 0.50, "75": 0.75}
 
@@ -34,6 +35,11 @@ def main(chosen):
         path, waves[name] = conversion.deck(settings, f"convert_{name}", fraction * conversion.FULL_SCALE, stop,
                                             saves=["v(xadc.smp)"], measures=measures, captures=0 if measures else 1)
         decks.append(path)
+
+    # The model's own block runs go alongside the conversions, which they share nothing with.
+    whole = len(chosen) == len(FRACTIONS)
+    if whole:
+        decks += model_blocks.first_decks(settings)
     logs = conversion.simulate(decks)
 
     found = {name: conversion.code_of(wave, vdd) for name, wave in waves.items()}
@@ -44,10 +50,23 @@ def main(chosen):
         if middle != found["50"].code:
             raise SystemExit(f"the logic put out {middle} at ready, and the waveform counts {found['50'].code}")
     report_power(logs, vdd, middle_stop)
-    if len(found) < len(FRACTIONS):
+    if not whole:
         return
     for name, value in codes.figures(found["10"].code, found["50"].code, found["75"].code).items():
         print(f"{name} = {value:.6g}")
+    report_model(settings, logs, {name: result.code for name, result in found.items()})
+
+
+def report_model(settings, logs, transistor):
+    """The model at the same corner, parameterised by its own block runs, on the same three inputs."""
+    parameters = model_blocks.characterise(settings, logs)
+    inputs = [FRACTIONS[name] * conversion.FULL_SCALE for name in FRACTIONS]
+    found = model_blocks.run_model(parameters, inputs, settings["SIGNOFF_DIR"], "model_codes")
+    errors = []
+    for name, code in zip(FRACTIONS, found):
+        print(f"model_code_{name} = {code}")
+        errors.append(int(code) - transistor[name])
+    print(f"model_error_lsb = {linearity.worst(errors):.6g}")
 
 
 def report_power(logs, vdd, stop):

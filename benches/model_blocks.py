@@ -255,16 +255,22 @@ def noise_deck(settings):
     return path
 
 
-def characterise(settings):
-    """Runs the block decks at the corner and returns the model's parameters."""
-    cap = os.environ.get("SIGNOFF_CAP", "typ")
+def first_decks(settings):
+    """The decks that need nothing from another run, to be simulated together with any others."""
+    return [ramp_deck(settings)[0], offset_deck(settings)[0], current_deck(settings), noise_deck(settings)]
+
+
+def characterise(settings, logs=None):
+    """Runs the block decks at the corner (the first ones only if their logs are not given) and
+    returns the model's parameters."""
+    cap = os.environ.get("SIGNOFF_CAP")
     if cap not in CAP_FACTORS:
-        raise SystemExit(f"unknown MIM corner {cap!r}")
-    ramp_path, ramp_wave = ramp_deck(settings)
-    offset_path, offset_wave = offset_deck(settings)
-    current_path = current_deck(settings)
-    noise_path = noise_deck(settings)
-    logs = conversion.simulate([ramp_path, offset_path, current_path, noise_path])
+        raise SystemExit(f"SIGNOFF_CAP is {cap!r}, not one of {', '.join(CAP_FACTORS)}")
+    folder = Path(settings["SIGNOFF_DIR"])
+    if logs is None:
+        logs = conversion.simulate(first_decks(settings))
+    ramp_wave = folder / "model_ramp.txt"
+    offset_wave = folder / "model_offset.txt"
 
     current = conversion.measured(logs["model_current"][0], "source_current")
     noise = conversion.measured(logs["model_noise"][0], "noise_uv") * 1e-6

@@ -167,7 +167,8 @@ def fit_ramp(time, ramp, bottom_plate, top, rrst, vdd, held, cs, current, period
 
     first = release + 4 * (times[1] - times[0])
     start_level = float(sample(time, ramp, first))
-    v_start = start_level - slope_ref * (1 - lambda_ * start_level) * (first - release)
+    loaded = slope_ref * (1 - lambda_ * start_level) * c_ramp / (c_ramp + load[0])
+    v_start = start_level - loaded * (first - release)
 
     top_rows = _binned(offset_from_input, gain, np.linspace(offset_from_input.min(), offset_from_input.max() + 1e-9,
                                                              TOP_ROWS + 1))
