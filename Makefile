@@ -4,7 +4,7 @@ OUTSIDE = benches/diagnostics.toml
 PYTHON ?= python3
 CROSSINGS = ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high
 
-.PHONY: all setup conversion crossings droop-currents logic flow test pytest signoff pending rules layout drc
+.PHONY: all setup conversion crossings droop-currents model-check logic flow test pytest signoff pending rules layout drc
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -24,7 +24,7 @@ conversion: setup rtl
 crossings: setup rtl
 	@rm -rf build/crossings
 	signoff sim $(OUTSIDE) bias_wake ramp sampler sampler_leak noise autozero_loop midscale \
-		--corner $(CROSSINGS) --out build/crossings > build/crossings.txt 2>&1; \
+		--corner $(CROSSINGS) --schematic --out build/crossings > build/crossings.txt 2>&1; \
 	status=$$?; cat build/crossings.txt; \
 	$(PYTHON) benches/crossings.py build/crossings.txt doc/crossings.rst; exit $$status
 
@@ -35,6 +35,12 @@ logic:
 # The project's own LU.b and wide-metal spacing check on the comparator layout
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/comparator.gds comparator
+
+# The model against one transistor conversion at 30 and 90% of full scale, inputs that no CI
+# bench uses, at typical on the extracted comparator (written to build/model_check.txt)
+model-check: setup rtl layout
+	signoff sim $(OUTSIDE) model_check --corner typical --out build/model_check > build/model_check.txt 2>&1; \
+	status=$$?; cat build/model_check.txt; exit $$status
 
 # Gate and T-switch currents on the held top plates, fast_hot (no row, not in CI)
 droop-currents:

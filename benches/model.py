@@ -28,6 +28,9 @@ def main():
     np.savetxt(folder / "model_inl.txt", np.column_stack([np.arange(1, 256), levels, inl, np.append(dnl, np.nan)]),
                header="code transition_v inl_lsb dnl_lsb", fmt="%.6g")
 
+    np.savetxt(folder / "model_latch.txt", np.column_stack([parameters.overdrives, parameters.delays]),
+               header="overdrive_v delay_s", fmt="%.6g")
+
     print(f"inl_lsb = {abs(linearity.worst(inl)):.4g}")
     print(f"inl_signed_lsb = {linearity.worst(inl):.4g}")
     print(f"dnl_lsb = {abs(linearity.worst(dnl)):.4g}")
