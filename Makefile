@@ -4,7 +4,7 @@ OUTSIDE = benches/diagnostics.toml
 PYTHON ?= python3
 CROSSINGS = ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high
 
-.PHONY: all setup conversion crossings droop-currents model-check logic flow test pytest signoff pending rules layout drc
+.PHONY: all setup conversion crossings droop-currents model-check plots logic flow test pytest signoff pending rules layout drc
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -41,6 +41,13 @@ rules: layout
 model-check: setup rtl layout
 	signoff sim $(OUTSIDE) model_check --corner typical --out build/model_check > build/model_check.txt 2>&1; \
 	status=$$?; cat build/model_check.txt; exit $$status
+
+# The datasheet's plots in doc/plots: benches model and ramp at the three corners, then the plots
+plots: setup rtl layout doc/plots/comparator_layout.png
+	$(PYTHON) -m pip install -q -r benches/plots-requirements.txt
+	signoff sim $(OUTSIDE) model ramp --corner typical,slow_cold,fast_hot --out build/plots > build/plots.txt 2>&1; \
+	status=$$?; cat build/plots.txt; test $$status = 0
+	$(PYTHON) benches/datasheet_plots.py build/plots build/plots.txt doc/plots
 
 # Gate and T-switch currents on the held top plates, fast_hot (no row, not in CI)
 droop-currents:

@@ -90,7 +90,11 @@ and the bench or row that now covers it.
      - serious
      - The model is to add the ramp gate's conductance and the charge drawn through Cs, measured against
        input voltage in short block decks at each corner, before computing INL.
-     - Not built yet: the model stands in signoff/pending with this rule in its reason.
+     - Bench model at every corner. Its ramp run on the loaded bottom plate gives the ramp gate's
+       resistance against ramp voltage (from the plate's lag) and the top plate's share of the
+       bottom plate's swing against the plate's distance from the input (so the charge drawn
+       through Cs), and rtl/model.sv integrates both. The first run found the ramp gate's own
+       channel charge, a larger term (Design failures, Ramp gate channel bends the ramp).
    * - 11
      - At full-scale input the bottom plate floated from ``smp`` falling to ``rsel`` rising, and in
        power-down and wake. The input gate's channel charge and its middle node lifted it by 0.44 V

@@ -435,3 +435,21 @@ place of KLU, or with no ammeters on the blocks' supplies, the same deck ran thr
 resistors ran through as well, but a microampere drops a microvolt on them, far below the solver's
 voltage tolerance, so the deck now measures only the total supply current and the reference pin,
 and no longer each block's share.
+
+Ramp gate channel bends the ramp
+--------------------------------
+The first model run (bench model, extracted comparator) gave an end-point INL of 0.51 LSB at typical
+and 0.91 LSB at fast_hot, against 0.5. The ramp slowed by about 1.8% between 0.35 and 0.77 V, where
+the ramp source's own current changes by 0.1%. A small-signal sweep of the ramp node's load showed
+the sampler's share rising from 51 to 148 fF between 0.35 and 0.65 V at typical. That is the channel
+of the ramp gate's PMOS (8 um by 1 um) forming as the ramp passes its threshold, and the ramp
+supplies its charge. Each ramp-gate device now has about 1 um2 of gate (NMOS 1 um by 1 um, PMOS four
+1 um by 0.25 um fingers). The long NMOS reaches further up and the short PMOS conducts more above
+0.55 V than the 8 um by 1 um device did, so the gate still conducts 86 uS or more from 0 to 0.85 V
+at slow_cold (DC sweep of single devices). The sampler's share now rises by 9 fF at fast_hot, and the
+model INL is 0.17, 0.13 and 0.46 LSB at typical, slow_cold and fast_hot. At fast_hot the ramp still
+slows by 2.1% from 0.05 to 0.89 V. The source current gives 0.6% of that and the ramp block's own
+junctions 0.3%. The rest is load beyond the ramp block: in a transient with an ammeter at the ramp
+block's output, the current into sampler and comparator rose from 114 to 216 fF times the slope
+between 0.1 and 0.8 V, which is not broken down further yet. The fast_hot range is also the widest,
+because at trim code 8 the ramp there is 15% fast and the model sweeps every code up to 0.9 V.
