@@ -12,6 +12,8 @@ from measure import codes, model_fit
 ROOT = conversion.ROOT
 TCK = conversion.PERIOD
 TRIM = 8
+AZ_END = 4 * TCK
+STEP_START = 8 * TCK
 HELD_INPUT = 0.768  # full scale, so the top plate covers every offset from the input that a conversion meets
 OFFSET_INPUT = 0.384
 OVERDRIVES = [0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3]
@@ -140,20 +142,22 @@ Xdut vdd 0 bp nbias pd az en clk cmp comparator
 Vramp ramp 0 0
 Vrsel rsel 0 0
 XCl cmp 0 cparasitic c=5f
-.param v0={OFFSET_INPUT} taz={40 * TCK} tstep={42 * TCK}
+.param v0={OFFSET_INPUT} taz={{{AZ_END / TCK:.0f}*tck}} tstep={{{STEP_START / TCK:.0f}*tck}}
 
 * input through a source impedance, held on the bottom plate
 Vins vins 0 {source}
 Rins vins vin 1k
 
-* controls, auto-zero for 24 cycles
+* controls
+* Awake and auto-zeroed from the operating point, where the T-switches are closed, so the top
+* plates start settled and auto-zero only has to open. The SR latch is left undefined there, and
+* the first strobes, with the input below the trip point, clear it.
 Vclk clks 0 PULSE(0 {{vdd}} 0 {{edge}} {{edge}} {{tck/2-edge}} {{tck}})
 Rclk clks clk 100
-Vpd pds 0 dc 0 PWL(0 {{vdd}} {{2*tck}} {{vdd}} {{2*tck+edge}} 0)
-Rpd pds pd 100
-Vsmp smps 0 PWL(0 0 {{16*tck}} 0 {{16*tck+edge}} {{vdd}})
+Vpd pd 0 0
+Vsmp smps 0 {{vdd}}
 Rsmp smps smp 100
-Vaz azs 0 dc 0 PWL(0 0 {{16*tck}} 0 {{16*tck+edge}} {{vdd}} {{taz}} {{vdd}} {{taz+edge}} 0)
+Vaz azs 0 PWL(0 {{vdd}} {{taz}} {{vdd}} {{taz+edge}} 0)
 Raz azs az 100
 Ven ens 0 {enable}
 Ren ens en 100
@@ -176,7 +180,7 @@ wrdata {wave} clk cmp bp
 
 def offset_deck(settings):
     """A slow input ramp through the trip point, then the chain's phase at 1 MHz with the top plates held."""
-    source = "PWL(0 {v0} {tstep} {v0} {tstep+1n} {v0-2m} {tstep+64*tck} {v0+2m})"
+    source = "PWL(0 {v0} {tstep} {v0} {tstep+1n} {v0-1.5m} {tstep+48*tck} {v0+1.5m})"
     measure = f"""* top-plate drive, open in the transient
 .param rbias=1e15 vcm=0.85
 Vts ts 0 dc {{vcm}} ac 1
@@ -188,7 +192,7 @@ Rtd td xdut.ind {{rbias}}
 .control
 save v(bp) v(cmp) v(clk) v(xdut.ind) v(xdut.o3p) v(xdut.o3n)
 stop when time > $&tfrom
-tran 1n {110 * TCK}
+tran 1n {STEP_START + 50 * TCK}
 delete all
 stop when v(cmp) > $&half
 resume
@@ -216,13 +220,13 @@ setplot tran1"""
 
 
 def delay_deck(settings, offset):
-    """Overdrives about the trip point, each after -10 mV, with one strobe 2.5 cycles after each step."""
+    """Overdrives of both signs about the trip point, rising in size, with one strobe 2.5 cycles after each step."""
     points = ["0 {v0}", "{tstep} {v0}"]
     enable = ["0 0"]
-    start = 42 * TCK
+    start = STEP_START
     levels = []
     for overdrive in OVERDRIVES:
-        levels += [-10e-3, overdrive]
+        levels += [-overdrive, overdrive]
     for index, level in enumerate(levels):
         at = start + 3 * index * TCK + 2e-9
         value = OFFSET_INPUT + offset + level
@@ -280,13 +284,13 @@ def characterise(settings, logs=None):
     vdd = float(settings["SIGNOFF_VDD"])
 
     trip = codes.read_wave(offset_wave, required=("clk", "cmp", "bp"))
-    offset = model_fit.trip_offset(trip["time"], trip["clk"], trip["cmp"], trip["bp"], held, vdd, after=42 * TCK)
+    offset = model_fit.trip_offset(trip["time"], trip["clk"], trip["cmp"], trip["bp"], held, vdd, after=STEP_START)
 
     delay_path, delay_wave, levels = delay_deck(settings, offset)
     conversion.simulate([delay_path])
     strobed = codes.read_wave(delay_wave, required=("clk", "cmp", "bp"))
     overdrives, delays = model_fit.latch_delays(strobed["time"], strobed["clk"], strobed["cmp"], vdd,
-                                               start=42 * TCK + (2.5 * TCK), spacing=3 * TCK, levels=levels)
+                                               start=STEP_START + 2.5 * TCK, spacing=3 * TCK, levels=levels)
     latch_delay, latch_tau = model_fit.fit_latch(overdrives, delays)
 
     wave = codes.read_wave(ramp_wave, required=("ramp", "bp", "top", "rrst"))

@@ -8,7 +8,7 @@
 .option klu
 
 .param tck=31.25n edge=100p
-.param v0=0.384 span=2m taz={40*tck} tstep={42*tck} tramp={64*tck} tend={110*tck}
+.param v0=0.384 span=2m taz={4*tck} tstep={6*tck} tramp={64*tck} tend={74*tck}
 .param rbias=1e15 vcm=0.85
 
 * supply and reference
@@ -28,13 +28,15 @@ Vins vins 0 PWL(0 {v0} {tstep} {v0} {tstep+1n} {v0-span} {tstep+tramp} {v0+span}
 Rins vins vin 1k
 
 * controls
+* Awake and auto-zeroed from the operating point, where the T-switches are closed, so the top plates
+* start settled and auto-zero only has to open. The SR latch is left undefined there, and the first
+* strobes, with the input 2 mV below the trip point, clear it.
 Vclk clks 0 PULSE(0 {vdd} 0 {edge} {edge} {tck/2-edge} {tck})
 Rclk clks clk 100
-Vpd pds 0 dc 0 PWL(0 {vdd} {2*tck} {vdd} {2*tck+edge} 0)
-Rpd pds pd 100
-Vsmp smps 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd})
+Vpd pd 0 0
+Vsmp smps 0 {vdd}
 Rsmp smps smp 100
-Vaz azs 0 dc 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd} {taz} {vdd} {taz+edge} 0)
+Vaz azs 0 PWL(0 {vdd} {taz} {vdd} {taz+edge} 0)
 Raz azs az 100
 Ven ens 0 PWL(0 0 {taz+2*tck} 0 {taz+2*tck+edge} {vdd})
 Ren ens en 100

@@ -52,10 +52,10 @@ XCwready ready 0 cparasitic c=10f
 
 .control
 save v(pd) v(iref) i(vdd) i(vipin)
-tran 1n 17u
+tran 1n 13u
 meas tran slept when v(pd)=$&half rise=1
-let from = slept + 2u
-let to = slept + 7u
+let from = slept + 1u
+let to = slept + 3u
 meas tran supply_avg avg i(vdd) from=$&from to=$&to
 meas tran iref_avg avg i(vipin) from=$&from to=$&to
 meas tran viref_avg avg v(iref) from=$&from to=$&to

@@ -27,7 +27,7 @@ module model (
     // Ramp source and ramp node
     real slope_ref;        // V/s, source current over c_ramp at trim code trim_ref, nothing drawn through Cs
     int  trim_ref;
-    real lambda;           // 1/V, loss of source current per volt on the ramp node
+    real lambda;           // 1/V, fall of that slope per volt on the ramp node (source and junctions)
     real c_ramp;           // F, ramp node without the load through Cs
     real v_start;          // V, ramp node just after the reset switch opens
 
