@@ -120,7 +120,9 @@ and the bench or row that now covers it.
      - major
      - The offset before auto-zero comes from a DC sweep of the preamplifier chain in each sample. Every
        transient bench steps at 1 ns at most, which changed no code and moved no figure by more than a
-       tenth of its margin against 0.1 ns.
+       tenth of its margin against 0.1 ns. With the model, its block runs in the converter bench, the
+       flow and four faults, the offset bench and the model's comparator decks start auto-zeroed from
+       the operating point rather than after a 16-cycle wake and 24 cycles of auto-zero.
      - The CPU-minutes of the whole CI run and the step comparison, in the README.
    * - 14
      - Bench stale_cmp could not fail: ``pd`` cleared the high ``cmp`` forced at the operating point

@@ -449,7 +449,23 @@ supplies its charge. Each ramp-gate device now has about 1 um2 of gate (NMOS 1 u
 at slow_cold (DC sweep of single devices). The sampler's share now rises by 9 fF at fast_hot, and the
 model INL is 0.17, 0.13 and 0.46 LSB at typical, slow_cold and fast_hot. At fast_hot the ramp still
 slows by 2.1% from 0.05 to 0.89 V. The source current gives 0.6% of that and the ramp block's own
-junctions 0.3%. The rest is load beyond the ramp block: in a transient with an ammeter at the ramp
-block's output, the current into sampler and comparator rose from 114 to 216 fF times the slope
-between 0.1 and 0.8 V, which is not broken down further yet. The fast_hot range is also the widest,
-because at trim code 8 the ramp there is 15% fast and the model sweeps every code up to 0.9 V.
+junctions 0.3%. The rest is the sampler. With a second ammeter at the comparator's input (fast_hot,
+bottom plate holding 0.768 V), the comparator drew a steady 107 fF times the slope until the ramp
+neared the input, while the sampler's share rose from 6 to 56 fF times the slope between 0.1 and
+0.8 V. A DC sweep of the sampler alone shows why: with the input gate off, about 4.9 nA leaks into
+the bottom plate and on to the ramp node at 0.1 V, falling to 0.34 nA at 0.85 V. Only 0.25 nA of
+it is the bp-side NMOS's channel, and halving the bp-side PMOS removed only a tenth, so most of it
+is junction and gate-induced leakage of the plate's devices at 105 C. It speeds the low end of the
+ramp by about 0.5%. The fast_hot range is also the widest, because at trim code 8 the ramp there is
+15% fast and the model sweeps every code up to 0.9 V. The model INL at fast_hot is 0.49 LSB in CI
+(revision f4d0199), inside the 0.5 LSB row with little margin, and this leakage is the next term to
+remove.
+
+Model parameters read differently by the two simulators
+-------------------------------------------------------
+The first model read its parameter file with ``$fscanf`` and a ``case`` on the name. Icarus compares
+strings in a ``case`` wrongly and matched no name, and ``$fscanf`` in Verilator returns -1 where a
+format asks for more fields than a line holds, so every two-field line was skipped there and the
+nominal values stood. Running one file in both simulators showed it. The model now reads
+line by line with ``$fgets``, scans each line for exactly the fields it must hold, and compares
+names in an if chain. Both simulators then give the same codes for the same file.

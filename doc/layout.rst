@@ -146,7 +146,11 @@ segment with its own contact resistance, which adds about 1% to each load.
 Results
 -------
 
-Figures from the extracted comparator unless a line says otherwise, with the 2 pF first stage.
+Figures from the extracted comparator unless a line says otherwise, with the 2 pF first stage, from
+the CI run on revision 2462245. The smaller ramp gate of revision 08f9fc0 later raised the input
+noise to 88.2, 75.7 and 106.5 uV (CI run on f4d0199), because the noise bench drives the bottom plate
+through the ramp gate, whose resistance is now larger. The offset bench then started auto-zeroed
+from the operating point, and the fast_hot samples read -0.09 to 1.77 mV in that run.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,400 @@
+agave-ramp datasheet
+====================
+
+agave-ramp is an 8-bit single-slope analog-to-digital converter, a hard macro for IHP SG13G2
+(sg13_lv devices only) that runs from one 1.08 to 1.32 V supply between -40 and 105 C. It converts
+0 to 0.768 V in 288 cycles of a 32 MHz clock (9 us), with a 3 mV LSB at the nominal ramp slope of
+96 mV/us. The input is sampled onto a 2 pF capacitor while the comparator's first preamplifier is
+auto-zeroed, so the comparator always decides at its own auto-zero point and its offset drops out of
+the code. The macro sleeps between conversions and draws about 1 uA then. A 4-bit trim sets the ramp
+slope, and so the gain, in steps of about 2.1%.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, one domain for the analog blocks and the logic
+   * - vin
+     - input
+     - Analog input, 0 to 0.768 V. It is sampled onto 2 pF for 25 cycles at the start of each
+       conversion, so the source must settle that load within about 0.7 us
+   * - iref
+     - input
+     - Reference current, 10 uA sunk by the macro while ``ref_en`` is high. Pulled to vss in power-down
+   * - ref_en
+     - output
+     - High while the macro needs ``iref``. The reference may be switched off while it is low
+   * - clk
+     - input
+     - 32 MHz conversion clock, standard-cell levels
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Puts the macro into power-down at once
+   * - start
+     - input
+     - Sampled on each rising clock edge. High in power-down starts a conversion, and high at the end
+       of a conversion starts the next one back to back
+   * - trim3 to trim0
+     - input
+     - Ramp slope trim code, static. Code 7 is nominal at the typical corner
+   * - data7 to data0
+     - output
+     - Code of the last conversion, valid from ``ready`` until the next ``ready``
+   * - ready
+     - output
+     - One-cycle pulse when a new code is on ``data``
+
+Operation
+---------
+
+A high ``start`` wakes the macro. Power-down is released on the next rising clock edge, and 16 wake
+cycles later the first conversion begins. Every conversion then takes exactly 288 cycles:
+
+.. code-block:: text
+
+   cycle        0                  24  25 26  28                          287 | 0
+   start   ____/-------------------------------------------------- ... ------|----  (back to back)
+   sample      |<-- vin tracked, preamp auto-zeroed -->|
+   vin held                            ^ cycle 25
+   strobes                                 |<-- every clk low until the count ends
+   ramp                                       /
+                                             /  released at cycle 28
+   ready   ______________________________________________________ ... _____/--\___
+   data    ======== previous code ================================ ... ===X= new code
+
+The input is tracked on the bottom plate of Cs from cycle 0 and held at the clock edge that ends
+cycle 24, while the first preamplifier settles in unity feedback. The bottom plate then moves to the
+ramp node, which is released from ground at cycle 28. The comparator is strobed in every low half of
+the clock, and the logic counts rising edges until the first high decision. The code is that count
+less two, clamped to 0 to 255, and an input above the ramp's reach at cycle 286 reads 255. If
+``start`` is low at cycle 287, the macro returns to power-down after the ``ready`` pulse. The first
+conversion after power-down ends 9.5 us after ``start`` is taken.
+
+With an ideal ramp and comparator, code c covers inputs from (c + 0.5) to (c + 1.5) LSB. The first
+transition therefore lies 1 LSB above the customary half LSB, and this LSB is part of the zero-scale
+error below.
+
+Trim
+----
+
+The ramp source is 40 base units and binary segments of 1, 2, 4 and 8 units, so trim code k runs
+(40 + k) units and the slope scales as (40 + k) / 47 of its value at code 7. Each step is 2.13% of
+code 7 (bench ramp, schematic). The gain is trimmed once per part against a known input.
+
+The table gives the ramp slope for each code at the three corners. The slopes are the model's,
+from the slope at code 8 that bench model fits at each corner, scaled by the unit count. Bench ramp
+measures codes 0, 8 and 15 on transistors and agrees within 0.1 mV/us. The code that comes nearest
+96 mV/us is 7 at typical, 13 at slow_cold and 1 at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Code
+     - Slope against code 7
+     - typical (mV/us)
+     - slow_cold (mV/us)
+     - fast_hot (mV/us)
+   * - 0
+     - 0.851
+     - 81.5
+     - 72.3
+     - 92.8
+   * - 1
+     - 0.872
+     - 83.6
+     - 74.1
+     - 95.1
+   * - 2
+     - 0.894
+     - 85.6
+     - 75.9
+     - 97.4
+   * - 3
+     - 0.915
+     - 87.6
+     - 77.7
+     - 99.7
+   * - 4
+     - 0.936
+     - 89.7
+     - 79.5
+     - 102.1
+   * - 5
+     - 0.957
+     - 91.7
+     - 81.3
+     - 104.4
+   * - 6
+     - 0.979
+     - 93.7
+     - 83.1
+     - 106.7
+   * - 7
+     - 1.000
+     - 95.8
+     - 84.9
+     - 109.0
+   * - 8
+     - 1.021
+     - 97.8
+     - 86.7
+     - 111.3
+   * - 9
+     - 1.043
+     - 99.9
+     - 88.6
+     - 113.7
+   * - 10
+     - 1.064
+     - 101.9
+     - 90.4
+     - 116.0
+   * - 11
+     - 1.085
+     - 103.9
+     - 92.2
+     - 118.3
+   * - 12
+     - 1.106
+     - 106.0
+     - 94.0
+     - 120.6
+   * - 13
+     - 1.128
+     - 108.0
+     - 95.8
+     - 122.9
+   * - 14
+     - 1.149
+     - 110.0
+     - 97.6
+     - 125.3
+   * - 15
+     - 1.170
+     - 112.1
+     - 99.4
+     - 127.6
+
+.. image:: plots/ramp_trim.png
+   :width: 60%
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision f4d0199 (2026-12-25).
+The three corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives)
+and fast_hot (ff, 1.32 V, 105 C, best-case passives). Min and max are over the three corners, and
+the corner that gives each is named. The trim code is 8 throughout, one step above nominal, so the
+gain error is the untrimmed one. View says where a figure comes from: extracted means that the
+comparator is its extracted layout (capacitance only) while bias, ramp and sampler are schematic
+with estimated wire loads, and model means rtl/model.sv with its parameters from block simulations
+at the same corner, themselves on the extracted comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View
+   * - Code at 10% of full scale (76.8 mV)
+     - 21 (fast_hot)
+     - 24
+     - 27 (slow_cold)
+     -
+     - extracted
+   * - Code at 50% of full scale (384 mV)
+     - 109 (fast_hot)
+     - 124
+     - 140 (slow_cold)
+     -
+     - extracted
+   * - Code at 75% of full scale (576 mV)
+     - 165 (fast_hot)
+     - 186
+     - 210 (slow_cold)
+     -
+     - extracted
+   * - 50% code against the line through the 10 and 75% codes
+     - -0.62 (fast_hot)
+     - 0.31
+     - 0.38 (slow_cold)
+     - LSB
+     - extracted
+   * - INL, end-point fit, largest magnitude over codes 1 to 255
+     - 0.13 (typical)
+     - 0.13
+     - 0.49 (fast_hot)
+     - LSB
+     - model
+   * - DNL, largest magnitude
+     - 0.127 (slow_cold)
+     - 0.128
+     - 0.129 (fast_hot)
+     - LSB
+     - model
+   * - Model code less transistor code, worst of the three inputs
+     - 0 (fast_hot)
+     - 1
+     - 1 (slow_cold)
+     - LSB
+     - model and extracted
+   * - LSB, end-point fit at trim code 8
+     - 2.717 (slow_cold)
+     - 3.067
+     - 3.468 (fast_hot)
+     - mV
+     - model
+   * - Gain error before trim (LSB against 3 mV)
+     - -9.4 (slow_cold)
+     - 2.2
+     - 15.6 (fast_hot)
+     - %
+     - model
+   * - Zero-scale error (first transition less 0.5 LSB, counting LSB included)
+     - 1.06 (typical)
+     - 1.06
+     - 1.35 (fast_hot)
+     - LSB
+     - model
+   * - Comparator offset after auto-zero, 10 mismatch samples
+     - -0.21 (slow_cold)
+     - -0.20 to 1.30
+     - 1.77 (fast_hot)
+     - mV
+     - extracted
+   * - Comparator offset before auto-zero, sigma of 10 samples
+     - 1.31 (slow_cold)
+     - 1.34
+     - 1.39 (fast_hot)
+     - mV
+     - extracted
+   * - Input-referred noise, an estimate from .noise plus sampled kT/C
+     - 75.7 (slow_cold)
+     - 88.2
+     - 106.5 (fast_hot)
+     - uV rms
+     - extracted
+   * - Comparator strobe to ``cmp`` at 1 mV overdrive
+     - 0.77 (fast_hot)
+     - 1.05
+     - 1.69 (slow_cold)
+     - ns
+     - model fit to extracted runs
+   * - Preamplifier chain delay (phase at 1 MHz)
+     - 12.1 (fast_hot)
+     - 13.2
+     - 13.8 (slow_cold)
+     - ns
+     - extracted
+   * - Power-down release to the end of the first conversion
+     - 9.485
+     - 9.485
+     - 9.485
+     - us
+     - extracted
+   * - First conversion after power-down less the next one (50% input)
+     - 0
+     - 0
+     - 0
+     - LSB
+     - extracted
+   * - Supply power over a conversion, 50% input, reference included
+     -
+     - 141.0
+     -
+     - uW
+     - extracted, typical only
+   * - Power-down supply current, reference included
+     -
+     -
+     - 1.04 (fast_hot)
+     - uA
+     - extracted, fast_hot only
+   * - Phase margin of the auto-zero loop
+     - 100.3 (typical)
+     - 100.3
+     - 104.5 (slow_cold)
+     - deg
+     - schematic front end
+   * - Trip-point shift after 8 us of hold, bottom plate 0.7 V down
+     - -0.53 (fast_hot)
+     - -0.08
+     - -0.02 (slow_cold)
+     - mV
+     - extracted
+
+The plots were made by ``make plots`` (benches/datasheet_plots.py) on revision f4d0199, whose
+benches model and ramp gave the same figures as the CI run. The model's INL and DNL come from a
+sweep with 16 inputs a code, so they are resolved to about
+0.06 LSB. At fast_hot the code range reaches 0.9 V at trim code 8, beyond the 0.768 V input range,
+and the INL there is the largest of the corners.
+
+.. image:: plots/transfer.png
+   :width: 60%
+
+.. image:: plots/inl_dnl.png
+   :width: 60%
+
+.. image:: plots/latch_delay.png
+   :width: 60%
+
+The control logic, routed by the kit's stock OpenROAD flow on sg13g2_stdcell at 32 MHz with a 5%
+derate, has 22.54 ns of setup slack at the slow corner (1.08 V, 125 C), 0.100 ns of hold slack at
+the fast corner (1.32 V, -40 C) and no routing violation.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - comparator
+     - 37,462 (122.7 by 305.3 um)
+     - Drawn by layout/comparator.py, DRC clean and LVS matched
+   * - control
+     - 3,767 of cells in a 10,288 core (100.8 by 102.1 um)
+     - OpenROAD flow (bench flow)
+   * - bias
+     - about 23,200
+     - Estimate: 7,723 um2 of device gate area (W times L times m, summed) times 3
+   * - ramp
+     - about 10,100
+     - Estimate: 884 um2 of gate area times 3, and 6,727 um2 of MIM capacitor times 1.1
+   * - sampler
+     - about 160
+     - Estimate: 55 um2 of gate area times 3
+   * - total
+     - about 74,700
+     - Before the top-level wiring, which is not drawn
+
+The estimates are not layouts. The bias block is large because its pbias diode is 472 copies of the
+ramp's 1 um by 8 um source unit, so that each unit runs 1/472 of the 10 uA reference (about 21 nA).
+
+Not met
+-------
+
+- Offset after auto-zero: one of ten mismatch samples at fast_hot reads 1.77 mV against 1.5 mV on
+  the extracted comparator. The schematic's worst at fast_hot is 1.26 mV, and the cause of the
+  extracted layout's shift is not found yet.
+- Trip-point shift in hold (a row of the project's own, 0.1 mV): -0.53 mV at fast_hot, from the
+  first pair's gate tunnelling on the held top plate (Design failures, Hold droop from gate
+  tunnelling).
+- Stretch goals, which gate nothing: INL within 0.25 LSB is missed at fast_hot (0.49 LSB), and
+  offset after auto-zero within 0.5 mV is missed at every corner.

@@ -33,45 +33,69 @@ wakes into a valid first conversion.
 | comparator | spice/comparator.spice | 2 pF Cs and Cd, PMOS T-switches, three rsil-loaded preamplifiers (spice/preamp.spice) with a swing clamp on the first, StrongARM latch with NAND SR output (spice/latch.spice), latch-based strobe gate. Drawn by layout/comparator.py |
 | control | rtl/ctrl.sv, spice/control.spice | Sequencer and counter, co-simulated in ngspice through d_cosim with Icarus Verilog |
 | adc | spice/adc.spice | Top level joining the blocks |
+| model | rtl/model.sv | Real-number model of ramp, sampler and comparator around the same rtl/ctrl.sv, in Verilator and Icarus |
+
+The model takes its parameters at each corner from block simulations that the bench itself runs
+(benches/model_blocks.py): the ramp released onto the loaded bottom plate (slope, curvature, start
+level, the ramp gate's resistance from the plate's lag, and the top plate's share of the plate's
+swing, which sets the charge drawn through Cs), the ramp source current, the comparator's offset and
+its latch delay against overdrive from strobed runs, the preamplifier chain's delay from its phase,
+and the noise estimate of bench noise. It then converts an input every sixteenth of a code from
+below code 0 to above code 255, and INL and DNL come from the code histogram with an end-point fit.
+The converter bench runs the same block simulations again and compares the model's codes with its
+own at 10, 50 and 75% of full scale. The logic has its own testbench around the nominal model
+(benches/logic_tb.sv, in Verilator and Icarus), a reset test in Icarus (benches/reset_tb.sv), and
+goes through the kit's stock OpenROAD flow (flow/).
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 on revision 2462245: `bash .ci/run` on a clean
+The figures below come from the CI run of 2026-12-25 on revision f4d0199: `bash .ci/run` on a clean
 clone of main with the specification beside it, which ended in SIGNOFF OPEN for agave_ramp (every
-failure on signoff/pending) and SIGNOFF PASS for the comparator. Since that run only documents and
-the wording of one reason in signoff/pending have changed. Every bench that holds the comparator
-simulates its extracted layout (Magic, capacitance only); bias, ramp and sampler are schematic, with estimated wire loads. Corners: typical (tt, 1.2 V,
-27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 105 C, bcs passives).
-Codes are at trim code 8, one step above the nominal slope, before any gain trim. The model, the
-logic bench and the logic's flow are not built yet, so their rows are open.
+failure on signoff/pending) and SIGNOFF PASS for the comparator. The View column says where each
+figure comes from. Extracted means that the comparator is its extracted layout (Magic, capacitance
+only) while bias, ramp and sampler are schematic with estimated wire loads. Model means rtl/model.sv
+with the parameters that its bench fits to block simulations at the same corner, themselves on the
+extracted comparator. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
+passives), fast_hot (ff, 1.32 V, 105 C, bcs passives). Codes are at trim code 8, one step above the
+nominal slope, before any gain trim. doc/datasheet.rst gives the same run as an integrator's
+datasheet.
 
 | Row | Limit | typical | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|
-| Codes at 10, 50 and 75% of full scale | | 24, 124, 187 | 27, 139, 210 | 21, 109, 165 | extracted | |
-| Smallest step between the three codes (codes_ordered, typical_codes_ordered) | at least 1 | 63 | 71 | 56 | extracted | met |
+| Codes at 10, 50 and 75% of full scale | | 24, 124, 186 | 27, 140, 210 | 21, 109, 165 | extracted | |
+| Smallest step between the three codes (codes_ordered, typical_codes_ordered) | at least 1 | 62 | 70 | 56 | extracted | met |
 | Distance of the 10 and 75% codes from 0 and 255 (codes_unclipped) | at least 1 | 24 | 27 | 21 | extracted | met |
-| 50% code against the line through the other two (mid_code_error) | -1 to 1 LSB | -0.31 | -0.62 | -0.62 | extracted | met |
-| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.20 to 1.30 | -0.24 to 0.91 | -0.10 to 1.75 | extracted | missed at fast_hot, pending |
+| 50% code against the line through the other two (mid_code_error) | -1 to 1 LSB | 0.31 | 0.38 | -0.62 | extracted | met |
+| Model code less transistor code, worst of the three (model_agreement) | -1 to 1 LSB | 1 | 1 | 0 | model against extracted | met |
+| INL over every code, end-point fit (model_inl) | at most 0.5 LSB | 0.13 | 0.15 | 0.49 | model | met |
+| Same, stretch goal (model_inl_stretch) | at most 0.25 LSB | as above | as above | as above | model | missed at fast_hot (stretch, gates nothing) |
+| DNL, largest magnitude | reported | 0.128 | 0.127 | 0.129 | model | |
+| Gain error before trim, end-point LSB against 3 mV | reported | 2.2% | -9.4% | 15.6% | model | |
+| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.20 to 1.30 | -0.21 to 1.04 | -0.09 to 1.77 | extracted | missed at fast_hot, pending |
 | Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | missed (stretch, gates nothing) |
-| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.28 mV | 1.27 mV | 1.31 mV | extracted | |
-| Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 78.5 | 66.7 | 94.7 | extracted | met |
+| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.34 mV | 1.31 mV | 1.39 mV | extracted | |
+| Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 88.2 | 75.7 | 106.5 | extracted | met |
 | Phase margin of the auto-zero loop (autozero_phase_margin) | at least 60 deg | 100.3 | 104.5 | 101.5 | schematic sub-blocks | met |
 | Power-down release to the end of the first conversion (wake_conversion_time) | at most 10 us | 9.485 | 9.485 | 9.485 | extracted | met |
-| First conversion after power-down less the next one (wake_code_error) | -1 to 1 LSB | 0 | -1 | 0 | extracted | met |
-| Power-down supply current, reference included (powerdown_current) | at most 2 uA | | | 1.035 | extracted | met |
+| First conversion after power-down less the next one (wake_code_error) | -1 to 1 LSB | 0 | 0 | 0 | extracted | met |
+| Power-down supply current, reference included (powerdown_current) | at most 2 uA | | | 1.04 | extracted | met |
 | Supply power over a conversion at 50% input, reference included (active_power) | at most 200 uW | 141.0 | | | extracted | met |
-| Model INL, model against transistors, logic bench, reset test, setup and hold slack, route | | | | | | not built, pending |
-| Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.078 | -0.016 | -0.531 | extracted | missed at fast_hot, pending |
-| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | 0.009 | 0.042 | -0.036 | extracted | met |
+| Logic bench failures, Verilator and Icarus (logic_bench) | 0 | 0 | | | RTL | met |
+| Logic outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | RTL | met |
+| Setup slack, slow and fast cells, 5% derate (logic_setup_slack) | at least 0 ns | 22.54 (slow) | | | routed logic | met |
+| Hold slack, same (logic_hold_slack) | at least 0 ns | 0.100 (fast) | | | routed logic | met |
+| Detailed-route violations (logic_route_violations) | 0 | 0 | | | routed logic | met |
+| Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.078 | -0.015 | -0.532 | extracted | missed at fast_hot, pending |
+| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | 0.003 | 0.043 | 1.145 | extracted | met |
 | Step response of the auto-zero loop, undershoot (autozero_step_overshoot) | at most 10% | 0 | 0 | 0 | extracted | met |
-| Same, settling to 0.05 mV (autozero_step_settling) | at most 750 ns | 175 | 213 | 169 | extracted | met |
-| Ramp slope at trim code 0 against 96 mV/us (trim_reach_low) | at most -2% | -15.1 | -24.8 | -3.1 | schematic ramp, extracted load | met |
-| Ramp slope at trim code 15 against 96 mV/us (trim_reach_high) | at least 2% | 16.8 | 3.4 | 32.6 | schematic ramp, extracted load | met |
+| Same, settling to 0.05 mV (autozero_step_settling) | at most 750 ns | 174 | 213 | 169 | extracted | met |
+| Ramp slope at trim code 0 against 96 mV/us (trim_reach_low) | at most -2% | -15.1 | -24.8 | -2.8 | schematic ramp, extracted load | met |
+| Ramp slope at trim code 15 against 96 mV/us (trim_reach_high) | at least 2% | 16.8 | 3.4 | 32.8 | schematic ramp, extracted load | met |
 | Largest trim step (trim_step) | at most 2.2% | 2.13 | 2.13 | 2.13 | schematic | met |
 | Ramp source current change from 0 to 0.85 V (ramp_current_change) | at most 1% | 0.105 | 0.159 | 0.695 | schematic | met |
 | Ramp current 1.375 us after pd falls (pbias_wake) | -0.1 to 0.1% | 0.009 | -0.016 | 0.081 | schematic | met |
 | Bottom plate error after 24 cycles sampling 0.576 V from 0 V (sampler_settling) | -0.3 to 0.3 mV | | -0.0003 | | schematic | met |
-| Ramp current drawn by the off input gate, vin falling to 0 V (sampler_off_leak) | at most 1 nA | | | 0.185 | schematic | met |
+| Ramp current drawn by the off input gate, vin falling to 0 V (sampler_off_leak) | at most 1 nA | | | 0.187 | schematic | met |
 | Second of two back-to-back 10% codes less the first, cmp left high (stale_cmp_code) | 0 | 0 | | | extracted | met |
 | cmp before the second conversion's first strobe (stale_cmp_present) | at least 0.9 of vdd | 1 | | | extracted | met |
 
@@ -79,25 +103,36 @@ Two rows stay open on their figures. hold_droop is missed at fast_hot after thre
 attempts (Design failures, Hold droop from gate tunnelling). offset_after_autozero, a row of the
 specification, is missed in one fast_hot sample of the extracted comparator, which shifts its trip
 point by about 0.6 mV there where the schematic shifts it by 0.12 mV, for a reason not yet found
-(Design failures, Offset after auto-zero at fast_hot on the extracted comparator). The stretch row
-for the offset (0.5 mV) is missed at every corner and gates nothing.
+(Design failures, Offset after auto-zero at fast_hot on the extracted comparator). The stretch rows
+for the offset (0.5 mV, every corner) and the model INL (0.25 LSB, fast_hot) are missed and gate
+nothing. The model INL at fast_hot, 0.49 LSB, meets its row with little margin. The model's sweep
+resolves it to about 0.06 LSB, and leakage into the bottom plate at 105 C is the next term to remove
+(Design failures, Ramp gate channel bends the ramp).
+
+The model was also held against two transistor conversions at inputs that no CI bench uses, once,
+with `make model-check` at typical on revision 7c72933 (extracted comparator): 30% of full scale
+gave 74 on transistors and 74 in the model, 90% gave 224 and 224. The comparator decks of the model
+changed after that run (they now start auto-zeroed from the operating point), and it was not repeated.
 
 The offset before auto-zero is a DC sweep of the preamplifier chain in each sample. Its sigma of
-ten samples is 1.28, 1.27 and 1.31 mV on the extracted comparator (typical, slow_cold, fast_hot) against
+ten samples is 1.34, 1.31 and 1.39 mV on the extracted comparator (typical, slow_cold, fast_hot) against
 1.76, 1.80 and 1.76 mV on the schematic (a clean-clone run of .ci/run on revision d04d742, before the layout was merged).
 
 The comparator's own configuration, signoff/comparator.toml (kind analog), judges the drawn
-comparator alone: DRC clean in the kit's deck, LVS matched, input noise 78.5, 66.7 and 94.7 uV at typical,
+comparator alone: DRC clean in the kit's deck, LVS matched, input noise 88.2, 75.7 and 106.5 uV at typical,
 slow_cold and fast_hot (an estimate from .noise plus sampled kT/C), and the project's own LU.b and
 wide-metal spacing script with no violation. Its area is 37,462 um2 (122.7 by 305.3 um). The
 auto-zero loop's phase margin comes from the schematic's front end and first preamplifier (bench
 autozero_loop). On the extracted comparator its stability is shown by a step with the T-switches
 closed (bench autozero_step): no undershoot, and settling to 0.05 mV in 169 to 213 ns.
 
-Two planted faults are caught in the same run: tests/faults/nbias_unclamped.patch (a bias gate left
-without its power-down clamp) reads 75.7 uA against the 2 uA power-down row, and
-tests/faults/pair_finger_swapped.patch (a first-pair finger wired to the wrong side in the layout
-script) fails LVS.
+Four planted faults are caught in the same run. tests/faults/nbias_unclamped.patch (a bias gate left
+without its power-down clamp) reads 82.7 uA against the 2 uA power-down row.
+tests/faults/ramp_gate_wide.patch (the ramp gate's PMOS drawn at the input gate's size) bends the
+ramp, and the model's INL reads 0.94 to 1.83 LSB against 0.5. tests/faults/count_from_cycle.patch
+(the code taken from the cycle count before the capturing edge) gives 50 failures in the logic
+bench. tests/faults/pair_finger_swapped.patch (a first-pair finger wired to the wrong side in the
+layout script) fails LVS.
 
 The crossings of process, supply, temperature and passives are in doc/crossings.rst, from
 `make crossings` on the schematic (revision 7bc06ec, with the bias_wake fix of the next commit in the
@@ -113,10 +148,13 @@ is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pend
 
 | Command | What it does |
 |---|---|
-| `make conversion` | Three conversions at typical (about 4 minutes), each run shown as it starts and ends, then the three codes and the figures made from them. It fails only when a simulation fails |
+| `make conversion` | Three conversions at typical on the extracted comparator (about 5 minutes), each run shown as it starts and ends, then the three codes, the figures made from them and the model's codes at the same inputs. It fails only when a simulation fails |
 | `make test` | Sets up, builds the logic and the comparator layout, runs the own layout-rule script and pytest, prints signoff/pending and runs `signoff run` on both configurations. `.ci/run` calls it |
 | `make crossings` | The block benches and a 50% conversion at the six crossings, written to doc/crossings.rst (about 35 CPU-minutes) |
 | `make droop-currents` | Gate and T-switch currents into the held top plates at fast_hot |
+| `make logic`, `make flow` | The logic's testbench and reset test, and its OpenROAD flow, outside sign-off |
+| `make model-check` | The model against one transistor conversion at 30 and 90% of full scale, inputs that no CI bench uses, at typical (about 10 CPU-minutes) |
+| `make plots` | Benches model and ramp at the three corners, then doc/plots from benches/datasheet_plots.py (installs matplotlib) |
 | `make logic` | ctrl around the real-number model in Verilator and Icarus, every code checked against the ideal transfer, then the Icarus reset test (about 12 CPU-seconds) |
 | `make layout`, `make drc`, `make rules` | The comparator's GDS, the kit's DRC deck on one thread, the own LU.b and wide-metal check |
 
@@ -126,9 +164,21 @@ configuration without rows, so they print figures and judge none.
 
 ## CI time
 
-The whole of `.ci/run`, faults included, took 89.0 CPU-minutes (user plus system, from
-/usr/bin/time) and 17.9 minutes of wall time on this machine's 8 cores, in the run named above.
-On a 2-core machine that is about 45 to 55 minutes, inside the 120-minute limit.
+The whole of `.ci/run`, faults included, took 92.9 CPU-minutes (user plus system, from
+/usr/bin/time) and 18.0 minutes of wall time on this machine's 8 cores, in the run named above.
+On a 2-core machine that is about 47 to 60 minutes, inside the 120-minute limit. The same machine's
+speed varies: revision 70b9a19, which took 87.6 CPU-minutes on the day it was made, took 96.7 when
+run again on the day of the run above.
+
+The model, its block runs inside the converter bench, the flow, the logic bench and two more faults
+first brought the total to 117.5 CPU-minutes (revision f8e3840). Three changes took it back under
+100. The offset bench and the model's comparator decks now start auto-zeroed from the operating
+point, where the T-switches are closed, in place of a 16-cycle wake and 24 cycles of auto-zero
+(the first two typical samples moved by 0.02 and 0.007 mV). The powerdown deck averages the
+supply over 2 us, from 1 us after sleep, in place of 5 us from 2 us after (1.0395 against
+1.0373 uA at fast_hot). A larger maximum step did not help: a 10% conversion at slow_cold took
+72, 86 and 81 CPU-seconds at 2, 3 and 4 ns, because clock and strobe edges set the step, and
+device evaluation is 85% of the time (ngspice's own counts).
 
 Most of it is transient simulation with the extracted comparator, which costs about 1.6 times the
 schematic's CPU time a cycle even with KLU (Design failures, Slow transients on the extracted
