@@ -109,10 +109,10 @@ nothing. The model INL at fast_hot, 0.49 LSB, meets its row with little margin. 
 resolves it to about 0.06 LSB, and leakage into the bottom plate at 105 C is the next term to remove
 (Design failures, Ramp gate channel bends the ramp).
 
-The model was also held against two transistor conversions at inputs that no CI bench uses, once,
-with `make model-check` at typical on revision 7c72933 (extracted comparator): 30% of full scale
-gave 74 on transistors and 74 in the model, 90% gave 224 and 224. The comparator decks of the model
-changed after that run (they now start auto-zeroed from the operating point), and it was not repeated.
+The model was also held against two transistor conversions at inputs that no CI bench uses, with
+`make model-check` at typical on the extracted comparator, outside CI. On revision f4d0199, 30% of
+full scale gave 74 on transistors and 74 in the model, and 90% gave 224 and 224 (the same as a first
+run on revision 7c72933, before the model's comparator decks changed).
 
 The offset before auto-zero is a DC sweep of the preamplifier chain in each sample. Its sigma of
 ten samples is 1.34, 1.31 and 1.39 mV on the extracted comparator (typical, slow_cold, fast_hot) against
