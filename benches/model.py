@@ -15,7 +15,6 @@ def main():
     settings = conversion.environment()
     folder = Path(settings["SIGNOFF_DIR"])
     parameters = model_blocks.characterise(settings)
-    model_fit.check(parameters)
     for name, value in model_fit.describe(parameters).items():
         print(f"{name} = {value:.6g}")
 

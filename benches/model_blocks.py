@@ -296,9 +296,11 @@ def characterise(settings, logs=None):
     wave = codes.read_wave(ramp_wave, required=("ramp", "bp", "top", "rrst"))
     ramp = model_fit.fit_ramp(wave["time"], wave["ramp"], wave["bp"], wave["top"], wave["rrst"], vdd,
                               held=HELD_INPUT, cs=CS_DRAWN * CAP_FACTORS[cap], current=current, period=TCK)
-    return model_fit.Parameters(trim_ref=TRIM, offset=offset, noise=noise, chain_delay=chain_delay,
-                                latch_delay=latch_delay, latch_tau=latch_tau, overdrives=overdrives,
-                                delays=delays, **ramp)
+    parameters = model_fit.Parameters(trim_ref=TRIM, offset=offset, noise=noise, chain_delay=chain_delay,
+                                      latch_delay=latch_delay, latch_tau=latch_tau, overdrives=overdrives,
+                                      delays=delays, **ramp)
+    model_fit.check(parameters)
+    return parameters
 
 
 def run_model(parameters, inputs, folder, name, trim=TRIM, seed=1):

@@ -445,8 +445,8 @@ the sampler's share rising from 51 to 148 fF between 0.35 and 0.65 V at typical.
 of the ramp gate's PMOS (8 um by 1 um) forming as the ramp passes its threshold, and the ramp
 supplies its charge. Each ramp-gate device now has about 1 um2 of gate (NMOS 1 um by 1 um, PMOS four
 1 um by 0.25 um fingers). The long NMOS reaches further up and the short PMOS conducts more above
-0.55 V than the 8 um by 1 um device did, so the gate still conducts 86 uS or more from 0 to 0.85 V
-at slow_cold (DC sweep of single devices). The sampler's share now rises by 9 fF at fast_hot, and the
+0.55 V than the 8 um by 1 um device did, so the gate still conducts 84 uS or more from 0 to 0.85 V
+at slow_cold (DC sweep of the two devices in 50 mV steps, least at 0.55 V). The sampler's share now rises by 9 fF at fast_hot, and the
 model INL is 0.17, 0.13 and 0.46 LSB at typical, slow_cold and fast_hot. At fast_hot the ramp still
 slows by 2.1% from 0.05 to 0.89 V. The source current gives 0.6% of that and the ramp block's own
 junctions 0.3%. The rest is the sampler. With a second ammeter at the comparator's input (fast_hot,

@@ -72,8 +72,9 @@ def trip_offset(time, clk, cmp, bottom_plate, held, vdd, after):
 def latch_delays(time, clk, cmp, vdd, start, spacing, levels):
     """Strobe to cmp rising for each positive level, given the time of the first level's strobe.
 
-    A level whose decision does not reach cmp within half a clock period is left out, since the
-    logic would not see it.
+    A positive level is timed only if cmp was low before its strobe. A decision that does not reach
+    cmp within half a clock period is left out, since the logic would not see it. A negative level
+    that finds cmp high must clear it within that half period.
     """
     strobes = crossings(time, clk, vdd / 2, rising=False)
     rises = crossings(time, cmp, vdd / 2)
@@ -87,12 +88,13 @@ def latch_delays(time, clk, cmp, vdd, start, spacing, levels):
         strobe = strobes[np.argmin(np.abs(strobes - nominal))]
         if abs(strobe - nominal) > 0.25 * half:
             raise FitError(f"no strobe near {nominal:.4g} s")
-        if level > 0:
+        high = float(sample(time, cmp, strobe)) > vdd / 2
+        if level > 0 and not high:
             found = rises[(rises > strobe) & (rises < strobe + half)]
             if found.size:
                 overdrives.append(level)
                 delays.append(float(found[0] - strobe))
-        elif not np.any((falls > strobe) & (falls < strobe + half)) and index > 0:
+        elif level < 0 and high and not np.any((falls > strobe) & (falls < strobe + half)):
             raise FitError(f"cmp did not fall at the {level * 1e3:.3g} mV level near {nominal:.4g} s")
     return overdrives, delays
 

@@ -51,7 +51,7 @@ XMHP half smpb mid vdd sg13_lv_pmos w=0.5u l=0.13u
 * The ramp charges the gate's channels as it passes their thresholds, so each device is kept to
 * about 1 um2 of gate. With 8 um2 of PMOS the ramp slowed by about 1% between 0.35 and 0.65 V,
 * 0.5 to 0.9 LSB of INL (bench model). Long NMOS and short PMOS reach furthest into the middle.
-XMGN ramp rselb bp vss sg13_lv_nmos w=1u l=1u $ 86 uS or more with the PMOS, 0 to 0.85 V at slow_cold
+XMGN ramp rselb bp vss sg13_lv_nmos w=1u l=1u $ 84 uS or more with the PMOS, 0 to 0.85 V at slow_cold (DC sweep)
 XMGP ramp rseln bp vdd sg13_lv_pmos w=4u l=0.25u ng=4
 
 * wire loads

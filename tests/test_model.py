@@ -183,3 +183,37 @@ def test_trip_without_a_decision_fails():
     clk = np.where((time % 31.25e-9) < 15.625e-9, 1.2, 0.0)
     with pytest.raises(model_fit.FitError):
         model_fit.trip_offset(time, clk, np.zeros_like(time), np.zeros_like(time), 0.384, 1.2, after=50e-9)
+
+
+def strobed(decisions, delay=1e-9):
+    """Clock and cmp for one strobe every 3 cycles, each decision reaching cmp after the delay (None: lost)."""
+    period = 31.25e-9
+    time = np.arange(0, (3 * len(decisions) + 4) * period, 0.05e-9)
+    clk = np.where((time % period) < period / 2, 1.2, 0.0)
+    cmp = np.zeros_like(time)
+    state = 0.0
+    for index, decision in enumerate(decisions):
+        strobe = (3 * index + 2.5) * period
+        if decision is not None:
+            state = 1.2 if decision else 0.0
+        cmp[time >= strobe + delay] = state
+    return time, clk, cmp, 2.5 * period, 3 * period
+
+
+def test_latch_delays_time_rising_decisions():
+    time, clk, cmp, start, spacing = strobed([False, True, False, True], delay=1.2e-9)
+    overdrives, delays = model_fit.latch_delays(time, clk, cmp, 1.2, start, spacing, [-1e-3, 1e-3, -3e-3, 3e-3])
+    assert overdrives == [1e-3, 3e-3]
+    assert delays == pytest.approx([1.2e-9, 1.2e-9], abs=0.1e-9)
+
+
+def test_lost_decision_is_left_out_not_an_error():
+    time, clk, cmp, start, spacing = strobed([False, None, False, True])
+    overdrives, _ = model_fit.latch_delays(time, clk, cmp, 1.2, start, spacing, [-1e-3, 0.1e-3, -3e-3, 3e-3])
+    assert overdrives == [3e-3]
+
+
+def test_negative_level_that_leaves_cmp_high_fails():
+    time, clk, cmp, start, spacing = strobed([True, None])
+    with pytest.raises(model_fit.FitError):
+        model_fit.latch_delays(time, clk, cmp, 1.2, start, spacing, [1e-3, -1e-3])
