@@ -2,9 +2,9 @@
 CONFIG = signoff/agave_ramp.toml
 OUTSIDE = benches/diagnostics.toml
 PYTHON ?= python3
-CROSSINGS = ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high
+CROSSINGS = ss_cold_high,ss_hot_low,ss_wcs_hot_low,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high
 
-.PHONY: all setup conversion crossings droop-currents model-check plots logic flow test pytest signoff pending rules layout drc
+.PHONY: all setup conversion crossings droop-currents model-check offset-spread plots logic flow test pytest signoff pending rules layout drc
 all: rtl
 
 # Python packages that the benches and tests use (.ci/run installs the Debian ones)
@@ -41,6 +41,15 @@ rules: layout
 model-check: setup rtl layout
 	signoff sim $(OUTSIDE) model_check --corner typical --out build/model_check > build/model_check.txt 2>&1; \
 	status=$$?; cat build/model_check.txt; exit $$status
+
+# The offset after auto-zero over 30 mismatch samples drawn with a seed that CI does not use, at
+# typical and fast_hot on the extracted comparator, written to doc/offset_spread.rst with any failure
+SPREAD_SEED = 7
+offset-spread: setup rtl layout
+	@rm -rf build/offset_spread
+	signoff sim $(CONFIG) offset --corner typical,fast_hot --samples 30 --seed $(SPREAD_SEED) --out build/offset_spread \
+		> build/offset_spread.txt 2>&1; status=$$?; cat build/offset_spread.txt; \
+	$(PYTHON) benches/offset_spread.py build/offset_spread 30 $(SPREAD_SEED) doc/offset_spread.rst && exit $$status
 
 # The datasheet's plots in doc/plots: benches model and ramp at the three corners, then the plots
 plots: setup rtl layout doc/plots/comparator_layout.png

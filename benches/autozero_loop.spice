@@ -26,7 +26,7 @@ Vazb azb 0 0
 Xfront vdd 0 bp ins ind fbs fbd azb azb frontend
 Xpre1 vdd 0 ins ind o1p o1n nbias preamp wpair=56u lpair=0.3u rl=1250u tails=4
 Xclamp1 0 o1p o1n swingclamp
-Xpre2 vdd 0 o1p o1n o2p o2n nbias preamp wpair=28u lpair=0.3u rl=2500u tails=2
+Xpre2 vdd 0 o1p o1n o2p o2n nbias preamp wpair=56u lpair=0.6u rl=2500u tails=2
 
 * differential injection at the break
 Vzs fbs o1n dc 0 ac {vac}

@@ -32,7 +32,7 @@ Vgs ps gs 0
 Vgd pd_plate gd 0
 Xpre1 vdd 0 gs gd o1p o1n nbias preamp wpair=56u lpair=0.3u rl=1250u tails=4
 Xclamp1 0 o1p o1n swingclamp
-Xpre2 vdd 0 o1p o1n o2p o2n nbias preamp wpair=28u lpair=0.3u rl=2500u tails=2
+Xpre2 vdd 0 o1p o1n o2p o2n nbias preamp wpair=56u lpair=0.6u rl=2500u tails=2
 
 * controls
 * az_b is the comparator's NOR of az and pd, and the clamp follows it by about a nanosecond.

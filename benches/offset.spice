@@ -8,7 +8,9 @@
 .option klu
 
 .param tck=31.25n edge=100p
-.param v0=0.384 span=2m taz={4*tck} tstep={6*tck} tramp={64*tck} tend={74*tck}
+* The input ramp spans twice the 1.5 mV limit either way, at 0.0625 mV a strobe, so a sample
+* far outside the limit still gives a figure.
+.param v0=0.384 span=3m taz={4*tck} tstep={6*tck} tramp={96*tck} tend={106*tck}
 .param rbias=1e15 vcm=0.85
 
 * supply and reference
@@ -30,7 +32,7 @@ Rins vins vin 1k
 * controls
 * Awake and auto-zeroed from the operating point, where the T-switches are closed, so the top plates
 * start settled and auto-zero only has to open. The SR latch is left undefined there, and the first
-* strobes, with the input 2 mV below the trip point, clear it.
+* strobes, with the input 3 mV below the trip point, clear it.
 Vclk clks 0 PULSE(0 {vdd} 0 {edge} {edge} {tck/2-edge} {tck})
 Rclk clks clk 100
 Vpd pd 0 0

@@ -139,6 +139,25 @@ The row is still missed at fast_hot, by a factor of seven. What is left grows wi
 pair's gate area and falls with the storage capacitance, and the on device's share depends on its
 Vgs more than on its drain.
 
+After these three attempts the row is held out of reach (``out_of_reach`` in
+signoff/agave_ramp.toml), printed as unmet with its best figure, -0.53 mV at fast_hot on the
+extracted comparator (CI run on f4d0199). A fourth attempt does not pay, for these reasons.
+
+- The first pair runs in weak inversion, not near an inversion coefficient of 1. On the schematic
+  its gm/Id is 27 per volt at typical (Vgs 0.302 V against a threshold of 0.339 V, IC about 0.1),
+  35 per volt at slow_cold and 22 per volt at fast_hot. Its 56 um a device buys little gm, but the
+  overlap tunnelling that moves the plate scales with its width.
+- Narrowing it to 14 to 20 um would cut that tunnelling to about 33 to 47 pA, which still moves the
+  plate by 0.13 to 0.19 mV over 8 us on 2 pF. Its gate area would fall from 16.8 to 4 to 6 um2, so
+  its own offset grows 1.7 to 2 times while A1 falls to 0.84 to 0.88 of today's, and the sigma after
+  auto-zero, which the specification's offset row judges, rises from about 0.39 to 0.53 to 0.60 mV.
+- A larger Cs lowers the droop in proportion but lowers the auto-zero loop's crossover and raises
+  the area, and 2 pF already halved it once.
+
+The droop acts on the codes as a small gain error and a bow, because the plate moves for as long as
+the ramp runs below the input. Those are judged by mid_code_error on transistors and by the model's
+INL, both met at every corner.
+
 Floating top plates in power-down
 ---------------------------------
 Three of ten mismatch samples of the offset bench at slow_cold found no operating point, and the

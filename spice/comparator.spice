@@ -9,10 +9,11 @@ XCd ind vss cap_cmim w=36.5u l=36.5u $ matched dummy on the other input
 .ends storage
 
 * auto-zero T-switch
-* PMOS only, because the held plates go below ground at full scale. The clamp holds the middle node at vss,
-* so the plate-side device has the plate as its source and sits at Vsg = Vplate - vdd. That is only -0.29 V
-* at slow_cold and -0.39 V at fast_hot at the auto-zero point, and about -1 V with the bottom plate low
-* (droop bench, schematic).
+* PMOS only, because an NMOS switch would have under 0.3 V of drive at the auto-zero point at slow_cold
+* (about 0.79 V), and the held plates dip below ground at full scale where that point is lowest (ss, 105 C,
+* 1.08 V, wcs, about 0.6 V). The clamp holds the middle node at vss, so the plate-side device has the plate as
+* its source and sits at Vsg = Vplate - vdd, about -0.3 to -0.4 V at the auto-zero point and about -1 V
+* with the bottom plate low.
 .subckt tswitch vdd vss fb plate sw_b clamp_b
 XMa fb sw_b mid vdd sg13_lv_pmos w=0.5u l=1u
 XMb mid sw_b plate vdd sg13_lv_pmos w=0.5u l=1u $ narrow, so its leakage and charge stay small
@@ -55,9 +56,9 @@ XMdl3 azd_b azm vss vss sg13_lv_nmos w=0.3u l=1u
 XMdl4 azd_b azm vdd vdd sg13_lv_pmos w=0.3u l=1u
 
 * preamplifiers
-Xpre1 vdd vss ins ind o1p o1n nbias preamp wpair=56u lpair=0.3u rl=1250u tails=4 $ WL of 16.8 um2 per device near IC of 1, 17.5 kOhm
+Xpre1 vdd vss ins ind o1p o1n nbias preamp wpair=56u lpair=0.3u rl=1250u tails=4 $ 16.8 um2 a device, weak inversion (IC about 0.1), 17.5 kOhm
 Xclamp1 vss o1p o1n swingclamp
-Xpre2 vdd vss o1p o1n o2p o2n nbias preamp wpair=28u lpair=0.3u rl=2500u tails=2 $ WL of 8.4 um2, 35 kOhm
+Xpre2 vdd vss o1p o1n o2p o2n nbias preamp wpair=56u lpair=0.6u rl=2500u tails=2 $ 33.6 um2 a device, since its offset reaches the input divided only by A1; 35 kOhm
 Xpre3 vdd vss o2p o2n o3p o3n nbias preamp wpair=28u lpair=0.3u rl=2500u tails=2
 
 * strobe clock gate

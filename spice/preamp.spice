@@ -3,7 +3,7 @@
 .subckt preamp vdd vss inp inn outp outn nbias wpair=14u lpair=0.6u rl=2500u tails=2
 
 * input pair
-XMinp outn inp tail vss sg13_lv_nmos w={wpair} l={lpair} ng=4 $ near IC of 1 for the most gm per uA
+XMinp outn inp tail vss sg13_lv_nmos w={wpair} l={lpair} ng=4 $ weak inversion for the most gm per uA
 XMinn outp inn tail vss sg13_lv_nmos w={wpair} l={lpair} ng=4
 
 * tail
