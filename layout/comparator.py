@@ -69,8 +69,8 @@ NTAP = ("ntap", "ntap", ("vdd",), None)
 A1 = mos("pair1a", "nmos", "o1n", "ins", "tail1", 14, 0.3)
 B1 = mos("pair1b", "nmos", "o1p", "ind", "tail1", 14, 0.3)
 # second and third pairs, ABBAABBA
-A2 = mos("pair2a", "nmos", "o2n", "o1p", "tail2", 7, 0.3)
-B2 = mos("pair2b", "nmos", "o2p", "o1n", "tail2", 7, 0.3)
+A2 = mos("pair2a", "nmos", "o2n", "o1p", "tail2", 14, 0.6)
+B2 = mos("pair2b", "nmos", "o2p", "o1n", "tail2", 14, 0.6)
 A3 = mos("pair3a", "nmos", "o3n", "o2p", "tail3", 7, 0.3)
 B3 = mos("pair3b", "nmos", "o3p", "o2n", "tail3", 7, 0.3)
 
@@ -89,10 +89,14 @@ ROWS = [
         mos("Msa2", "pmos", "o1p", "az_b", "xfront_xswd_mid", 0.5, 1),
         NTAP,
     ]),
+    # The middle-node clamps have a row of their own. Beside the lower first-pair row's outer fingers,
+    # which are all on ins, they would couple more to ins than to ind.
+    ("clamps", [
+        PTAP, mos("Msc1", "nmos", "xfront_xsws_mid", "azd_b", "vss", 0.3, 0.13), PTAP,
+        mos("Msc2", "nmos", "xfront_xswd_mid", "azd_b", "vss", 0.3, 0.13), PTAP,
+    ]),
     ("pair1_lower", [
-        mos("Msc1", "nmos", "xfront_xsws_mid", "azd_b", "vss", 0.3, 0.13), PTAP,
-        dummy(14, 0.3), A1, B1, B1, A1, dummy(14, 0.3),
-        PTAP, mos("Msc2", "nmos", "xfront_xswd_mid", "azd_b", "vss", 0.3, 0.13),
+        PTAP, dummy(14, 0.3), A1, B1, B1, A1, dummy(14, 0.3), PTAP,
     ]),
     ("pair1_upper", [
         mos("Mclampb", "nmos", "o1n", "o1n", "o1p", 6, 0.13), PTAP,
@@ -103,17 +107,24 @@ ROWS = [
         PTAP, tail("tail2"), tail("tail2"), PTAP, tail("tail1"), tail("tail1"), PTAP,
         tail("tail1"), tail("tail1"), PTAP, tail("tail3"), tail("tail3"), PTAP,
     ]),
-    ("pairs23", [
-        PTAP, dummy(7, 0.3), A2, B2, B2, A2, A2, B2, B2, A2, dummy(7, 0.3), PTAP,
-        dummy(7, 0.3), A3, B3, B3, A3, A3, B3, B3, A3, dummy(7, 0.3), PTAP,
+    ("pair2", [
+        PTAP, dummy(14, 0.6), A2, B2, B2, A2, A2, B2, B2, A2, dummy(14, 0.6), PTAP,
+    ]),
+    ("pair3", [
+        PTAP, dummy(7, 0.3), A3, B3, B3, A3, A3, B3, B3, A3, dummy(7, 0.3), PTAP,
     ]),
     ("loads", [
         load("Ro3n", "vdd", "o3n", 125, 20), load("Ro2n", "vdd", "o2n", 125, 20),
         load("Ro1n", "vdd", "o1n", 125, 10), load("Ro1p", "vdd", "o1p", 125, 10),
         load("Ro2p", "vdd", "o2p", 125, 20), load("Ro3p", "vdd", "o3p", 125, 20),
     ]),
-    # StrongARM core, its right half drawn as the mirror image of the left
+    # StrongARM core with the SR latch's reset side on the left and its set side on the right,
+    # so that outn and outp stay inside these two rows as mirror images
     ("latch_n", [
+        PTAP,
+        mos("Mr6", "nmos", "xlatch_qbi", "pd_b", "xlatch_r2", 0.75, 0.13),
+        mos("Mr5", "nmos", "xlatch_r2", "xlatch_qi", "xlatch_r1", 0.75, 0.13),
+        mos("Mr4", "nmos", "xlatch_r1", "xlatch_outn", "vss", 0.75, 0.13),
         PTAP,
         mos("Minn", "nmos", "xlatch_dn", "o3n", "xlatch_tail", 2, 0.25),
         mos("Mnn", "nmos", "xlatch_outn", "xlatch_outp", "xlatch_dn", 1, 0.13),
@@ -122,8 +133,16 @@ ROWS = [
         mos("Mnp", "nmos", "xlatch_outp", "xlatch_outn", "xlatch_dp", 1, 0.13),
         mos("Minp", "nmos", "xlatch_dp", "o3p", "xlatch_tail", 2, 0.25),
         PTAP,
+        mos("Ms3", "nmos", "xlatch_s1", "xlatch_outp", "vss", 0.75, 0.13),
+        mos("Ms4", "nmos", "xlatch_s2", "xlatch_qbi", "xlatch_s1", 0.75, 0.13),
+        mos("Ms5", "nmos", "xlatch_qi", "vdd", "xlatch_s2", 0.75, 0.13),
+        PTAP,
     ]),
     ("latch_p", [
+        NTAP,
+        mos("Mr3", "pmos", "xlatch_qbi", "pd_b", "vdd", 0.5, 0.13),
+        mos("Mr2", "pmos", "xlatch_qbi", "xlatch_qi", "vdd", 0.5, 0.13),
+        mos("Mr1", "pmos", "xlatch_qbi", "xlatch_outn", "vdd", 0.5, 0.13),
         NTAP,
         mos("Mrdn", "pmos", "xlatch_dn", "strobe", "vdd", 0.5, 0.13),
         mos("Mrn", "pmos", "xlatch_outn", "strobe", "vdd", 0.5, 0.13),
@@ -132,6 +151,10 @@ ROWS = [
         mos("Mpp", "pmos", "xlatch_outp", "xlatch_outn", "vdd", 1, 0.13),
         mos("Mrp", "pmos", "xlatch_outp", "strobe", "vdd", 0.5, 0.13),
         mos("Mrdp", "pmos", "xlatch_dp", "strobe", "vdd", 0.5, 0.13),
+        NTAP,
+        mos("Ms1", "pmos", "xlatch_qi", "xlatch_outp", "vdd", 0.5, 0.13),
+        mos("Ms2", "pmos", "xlatch_qi", "xlatch_qbi", "vdd", 0.5, 0.13),
+        mos("Ms6", "pmos", "xlatch_qi", "vdd", "vdd", 0.5, 0.13),
         NTAP,
     ]),
     ("logic_n", [
@@ -142,8 +165,6 @@ ROWS = [
         mos("Men3", "nmos", "en_i", "en_b", "vss", 0.5, 0.13),
         mos("Maz1", "nmos", "az_b", "az", "vss", 0.5, 0.13),
         mos("Maz2", "nmos", "az_b", "pd", "vss", 0.5, 0.13),
-        mos("Mdl1", "nmos", "azm", "az_b", "vss", 0.3, 1),
-        mos("Mdl3", "nmos", "azd_b", "azm", "vss", 0.3, 1),
         PTAP,
         # strobe clock gate
         mos("Mck3", "nmos", "nck", "clk", "vss", 0.5, 0.13),
@@ -158,15 +179,13 @@ ROWS = [
         mos("Mga4", "nmos", "ga1", "enl", "vss", 1, 0.13),
         mos("Mgb1", "nmos", "strobe", "stb_b", "vss", 1, 0.13),
         PTAP,
-        # SR latch and output buffer
-        mos("Ms3", "nmos", "xlatch_qi", "xlatch_outp", "xlatch_s1", 0.5, 0.13),
-        mos("Ms4", "nmos", "xlatch_s1", "xlatch_qbi", "vss", 0.5, 0.13),
-        mos("Mr4", "nmos", "xlatch_qbi", "xlatch_outn", "xlatch_r1", 0.75, 0.13),
-        mos("Mr5", "nmos", "xlatch_r1", "xlatch_qi", "xlatch_r2", 0.75, 0.13),
-        mos("Mr6", "nmos", "xlatch_r2", "pd_b", "vss", 0.75, 0.13),
-        PTAP,
+        # output buffer
         mos("Mo1", "nmos", "xlatch_qb", "xlatch_qi", "vss", 0.5, 0.13),
         mos("Mo3", "nmos", "cmp", "xlatch_qb", "vss", 1, 0.13),
+        PTAP,
+        # clamp delay, at the right end so that azd_b leaves on the side away from az_b
+        mos("Mdl1", "nmos", "azm", "az_b", "vss", 0.3, 1),
+        mos("Mdl3", "nmos", "azd_b", "azm", "vss", 0.3, 1),
         PTAP,
     ]),
     ("logic_p", [
@@ -176,8 +195,6 @@ ROWS = [
         mos("Men4", "pmos", "en_i", "en_b", "vdd", 1, 0.13),
         mos("Maz3", "pmos", "az_b", "az", "azp", 2, 0.13),
         mos("Maz4", "pmos", "azp", "pd", "vdd", 2, 0.13),
-        mos("Mdl2", "pmos", "azm", "az_b", "vdd", 0.3, 1),
-        mos("Mdl4", "pmos", "azd_b", "azm", "vdd", 0.3, 1),
         NTAP,
         mos("Mck1", "pmos", "nck", "clk", "ck1", 2, 0.13),
         mos("Mck2", "pmos", "ck1", "pd", "vdd", 2, 0.13),
@@ -191,30 +208,49 @@ ROWS = [
         mos("Mga2", "pmos", "stb_b", "enl", "vdd", 1, 0.13),
         mos("Mgb2", "pmos", "strobe", "stb_b", "vdd", 2, 0.13),
         NTAP,
-        mos("Ms1", "pmos", "xlatch_qi", "xlatch_outp", "vdd", 0.5, 0.13),
-        mos("Ms2", "pmos", "xlatch_qi", "xlatch_qbi", "vdd", 0.5, 0.13),
-        mos("Mr1", "pmos", "xlatch_qbi", "xlatch_outn", "vdd", 0.5, 0.13),
-        mos("Mr2", "pmos", "xlatch_qbi", "xlatch_qi", "vdd", 0.5, 0.13),
-        mos("Mr3", "pmos", "xlatch_qbi", "pd_b", "vdd", 0.5, 0.13),
-        NTAP,
         mos("Mo2", "pmos", "xlatch_qb", "xlatch_qi", "vdd", 1, 0.13),
         mos("Mo4", "pmos", "cmp", "xlatch_qb", "vdd", 2, 0.13),
+        NTAP,
+        mos("Mdl2", "pmos", "azm", "az_b", "vdd", 0.3, 1),
+        mos("Mdl4", "pmos", "azd_b", "azm", "vdd", 0.3, 1),
         NTAP,
     ]),
 ]
 
-# nets whose wiring is drawn as mirror images, left net first
-MIRROR = {"ins": "ind", "xfront_xsws_mid": "xfront_xswd_mid", "o1n": "o1p", "o2n": "o2p",
-          "o3n": "o3p", "xlatch_dn": "xlatch_dp", "xlatch_outn": "xlatch_outp"}
+# nets whose wiring is drawn as mirror images, left net first, in the order their spines are placed
+MIRROR = {"ins": "ind", "o1n": "o1p", "o2n": "o2p", "o3n": "o3p", "xfront_xsws_mid": "xfront_xswd_mid",
+          "xlatch_dn": "xlatch_dp", "xlatch_outn": "xlatch_outp", "xlatch_qbi": "xlatch_qi",
+          "xlatch_r1": "xlatch_s1", "xlatch_r2": "xlatch_s2"}
 MIRROR_OF = {right: left for left, right in MIRROR.items()}
-SUPPLIES = ("vdd", "vss")
+PAIRED = set(MIRROR) | set(MIRROR_OF)
+SUPPLIES = ("vss", "vdd")
+MIDS = ("xfront_xsws_mid", "xfront_xswd_mid")
 
-# Track order in a channel, lowest first. Each stage's outputs stay apart from the next stage's, since
-# o3n moves in phase with o1n at a gain of about 60 and a few fF between them would close a loop.
-RANK = {"ins": 0, "ind": 0, "xfront_xsws_mid": 1, "xfront_xswd_mid": 1, "o1n": 2, "o1p": 2,
-        "tail1": 3, "tail2": 3, "vss": 4, "o2n": 5, "o2p": 5, "tail3": 6, "vdd": 7, "o3n": 8, "o3p": 8,
-        "xlatch_tail": 8.5, "xlatch_dn": 9, "xlatch_dp": 9, "xlatch_outn": 10, "strobe": 11,
-        "xlatch_outp": 12}
+# az_b and azd_b leave on opposite sides of the block. Side by side their spines couple about 29 fF,
+# enough to kick azd_b to 0.43 V when auto-zero opens and stretch the clamp delay from 1 to 10 ns.
+SIDE = {"az_b": -1, "azd_b": 1}
+TWIN = ("tail1", "tail2", "tail3")
+
+# Track order in the channels that carry mirror pairs, lowest first. A tuple shares one track, its left
+# net on the left half. The two nets of a pair that span both halves sit on either side of one common
+# neighbour, with the same kind of track beyond each, and the top plates swap places between the two
+# rows of the first pair. vss@n and vdd@n are extra supply tracks without stubs. Each stage's outputs
+# stay apart from the next stage's, since o3n moves in phase with o1n at a gain of about 60 and a few
+# fF between them would close a loop.
+ORDER = {
+    "switches": ["vss@0", ("ins", "ind"), "vss@1", MIDS, ("o1n", "o1p"), "vdd", "az_b"],
+    "clamps": ["vss", MIDS, "azd_b"],
+    "pair1_lower": ["vss@0", "ins", "vss@1", "ind", "vss@2", "o1n", "tail1", "o1p", "vss"],
+    "pair1_upper": ["vss@0", "ind", "vss@1", "ins", "vss@2", "o1p", "tail1", "o1n", "vss"],
+    "pair2": ["vss@0", "o1n", "tail2", "o1p", "vss@1", "o2n", "vss@2", "o2p", "vss"],
+    "pair3": ["vss@0", "o2p", "tail3", "o2n", "vss@1", "o3n", "vss@2", "o3p", "vss"],
+    "loads": [("o1n", "o1p"), ("o2n", "o2p"), "vdd", ("o3n", "o3p")],
+    "latch_n": [("o3n", "o3p"), "xlatch_tail", ("xlatch_dn", "xlatch_dp"), "vss@0", "xlatch_outn", "strobe",
+                "xlatch_outp", "vss", ("xlatch_r1", "xlatch_s1"), ("xlatch_r2", "xlatch_s2"), "xlatch_qbi",
+                "xlatch_qi", "pd_b", "vdd"],
+    "latch_p": [("xlatch_dn", "xlatch_dp"), "vdd@0", "xlatch_outn", "strobe", "xlatch_outp", "vdd",
+                "xlatch_qbi", "xlatch_qi", "pd_b"],
+}
 
 PORTS = ["vdd", "vss", "bp", "nbias", "pd", "az", "en", "clk", "cmp"]
 PROBED = ["ins", "ind", "o1p", "o1n", "o3p", "o3n", "az_b", "xfront_xsws_mid", "xlatch_qi", "xlatch_qbi"]
@@ -340,7 +376,8 @@ for name, devices in ROWS:
         # the right half is the mirror image of the left
         flip = x + drawn_width(device) / 2 > 0
         if kind in ("nmos", "pmos"):
-            ends, right, high = draw_mos(kind, nets, size, x, y, flip)
+            # a device shorter than the row stands at its top, so that its stubs stay short
+            ends, right, high = draw_mos(kind, nets, size, x, y + tall - size[0], flip)
         elif kind in ("ptap", "ntap"):
             ends, right, high = draw_tap(kind + "1", nets[0], tall, x, y)
         else:
@@ -353,34 +390,25 @@ for name, devices in ROWS:
         right = x - width_of(devices[-1]) + drawn_width(devices[-1])
         wells.append((left - 0.5, y - 0.9, right + 0.5, row_top + 0.5))
 
-    # track order: shielded top plates first, then mirror pairs that fit on one track side by side
+    # track order: as listed, or supplies first and the rest as met
     extent = {}
     for net, sx, _ in row_ends:
         low, high = extent.get(net, (sx, sx))
         extent[net] = (min(low, sx), max(high, sx))
-    slots = []
-    if "ins" in extent and "ind" in extent and extent["ins"][1] < 0 < extent["ind"][0]:
-        slots = [["vss@0"], ["ins", "ind"], ["vss@1"]]
-    elif "ins" in extent or "ind" in extent:
-        slots = [["vss@0"], ["ins"], ["vss@1"], ["ind"], ["vss@2"]]
-    shielded = len(slots)
-    for net, _, _ in row_ends:
-        if any(net in slot for slot in slots):
-            continue
-        partner = MIRROR.get(net)
-        if partner in extent and extent[net][1] < 0 < extent[partner][0]:
-            slots.append([net, partner])
-        else:
-            mirrored = MIRROR_OF.get(net)
-            if not (mirrored in extent and extent[mirrored][1] < 0 < extent[net][0]):
+    if name in ORDER:
+        slots = [list(entry) if isinstance(entry, tuple) else [entry] for entry in ORDER[name]]
+        listed = {net for slot in slots for net in slot}
+        if set(extent) - listed or {net for net in listed if "@" not in net} - set(extent):
+            raise RuntimeError(f"track order of {name} does not match its nets")
+        for slot in slots:
+            if len(slot) == 2 and not extent[slot[0]][1] < 0 < extent[slot[1]][0]:
+                raise RuntimeError(f"{slot[0]} and {slot[1]} cannot share a track in {name}")
+    else:
+        slots = []
+        for net, _, _ in row_ends:
+            if [net] not in slots:
                 slots.append([net])
-    # where the latch outputs run, the supply track closes their group, so outp has no logic neighbour
-    def rank(slot):
-        if slot[0] in SUPPLIES and "xlatch_outp" in extent:
-            return 12.5
-        return RANK.get(slot[0], 13)
-
-    slots[shielded:] = sorted(slots[shielded:], key=rank)
+        slots.sort(key=lambda slot: slot[0] not in SUPPLIES)
     first = row_top + 1.0
     channels.append({net: first + TRACK_PITCH * n for n, slot in enumerate(slots) for net in slot})
     stubs += [(net, sx, sy, len(channels) - 1) for net, sx, sy in row_ends]
@@ -423,7 +451,10 @@ for n, (name, top_net, bottom_net) in enumerate([("Cs", "ins", "bp"), ("Cd", "in
 track_span = {}
 for net, sx, sy, index in stubs:
     ty = channels[index][net]
-    box(METAL2, sx - 0.1, min(sy, ty) - 0.15, sx + 0.1, max(sy, ty) + 0.15)
+    # the two nets of a mirror pair rise equally far, the lower one past its own track
+    partner = MIRROR.get(net, MIRROR_OF.get(net))
+    rise = max(ty, channels[index].get(partner, ty))
+    box(METAL2, sx - 0.1, min(sy, ty) - 0.15, sx + 0.1, max(sy, rise) + 0.15)
     square(VIA2, sx, ty, 0.095)
     low, high = track_span.get((index, net), (sx, sx))
     track_span[(index, net)] = (min(low, sx), max(high, sx))
@@ -434,18 +465,36 @@ spines = []   # (x, y0, y1, net)
 # A spine over a resistor array couples to its body, which Magic extracts as a floating node. With
 # Sparse 1.3 those nodes made the transient's factoring 30 times slower, so spines keep 1 um beside
 # the arrays.
-# Two signal spines of the preamplifier chain keep 1.8 um apart, and a supply spine may run beside anything.
-def spacing(net, other):
-    analog = set(MIRROR) | set(MIRROR_OF)
-    if net in SUPPLIES or other in SUPPLIES or not ({net, other} & analog):
-        return SPINE_PITCH
-    return 1.8
+# Two spines of mirror pairs keep 1.8 um apart. Any other spine keeps 3 um from them, except a supply
+# up the axis, which both halves see alike.
+def spacing(net, x, other, other_x):
+    if net in PAIRED and other in PAIRED:
+        return 1.8
+    if net in PAIRED and not (other in SUPPLIES and other_x == 0):
+        return 3.0
+    if other in PAIRED and not (net in SUPPLIES and x == 0):
+        return 3.0
+    return SPINE_PITCH
 
 
-def is_free(x, y0, y1, net=""):
-    return all(abs(x - sx) >= spacing(net, other) - 1e-6 or y1 < sy0 - 0.5 or y0 > sy1 + 0.5
+def crosses_evenly(x, y0, y1):
+    for index, channel in enumerate(channels):
+        for left, right in MIRROR.items():
+            if (index, left) not in track_span or (index, right) not in track_span:
+                continue
+            hits = [y0 <= channel[net] <= y1 and track_span[(index, net)][0] - 0.25 <= x
+                    <= track_span[(index, net)][1] + 0.25 for net in (left, right)]
+            if hits[0] != hits[1]:
+                return False
+    return True
+
+
+# A spine of any other net crosses both nets of a mirror pair or neither.
+def is_free(x, y0, y1, net="", twin=False):
+    return all(abs(x - sx) >= spacing(net, x, other, sx) - 1e-6 or y1 < sy0 - 0.5 or y0 > sy1 + 0.5
                for sx, sy0, sy1, other in spines) \
-        and all(x < bx0 - 1.0 or x > bx1 + 1.0 or y1 < by0 or y0 > by1 for bx0, by0, bx1, by1 in bodies)
+        and all(x < bx0 - 1.0 or x > bx1 + 1.0 or y1 < by0 or y0 > by1 for bx0, by0, bx1, by1 in bodies) \
+        and (net in PAIRED or twin or crosses_evenly(x, y0, y1))
 
 
 def tracks_of(net):
@@ -457,6 +506,10 @@ def reach(net):
     points = [channels[index][name] for index, name in tracks_of(net)]
     if net in caps:
         points.append(caps[net][1])
+    # mirror pairs in the same channels run their spines over the same height
+    partner = MIRROR.get(net, MIRROR_OF.get(net))
+    if partner and {index for index, _ in tracks_of(net)} == {index for index, _ in tracks_of(partner)}:
+        points += [channels[index][name] for index, name in tracks_of(partner)]
     return min(points), max(points)
 
 
@@ -475,21 +528,28 @@ def wanted_x(net):
     return round(xs[len(xs) // 2] / SPINE_PITCH) * SPINE_PITCH
 
 
+# In the channels that carry mirror pairs every other track spans its own mirror image, and the supply
+# tracks reach past every paired track.
+def widen():
+    for index, (name, _) in enumerate(ROWS):
+        if name not in ORDER:
+            continue
+        cover = max(abs(v) for (at, net), span in track_span.items() if at == index and net in PAIRED
+                    for v in span) + 0.5
+        for net in channels[index]:
+            low, high = track_span.get((index, net), (0, 0))
+            reach_x = max(abs(low), abs(high), cover if net.split("@")[0] in SUPPLIES else 0)
+            if net not in PAIRED:
+                track_span[(index, net)] = (-reach_x, reach_x)
+
+
 # top plates from their capacitor tabs, which already lie in mirror image
 for net in ("ins", "ind"):
     x = caps[net][0]
     if not is_free(x, *reach(net), net):
         raise RuntimeError(f"capacitor spine {net} collides")
     draw_spine(net, x)
-
-# shields span both top plates' tracks in their channel
-for index, channel in enumerate(channels):
-    if "vss@0" in channel:
-        spans = [track_span[(index, net)] for net in ("ins", "ind") if (index, net) in track_span]
-        low, high = min(span[0] for span in spans) - 0.5, max(span[1] for span in spans) + 0.5
-        for name in channel:
-            if name.startswith("vss@"):
-                track_span[(index, name)] = (low, high)
+widen()
 
 # Cd's bottom plate rises straight to the nearest vss track
 for net, (x, pad) in caps.items():
@@ -511,7 +571,7 @@ for net, (x, pad) in caps.items():
 
 # mirror pairs, the left net's spine on the left and its partner's at the mirror image
 for left, right in MIRROR.items():
-    if left in caps:
+    if left in caps or len(tracks_of(left)) < 2:
         continue
     wanted = wanted_x(left)
     for x in sorted((-SPINE_PITCH * (step + 1) for step in range(400)), key=lambda x: abs(x - wanted)):
@@ -522,26 +582,39 @@ for left, right in MIRROR.items():
     draw_spine(left, x)
     draw_spine(right, -x)
 
-done = set(MIRROR) | set(MIRROR.values())
-for net in sorted({name.split("@")[0] for channel in channels for name in channel} - done):
+# Two tracks of a mirror pair in one channel span mirror images of each other.
+for (index, net), (low, high) in list(track_span.items()):
+    if net in MIRROR and (index, MIRROR[net]) in track_span:
+        other_low, other_high = track_span[(index, MIRROR[net])]
+        low, high = min(low, -other_high), max(high, -other_low)
+        track_span[(index, net)] = (low, high)
+        track_span[(index, MIRROR[net])] = (-high, -low)
+
+# The tails' spines run among the pairs' spines, so each tail gets two at mirror-image places.
+for net in TWIN:
+    wanted = -abs(wanted_x(net))
+    for x in sorted((-SPINE_PITCH * (step + 1) for step in range(400)), key=lambda x: abs(x - wanted)):
+        if is_free(x, *reach(net), net, True) and is_free(-x, *reach(net), net, True):
+            break
+    else:
+        raise RuntimeError(f"no room for the spines of {net}")
+    draw_spine(net, x)
+    draw_spine(net, -x)
+
+# vss runs up the axis, between the first stage's outputs, and the other spines follow by name
+others = sorted({name.split("@")[0] for channel in channels for name in channel} - PAIRED - set(TWIN))
+for net in sorted(others, key=lambda net: net != "vss"):
     if len(tracks_of(net)) + (net in caps) < 2:
         continue
-    # vss runs up the axis, between the first stage's outputs
     wanted = 0.0 if net == "vss" else wanted_x(net)
     for step in range(800):
         x = wanted + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-        if is_free(x, *reach(net), net):
+        if SIDE.get(net, 0) * x >= 0 and is_free(x, *reach(net), net):
             break
     else:
         raise RuntimeError(f"no room for a spine of {net}")
     draw_spine(net, x)
-
-# In the front-end channels every other net's track is widened to its own mirror image.
-for (index, net), (low, high) in list(track_span.items()):
-    paired = net in MIRROR or net in MIRROR_OF
-    if "vss@0" in channels[index] and not paired and not net.startswith("vss@"):
-        reach_x = max(abs(low), abs(high))
-        track_span[(index, net)] = (-reach_x, reach_x)
+widen()
 
 for (index, net), (low, high) in track_span.items():
     ty = channels[index][net]

@@ -20,16 +20,20 @@ XMrdp dp strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMrdn dn strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * SR latch, set by outp low
+* outp and outn each gate the bottom device of a stack, whose drain then sits at vss in either state
+* of the latch, so the two see the same gate load.
 XMs1 qi outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMs2 qi qbi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMs3 qi outp s1 vss sg13_lv_nmos w=0.5u l=0.13u
-XMs4 s1 qbi vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMs5 qi vdd s2 vss sg13_lv_nmos w=0.75u l=0.13u $ always on, makes the set stack as deep as the reset stack
+XMs4 s2 qbi s1 vss sg13_lv_nmos w=0.75u l=0.13u $ as XMr5
+XMs3 s1 outp vss vss sg13_lv_nmos w=0.75u l=0.13u $ as XMr4, the same gate load on outp as on outn
+XMs6 qi vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ always off, the drain load that XMr3 puts on qbi
 XMr1 qbi outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMr2 qbi qi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMr3 qbi pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ pd_b low resets, since an operating point leaves the SR latch undefined
-XMr4 qbi outn r1 vss sg13_lv_nmos w=0.75u l=0.13u
-XMr5 r1 qi r2 vss sg13_lv_nmos w=0.75u l=0.13u
-XMr6 r2 pd_b vss vss sg13_lv_nmos w=0.75u l=0.13u
+XMr6 qbi pd_b r2 vss sg13_lv_nmos w=0.75u l=0.13u
+XMr5 r2 qi r1 vss sg13_lv_nmos w=0.75u l=0.13u
+XMr4 r1 outn vss vss sg13_lv_nmos w=0.75u l=0.13u
 
 * output buffer
 XMo1 qb qi vss vss sg13_lv_nmos w=0.5u l=0.13u
