@@ -27,7 +27,12 @@ def main(folder, samples, seed, target):
         raise SystemExit(f"{path} is missing: the run made no values")
     try:
         found = read_values(path.read_text(), ROW)
-        results = {corner: summary(values, samples, LIMITS) for corner, values in sorted(found.items())}
+        results = {}
+        for corner, values in sorted(found.items()):
+            ran = [int(run.name.rsplit("_", 1)[1]) for run in (Path(folder) / "spec" / "offset").glob(f"{corner}_sample_*")]
+            if len(ran) != samples:
+                raise SpreadError(f"{len(ran)} sample runs at {corner}, not {samples}")
+            results[corner] = summary(values, ran, LIMITS)
     except SpreadError as error:
         raise SystemExit(f"{path}: {error}")
     views = {line.split(",")[-1].strip() for line in path.read_text().splitlines()[1:] if line.startswith(ROW + ",")}

@@ -423,19 +423,101 @@ outn. The same run then reads -0.07 mV. The bench resolves 0.0625 mV, one strobe
 the extracted and schematic figures now differ by between two and three steps.
 
 Offset after auto-zero at fast_hot on the extracted comparator
---------------------------------------------------------------
-With the 2 pF first stage the extracted comparator reads 0.70 mV after auto-zero at fast_hot with no
-mismatch, against 0.12 mV on the schematic (bench offset). Ten mismatch samples give -0.10 to
-1.75 mV at fast_hot (mean 0.93 mV), so one sample misses the specification's 1.5 mV, and -0.20 to
-1.30 mV at typical (mean 0.54 mV, schematic -1.05 to 0.95 mV, mean 0.04 mV). The typical corner
-reads -0.08 mV with no mismatch. In copies of the fast_hot netlist, dropping every wiring
-capacitor gives 0.12 mV, and grounding every coupling capacitor gives 0.54 mV. Dropping the wiring
-capacitors of ins and ind, or those of the T-switch middle nodes, leaves 0.67 and 0.66 mV, while
-dropping both groups gives 0.13 mV. With the ramp falling instead of rising (a copy of the fast_hot
-deck, trip on the falling edge of ``cmp``) the extracted comparator reads 0.52 mV and the schematic
--0.50 mV. Half the sum of the two directions is then about +0.6 mV for the extracted comparator and
--0.19 mV for the schematic, so most of the shift is a true offset at fast_hot and not decision
-delay. Its mechanism is not found yet, and the row is not met on the extracted comparator.
+---------------------------------------------------------------
+With the 2 pF first stage the extracted comparator read +0.71 mV after auto-zero at fast_hot with
+no mismatch, against +0.15 mV on the schematic (bench offset), and +0.36 against +0.09 mV at
+typical. Ten mismatch samples gave up to 1.77 mV at fast_hot, so one missed the specification's
+1.5 mV. Moving the input ramp 1 us later gave the same figure, and ins less ind stepped by only
+-0.012 mV when auto-zero opened, so it was neither leakage nor injection. At the trip the third
+preamplifier's outputs differed by 65 mV (13 mV on the schematic), which is what the latch needed
+to flip. Only the first stage is auto-zeroed, so that latch offset reached the input divided by
+the gain ahead of it, about 107 at fast_hot.
+
+Three things loaded the latch unequally:
+
+- The channel order in the layout script put only ``outp`` beside a supply track, so ``outp``
+  carried 21.2 fF and ``outn`` 17.1 fF in the extracted netlist. Dropping the wiring capacitors of
+  those two nets alone, in a copy of the netlist, gave 0.088 mV.
+- The SR latch's gate load on ``outp`` was a 0.5 um NMOS and on ``outn`` a 0.75 um one. Making
+  them equal on the schematic made things worse (0.34 mV at fast_hot), because before the trip the
+  set side's NMOS had its channel on and the reset side's had it cut off, so the gate loads still
+  differed with the latch's state. The outp and outn devices now sit at the bottom of equal
+  three-high stacks, where their drains are at vss in either state (schematic 0.029, 0.008 and
+  0.029 mV at typical, slow_cold and fast_hot).
+- The middle-node clamps of the T-switches sat at the ends of a first-pair row beside the outer
+  fingers, which are all on ``ins``, and coupled 0.05 fF more to ``ins``.
+
+The SR latch now sits in the StrongARM rows, each output channel runs supply, ``outn``, strobe,
+``outp``, supply, and every paired net (``o1p`` and ``o1n`` to ``o3p`` and ``o3n``, ``dp`` and
+``dn``, ``ins`` and ``ind``, the two middle nodes) is drawn as mirror images with the same
+neighbours. The latch outputs carry 17.55 and 17.59 fF, ``ins`` and ``ind`` 35.71 and 35.77 fF
+(vss and ``bp`` together), and ``az_b`` couples 1.28 fF to ``azd_b`` instead of 29 fF. The
+extracted comparator now reads +0.044, +0.041 and -0.013 mV without mismatch at typical,
+slow_cold and fast_hot (bench offset), and copies of the deck with a ramp of ±0.5 mV, which
+resolve about 0.01 mV, gave +0.019, +0.014 and -0.032 mV. Row offset_nominal holds this within
+±0.2 mV at every corner.
+
+Offset spread after auto-zero
+-----------------------------
+With the latch's outputs balanced, the spread after auto-zero is set by mismatch. Thirty fast_hot
+samples of the earlier comparator, drawn with a seed that CI does not use, had a sigma of 0.61 mV
+and five of 29 beyond 1.5 mV, and one more gave no figure because its trip point lay outside the
+bench's ±2 mV input ramp. The ramp now spans ±3 mV.
+
+Only the first stage is auto-zeroed, so what reaches the input is about
+
+  Vos1 / (1 + A1) + Vos2 / A1 + Vos3 / (A1 A2) + Vlatch / (A1 A2 A3)
+
+The kit draws each device's threshold with a sigma of 3.9 mV over the square root of its area in
+um2, so a pair of WL um2 a device has a sigma of about 5.5 mV / sqrt(WL), and a 2 nm length draw
+a device adds a little in short devices. A1 is the first stage's DC gain in auto-zero, measured
+open loop on the schematic at its auto-zero level:
+
+====================================  ===========  ===========  ===========  =====================
+Figure (schematic)                    typical      slow_cold    fast_hot     ss, 105 C, 1.08 V, wcs
+====================================  ===========  ===========  ===========  =====================
+A1                                    5.88         6.97         4.83         5.78
+Auto-zero level                       0.846 V      0.786 V      0.919 V      0.614 V
+====================================  ===========  ===========  ===========  =====================
+
+A1 is well below the load's drop over n UT (about 10), because in auto-zero each first-pair
+device is diode-connected through its switch, so its Vds equals its Vgs, 0.2 to 0.4 V in weak
+inversion, where its output conductance is large. A 3 mV source in series with one first-pair
+gate, without mismatch, moved the offset after auto-zero by 0.56 mV at fast_hot and 0.44 mV at
+typical (0.19 and 0.15 of it), which is 1/(1 + A1) as the expression says.
+
+Budget at fast_hot, as sigmas at the input:
+
+==========================  ==============  ==============  ==========  ==============
+Term                        Area a device   Own sigma       Divided by  At the input
+==========================  ==============  ==============  ==========  ==============
+First pair                  16.8 um2        1.34 mV         1 + A1      0.23 mV
+Second pair, before         8.4 um2         1.9 mV          A1          0.39 mV
+Second pair, now            33.6 um2        0.95 mV         A1          0.20 mV
+Third pair                  8.4 um2         1.9 mV          A1 A2       about 0.07 mV
+Latch                       0.5 um2 inputs  about 10 mV     about 107   about 0.1 mV
+==========================  ==============  ==============  ==========  ==============
+
+The second pair was the largest term, so it is now four times the area (56 um by 0.6 um, ng=4,
+the same W/L and so the same gm). On the schematic its ten fast_hot samples went from -0.97 to
+1.22 mV, with one sample beyond the old ±2 mV ramp, to -0.78 to 0.84 mV with the same seeds. The
+budget then comes to about 0.33 mV. Input noise and phase margin stayed within
+their rows (noise 86, 74 and 104 uV and phase margin 98, 102 and 100 deg on the schematic).
+
+The first pair keeps its area, because its own offset reaches the input as Vos1/(1 + A1) and hold
+droop would not pay for a smaller one (Hold droop from gate tunnelling). A1 cannot grow much. A load
+25% longer lowered the worst fast_hot samples by only about 0.06 mV on the schematic while it
+lowered the auto-zero level at ss, 105 C, 1.08 V by about 0.09 V, where the PMOS T-switches
+already have the least drive. A first pair of half the width at twice the length, the same area,
+had less gain (5.45 at typical). Neither was kept.
+
+On the extracted comparator the offset after auto-zero now spans -0.34 to 0.47 mV at typical,
+-0.27 to 0.42 mV at slow_cold and -0.50 to 0.46 mV at fast_hot in the ten samples that CI uses
+(bench offset), and ``make offset-spread`` gives a sigma of 0.27 mV at typical and 0.33 mV at
+fast_hot over 30 samples with another seed (doc/offset_spread.rst). The stretch row (0.5 mV worst
+of ten at every corner) is missed by one fast_hot sample at -0.504 mV, and three of the 30 other
+samples at each corner pass 0.5 mV. Meeting it needs a sigma near 0.2 mV, which means about twice
+A1 or a first pair of about four times the area, and neither fits the headroom and droop above.
 
 Operating points of the block benches with several copies
 ---------------------------------------------------------

@@ -41,18 +41,18 @@ def read_values(text, row):
 
 
 def summary(values, samples, limits):
-    """Worst (largest magnitude, signed), mean, sigma and counts beyond each limit, over samples 1 to N.
+    """Worst (largest magnitude, signed), mean, sigma and counts beyond each limit, over the samples run.
 
-    Samples that gave no value are listed as missing and counted as beyond every limit, since an
-    offset outside the bench's input ramp gives no figure.
+    Samples that ran and gave no value are listed as missing and counted as beyond every limit, since
+    an offset outside the bench's input ramp gives no figure.
     """
-    missing = sorted(set(range(1, samples + 1)) - set(values))
-    extra = sorted(set(values) - set(range(1, samples + 1)))
+    missing = sorted(set(samples) - set(values))
+    extra = sorted(set(values) - set(samples))
     if extra:
-        raise SpreadError(f"samples {extra} lie outside 1 to {samples}")
+        raise SpreadError(f"samples {extra} have values but did not run")
     numbers = [values[sample] for sample in sorted(values)]
     if len(numbers) < 2:
-        raise SpreadError(f"{len(numbers)} of {samples} samples gave a value, too few for a sigma")
+        raise SpreadError(f"{len(numbers)} of {len(samples)} samples gave a value, too few for a sigma")
     mean = sum(numbers) / len(numbers)
     sigma = math.sqrt(sum((number - mean) ** 2 for number in numbers) / (len(numbers) - 1))
     worst = max(numbers, key=abs)

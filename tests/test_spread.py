@@ -21,7 +21,7 @@ def test_reads_only_the_row_by_corner_and_sample():
 
 
 def test_known_spread_with_a_missing_sample():
-    result = summary(values("spread_values.csv")["fast_hot"], 5, (0.5, 1.5))
+    result = summary(values("spread_values.csv")["fast_hot"], [1, 2, 3, 4, 5], (0.5, 1.5))
     assert result["count"] == 4
     assert result["missing"] == [5]
     assert result["worst"] == -1.1
@@ -34,7 +34,7 @@ def test_known_spread_with_a_missing_sample():
 
 @pytest.mark.parametrize("first, second, worst", [(0.9, -1.1, -1.1), (-1.1, 0.9, -1.1), (-0.9, 1.1, 1.1), (1.1, -0.9, 1.1)])
 def test_worst_is_the_largest_magnitude_in_either_order(first, second, worst):
-    assert summary({1: first, 2: second}, 2, (1.0,))["worst"] == worst
+    assert summary({1: first, 2: second}, [1, 2], (1.0,))["worst"] == worst
 
 
 @pytest.mark.parametrize("name", ["spread_garbled.csv", "spread_truncated.csv", "spread_no_header.csv", "empty.txt"])
@@ -45,9 +45,9 @@ def test_bad_files_fail(name):
 
 def test_too_few_values_fail():
     with pytest.raises(SpreadError):
-        summary({3: 0.1}, 3, (1.5,))
+        summary({3: 0.1}, [1, 2, 3], (1.5,))
 
 
 def test_sample_outside_the_run_fails():
     with pytest.raises(SpreadError):
-        summary({1: 0.1, 2: 0.2, 7: 0.3}, 3, (1.5,))
+        summary({1: 0.1, 2: 0.2, 7: 0.3}, [1, 2, 3], (1.5,))
