@@ -38,7 +38,7 @@ Vpd pds 0 PWL(0 {vdd} {2*tck} {vdd} {2*tck+edge} 0)
 Rpd pds pd 100
 Vsmp smps 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd})
 Rsmp smps smp 100
-Vaz azs 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd} {taz} {vdd} {taz+edge} 0)
+Vaz azs 0 PWL(0 0 {2*tck} 0 {2*tck+edge} {vdd} {taz} {vdd} {taz+edge} 0)
 Raz azs az 100
 Ven ens 0 PWL(0 0 {taz+2*tck} 0 {taz+2*tck+edge} {vdd})
 Ren ens en 100

@@ -40,8 +40,8 @@ Vpd pds 0 PWL(0 {vdd} {2*tck} {vdd} {2*tck+edge} 0)
 Rpd pds pd 100
 Vsmp smps 0 PWL(0 0 {16*tck} 0 {16*tck+edge} {vdd})
 Rsmp smps smp 100
-Vazb az_b 0 PWL(0 0 {2*tck} 0 {2*tck+edge} {vdd} {16*tck} {vdd} {16*tck+edge} 0 {taz} 0 {taz+edge} {vdd})
-Vazdb azd_b 0 PWL(0 0 {2*tck+1n} 0 {2*tck+1n+edge} {vdd} {16*tck+1n} {vdd} {16*tck+1n+edge} 0 {taz+1n} 0 {taz+1n+edge} {vdd})
+Vazb az_b 0 PWL(0 0 {taz} 0 {taz+edge} {vdd})
+Vazdb azd_b 0 PWL(0 0 {taz+1n} 0 {taz+1n+edge} {vdd})
 .csparam tend={tend} tstep={tstep} taz={taz}
 .csparam tfrom={tstep+0.5u} tlate={tstep+4u} tazpt={tstep-5n}
 

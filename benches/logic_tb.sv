@@ -194,7 +194,7 @@ module logic_tb;
         window     = capture == 0 ? LAST_CYCLE : capture;
         expect_level(where, "pd", pd, phase == REF_SLEEP);
         expect_level(where, "smp", smp, converting && count < SAMPLE_END);
-        expect_level(where, "az", az, converting && count < AZ_END);
+        expect_level(where, "az", az, phase == REF_WAKE || (converting && count < AZ_END));
         expect_level(where, "rsel", rsel, !(converting && count < SAMPLE_END));
         expect_level(where, "en", en, converting && count >= STROBE_START && count < window);
         expect_level(where, "rrst", rrst, !(converting && count >= RAMP_START && count < window));

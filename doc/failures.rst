@@ -164,8 +164,8 @@ Three of ten mismatch samples of the offset bench at slow_cold found no operatin
 droop and offset decks otherwise converged only through ngspice's transient fallback. With the
 tails off in power-down and the T-switches open, the top plates were held by nothing but gate and
 junction leakage, a few fA at -40 C. The T-switches are now closed while ``pd`` is high as well, so
-the plates sit at the preamplifier outputs (at vdd, since no tail current flows). The auto-zero
-phase pulls them down to the auto-zero level well inside its 24 cycles.
+the plates sit at the preamplifier outputs (at vdd, since no tail current flows). Auto-zero now
+starts when ``pd`` falls (Top plate above the supply after wake).
 
 Trim centred on the current
 ---------------------------
@@ -518,6 +518,36 @@ fast_hot over 30 samples with another seed (doc/offset_spread.rst). The stretch 
 of ten at every corner) is missed by one fast_hot sample at -0.504 mV, and three of the 30 other
 samples at each corner pass 0.5 mV. Meeting it needs a sigma near 0.2 mV, which means about twice
 A1 or a first pair of about four times the area, and neither fits the headroom and droop above.
+
+Top plate above the supply after wake
+-------------------------------------
+On the first conversion after power-down at fast_hot with a full-scale input, the top plate
+reached 1.874 V, 0.554 V above vdd. In power-down the T-switches are closed onto the first
+preamplifier's outputs, which sit at vdd without tail current, and ``az_b`` is NOR(``az``, ``pd``),
+so the switches opened when ``pd`` fell and the plates floated at vdd through the 16 wake cycles.
+The first sample then lifted them by the input, past the 1.65 V that the SG13G2 Process
+Specification allows between gate and source (sections 2.1 and 2.2) and with the plate-side
+switch's diffusion forward-biased by more than half a volt.
+
+``az`` now rises with the release of power-down, so the auto-zero loop brings the plates to their
+auto-zero level during wake (rtl/ctrl.sv). An ordinary sequence still lifts the plate: a 0 V
+conversion leaves it at the auto-zero level, and a full-scale sample then raises it until the
+loop pulls it back. Bench top_plate reads the plate's peak on the extracted comparator:
+
+=====================================  ============  ============  ============
+Plate peak, less vdd                   typical       slow_cold     fast_hot
+=====================================  ============  ============  ============
+First full-scale sample after wake     1.488 V, 288  1.436 V, 356  1.566 V, 246
+Full-scale sample after a 0 V one      1.444 V, 244  1.394 V, 314  1.517 V, 197
+=====================================  ============  ============  ============
+
+The second column of each entry is in mV. After wake the plate is about 35 mV higher, because the
+tails are still settling when the sample lands. The first pair's Vgs at the peak is 0.68 to 0.74 V.
+The plate-side junction carries 0.05 nA at fast_hot, read from a DC sweep of that device at the
+plate's level, and its knee (where the local ideality factor falls through 1.5 in the kit's model)
+lies at 455 mV at 105 C and 485 mV at -40 C. Rows plate_peak (1.65 V) and plate_above_vdd (400 mV)
+judge the wake case at every corner and plate_above_vdd_after_zero the other case at slow_cold,
+where it comes closest. The input gate's turn-on was left as it is.
 
 Operating points of the block benches with several copies
 ---------------------------------------------------------

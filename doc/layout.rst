@@ -27,24 +27,31 @@ From the bottom up:
        the outer side.
    * - T-switches
      - The four PMOS of the T-switches, with well ties between them.
+   * - Middle-node clamps
+     - The two clamp NMOS of the T-switches, in a row of their own, so that neither sits beside the
+       first pair's outer fingers, which are all on ins.
    * - First pair, lower
-     - Clamp NMOS, dummy, A B B A, dummy, clamp NMOS. A takes ins and B takes ind, 14 um by 0.3 um
-       per finger.
+     - Dummy, A B B A, dummy. A takes ins and B takes ind, 14 um by 0.3 um per finger.
    * - First pair, upper
      - Swing clamp NMOS, dummy, B A A B, dummy, swing clamp NMOS. With the lower row this is the
        common-centroid ABBA over BAAB.
    * - Tails
      - The eight 4 um by 2 um tail devices, those of the first stage in the middle.
-   * - Pairs 2 and 3
-     - A B B A A B B A for each stage, 7 um fingers, dummies at the ends.
+   * - Pair 2
+     - A B B A A B B A, 14 um by 0.6 um fingers, dummies at the ends.
+   * - Pair 3
+     - A B B A A B B A, 7 um by 0.3 um fingers, dummies at the ends.
    * - Loads
      - Six rsil loads of 125 um segments in series (10 for the first stage, 20 for the others), each
        differential pair's two loads at mirror-image places, the first stage's in the middle.
    * - StrongARM core, NMOS and PMOS
      - The input pair, cross-coupled pair, precharge devices and the tail (split in two halves), in
-       mirror image with the n side on the left, more than 150 um above the first pair.
+       mirror image with the n side on the left, more than 150 um above the first pair. The SR
+       latch's reset side stands at the left end and its set side at the right end, so outn and
+       outp never leave these two rows.
    * - Logic, NMOS and PMOS
-     - Input drivers, strobe clock gate, SR latch and output buffer.
+     - Input drivers, strobe clock gate and output buffer, and at the right end the clamp delay, so
+       that azd_b leaves on the side away from az_b.
 
 Every MOS finger is its own PCell instance with ng=1, so LVS sees the schematic's ng=4 devices as
 four parallel fingers and merges them. Dummies have gate, source and drain on vss, so LVS drops them.
@@ -66,7 +73,15 @@ each differential net see the same neighbours. On top of that:
 - The spines of ins and ind, ms and md, and each stage's two outputs are placed at mirror-image x
   positions. Two such spines stay at least 1.8 um apart, and vss runs up the axis between o1n and
   o1p.
-- In the StrongARM channels the strobe track runs between outp and outn.
+- In the StrongARM channels the tracks run supply, outn, strobe, outp, supply, and the lower of each
+  pair's stubs rises as far as the higher one, so the two outputs carry the same load (17.55 and
+  17.59 fF in the extracted netlist).
+- Where a channel holds a mirror pair, its tracks are ordered explicitly, the pair's two tracks span
+  mirror-image lengths, and any other track spans its own mirror image. ins and ind swap slots
+  between the two first-pair rows.
+- A spine that is not part of a pair crosses both nets of a pair or neither, and keeps 3 um from
+  paired spines (a supply on the axis excepted). Each tail net has two spines at mirror-image
+  places.
 - Within a channel the tracks are ordered by stage. o3n moves in phase with o1n at a gain of about
   60, so a few fF between them would close a loop around the second and third stages.
 - Spines keep 1 um beside the rsil arrays (see Simulating the extracted comparator).

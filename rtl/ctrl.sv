@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 // Conversion sequencer of the single-slope converter. A start request
-// releases power-down, and after 16 wake cycles each conversion of 288 cycles
+// releases power-down with auto-zero already on, so the top plates settle
+// before the first sample, and after 16 wake cycles each conversion of 288 cycles
 // samples the input while the first preamplifier is auto-zeroed, moves the
 // bottom plate to the ramp and releases the ramp reset at cycle 28. The number
 // of clock edges until the comparator first reads high, less its latency
@@ -71,10 +72,14 @@ module ctrl #(
 
             case (state)
                 SLEEP: begin
+                    // az keeps the T-switches closed through wake, where pd closed them
+                    // in sleep. Top plates left floating at vdd would be lifted above
+                    // the supply by the first full-scale sample.
                     if (start) begin
                         state <= WAKE;
                         cycle <= '0;
                         pd    <= 1'b0;
+                        az    <= 1'b1;
                     end
                 end
 
@@ -85,7 +90,6 @@ module ctrl #(
                         code  <= 8'd255;
                         smp   <= 1'b1;
                         rsel  <= 1'b0;
-                        az    <= 1'b1;
                         rrst  <= 1'b1;
                     end else begin
                         cycle <= next_cycle;
