@@ -47,9 +47,11 @@ model-check: setup rtl layout
 SPREAD_SEED = 7
 offset-spread: setup rtl layout
 	@rm -rf build/offset_spread
+	revision=$$(git describe --always --dirty); \
 	signoff sim $(CONFIG) offset --corner typical,fast_hot --samples 30 --seed $(SPREAD_SEED) --out build/offset_spread \
 		> build/offset_spread.txt 2>&1; status=$$?; cat build/offset_spread.txt; \
-	$(PYTHON) benches/offset_spread.py build/offset_spread 30 $(SPREAD_SEED) doc/offset_spread.rst && exit $$status
+	$(PYTHON) benches/offset_spread.py build/offset_spread build/offset_spread.txt 30 $(SPREAD_SEED) $$revision \
+		doc/offset_spread.rst && exit $$status
 
 # The datasheet's plots in doc/plots: benches model and ramp at the three corners, then the plots
 plots: setup rtl layout doc/plots/comparator_layout.png

@@ -1,6 +1,6 @@
 """Writes doc/offset_spread.rst from a `signoff sim` run of bench offset with many samples (make offset-spread)."""
 
-import subprocess
+import re
 import sys
 import time
 from pathlib import Path
@@ -14,14 +14,17 @@ ROW = "offset_after_autozero"
 LIMITS = (0.5, 1.5)
 
 
-def revision():
-    found = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if found.returncode:
-        raise SystemExit(f"git describe failed: {found.stderr.strip()}")
-    return found.stdout.strip()
+def view(printed):
+    """Which comparator the run simulated, from the last line that `signoff sim` printed."""
+    text = Path(printed).read_text()
+    if "Not a sign-off." not in text:
+        raise SystemExit(f"{printed} does not hold the end of a signoff sim run")
+    found = re.search(r"Schematic of ([^;]+);", text)
+    cells = {cell.strip() for cell in found[1].split(",")} if found else set()
+    return "schematic comparator" if "comparator" in cells else "extracted comparator"
 
 
-def main(folder, samples, seed, target):
+def main(folder, printed, samples, seed, revision, target):
     path = Path(folder) / "spec" / "values.csv"
     if not path.exists():
         raise SystemExit(f"{path} is missing: the run made no values")
@@ -35,12 +38,12 @@ def main(folder, samples, seed, target):
             results[corner] = summary(values, ran, LIMITS)
     except SpreadError as error:
         raise SystemExit(f"{path}: {error}")
-    views = {line.split(",")[-1].strip() for line in path.read_text().splitlines()[1:] if line.startswith(ROW + ",")}
-    view = "extracted comparator" if views == {"extracted"} else f"netlists: {', '.join(sorted(views))}"
+    simulated = view(printed)
+    day = time.strftime("%Y-%m-%d", time.localtime(path.stat().st_mtime))
 
     lines = ["Offset spread", "=============", "",
-             f"Offset after auto-zero over {samples} mismatch samples at each corner (bench offset, {view}),",
-             f"from ``make offset-spread`` run on {time.strftime('%Y-%m-%d')} on revision {revision()} with seed {seed},",
+             f"Offset after auto-zero over {samples} mismatch samples at each corner (bench offset, {simulated}),",
+             f"from ``make offset-spread`` run on {day} on revision {revision} with seed {seed},",
              "whose samples are not those of CI. Written by benches/offset_spread.py. A sample whose trip point",
              "lies outside the bench's input ramp gives no value, is listed as missing and counts as beyond",
              "both limits.", "",
@@ -56,6 +59,6 @@ def main(folder, samples, seed, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        raise SystemExit("usage: offset_spread.py SIGNOFF_OUT SAMPLES SEED TABLE")
-    main(sys.argv[1], int(sys.argv[2]), sys.argv[3], sys.argv[4])
+    if len(sys.argv) != 7:
+        raise SystemExit("usage: offset_spread.py SIGNOFF_OUT PRINTED SAMPLES SEED REVISION TABLE")
+    main(sys.argv[1], sys.argv[2], int(sys.argv[3]), sys.argv[4], sys.argv[5], sys.argv[6])

@@ -55,8 +55,10 @@ Pins
 Operation
 ---------
 
-A high ``start`` wakes the macro. Power-down is released on the next rising clock edge, and 16 wake
-cycles later the first conversion begins. Every conversion then takes exactly 288 cycles:
+A high ``start`` wakes the macro. Power-down is released on the next rising clock edge, with the
+first preamplifier already in unity feedback, so its input plates settle at their auto-zero level
+during the 16 wake cycles. The first conversion then begins. Every conversion takes exactly 288
+cycles:
 
 .. code-block:: text
 

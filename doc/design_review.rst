@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by working concrete cases through it by hand
 at the worst corners. A second reading of the plan and the specification added two cases (9 and 10).
-A review of the plan's changes after the first cut added cases 11 to 13, and simulations of the first
-cut on transistors added cases 14 to 20.
+A review of the plan's changes after the first cut added cases 11 to 13, simulations of the first
+cut on transistors added cases 14 to 20, and a review of the drawn comparator and the logic's wake
+sequence added cases 21 to 27.
 Each case below failed in the plan as it stood. The table gives the fix that went into the design
 and the bench or row that now covers it.
 
@@ -176,3 +177,73 @@ and the bench or row that now covers it.
        outside CI, shows each run as it starts and ends with its expected time, and fails only when a
        simulation fails.
      - ``make conversion``.
+   * - 21
+     - Narrowing the first pair to 14 to 20 um for hold droop: its area falls from 16.8 to 4 to
+       6 um2, so its offset grows 1.7 to 2 times and A1 falls to 0.84 to 0.88 of today's. The sigma
+       after auto-zero rises from about 0.39 to 0.53 to 0.60 mV, and the chance that one of 30
+       corner samples passes 1.5 mV from about 0.5% to 14 to 33%, while the droop still reads 0.13 to
+       0.19 mV.
+     - major
+     - The first pair keeps its area. hold_droop is held out of reach with its three attempts
+       (``out_of_reach`` in signoff/agave_ramp.toml) and stays printed as unmet, because its effect
+       on the codes is a gain error and a bow (Design failures, Hold droop from gate tunnelling).
+     - Rows offset_after_autozero at every corner, mid_code_error and model_inl, and
+       ``make offset-spread`` (30 samples a corner with another seed, doc/offset_spread.rst).
+   * - 22
+     - The top plate above vdd after wake. ``az_b`` is NOR(``az``, ``pd``) and ``az`` rose only
+       at the first sample, so the T-switches opened when ``pd`` fell and the plates floated at the
+       first preamplifier's power-down level, vdd, through 16 wake cycles. The first full-scale
+       sample lifted them to 1.874 V at fast_hot. An ordinary 0 V conversion followed by a
+       full-scale one also lifts the plate above vdd.
+     - major
+     - ``az`` rises with the release of power-down (rtl/ctrl.sv), so the loop brings the plates to
+       their auto-zero level before sampling. The peaks are now 1.44 to 1.57 V, inside the kit's
+       1.65 V, and the plate-side junction stays below its knee (Design failures, Top plate above
+       the supply after wake). The input gate's turn-on was left as it is.
+     - Rows plate_peak and plate_above_vdd (bench top_plate, every corner) and
+       plate_above_vdd_after_zero (bench top_plate_after_zero, slow_cold), and the logic bench,
+       which expects ``az`` high through wake.
+   * - 23
+     - The extracted comparator read +0.71 mV after auto-zero at fast_hot without mismatch (schematic
+       +0.15 mV), and one of ten mismatch samples passed 1.5 mV. The latch's outputs were loaded
+       unequally (21.2 against 17.1 fF, a supply track beside ``outp`` only, and SR-latch gate loads
+       that differed with the latch's state), and that offset reaches the input divided by the gain
+       ahead of it, about 107 at fast_hot.
+     - major
+     - The latch's outputs are drawn as mirror images with the same neighbours, the SR latch loads
+       them alike in either state, and every other paired net is equalised in the layout (Design
+       failures, Offset after auto-zero at fast_hot on the extracted comparator). The second pair's
+       area is four times what it was (Design failures, Offset spread after auto-zero).
+     - Row offset_nominal (no mismatch, within ±0.2 mV at every corner) and offset_after_autozero.
+   * - 24
+     - ``az_b`` and ``azd_b`` coupled 29 fF in the layout, which kicked ``azd_b`` to 0.43 V when
+       auto-zero opened and stretched the clamp delay from about 1 ns to about 10 ns.
+     - minor
+     - The clamp-delay inverters moved to the far end of the logic rows, and the two spines leave on
+       opposite sides. They couple 1.28 fF in the extracted netlist. The clamp delay itself was not
+       measured again.
+     - Rows offset_nominal and offset_after_autozero on the extracted comparator.
+   * - 25
+     - vdd's Metal4 spine ran 0.875 um from ``ind`` for 42 um with nothing matching on ``ins``, only
+       ``ind`` crossed the first tail's spine, and ``ins`` and ``ind`` took the same slots in both
+       first-pair rows.
+     - minor
+     - Spines of unpaired nets keep 3 um from paired spines and cross both nets of a pair or neither,
+       each tail net has two mirrored spines, and ``ins`` and ``ind`` swap slots between the two rows.
+       Both now couple 0.11 fF to vdd and carry 35.71 and 35.77 fF.
+     - Row offset_nominal.
+   * - 26
+     - Comments that disagreed with simulation: the first pair "near IC of 1" (it runs in weak
+       inversion, IC about 0.1), and held plates that "go below ground at full scale", which holds
+       only where the auto-zero level is lowest (ss, 105 C, 1.08 V).
+     - minor
+     - Comments corrected in spice/comparator.spice and spice/preamp.spice. The figures behind them
+       are in Design failures (Hold droop from gate tunnelling, Offset spread after auto-zero).
+     - None. They are comments.
+   * - 27
+     - A mismatch sample whose offset lay beyond the offset bench's ±2 mV input ramp gave no figure,
+       so the bench could not show how far a bad sample missed.
+     - minor
+     - The input ramp spans ±3 mV, twice the specification's limit either way, at the same 0.0625 mV
+       a strobe.
+     - Bench offset, and ``make offset-spread``, which lists any sample without a figure.

@@ -549,6 +549,16 @@ lies at 455 mV at 105 C and 485 mV at -40 C. Rows plate_peak (1.65 V) and plate_
 judge the wake case at every corner and plate_above_vdd_after_zero the other case at slow_cold,
 where it comes closest. The input gate's turn-on was left as it is.
 
+Ramp current at wake where the auto-zero level is lowest
+-------------------------------------------------------
+``make crossings`` on a7cda28 added the crossing ss, 105 C, 1.08 V with wcs passives, where the
+first stage's auto-zero level is lowest (0.61 V). The comparator's rows hold there (noise 98.9 uV,
+phase margin 100 deg, auto-zero step settling in 570 ns against 750, offset without mismatch
+0.098 mV, on the extracted comparator). The ramp current 1.375 us after ``pd`` falls reads
+-0.102% against its ±0.1% row (bench bias_wake, schematic), where the same crossing with typical
+passives reads -0.096%. It is the bias block's wake boost, which these changes did not touch, and it
+is not mended yet. The row holds at the specification's three corners.
+
 Operating points of the block benches with several copies
 ---------------------------------------------------------
 Bench ramp drives three loaded ramps, each with its own reference, bias, sampler and comparator, and
