@@ -8,9 +8,11 @@
 .option klu
 
 .param tck=31.25n edge=100p
-* The input ramp spans twice the 1.5 mV limit either way, at 0.0625 mV a strobe, so a sample
-* far outside the limit still gives a figure.
-.param v0=0.384 span=3m taz={4*tck} tstep={6*tck} tramp={96*tck} tend={106*tck}
+* The input ramp spans twice the 1.5 mV limit either way, so a sample far outside the limit still
+* gives a figure. It steps 0.0625 mV a strobe within the limit and 0.375 mV a strobe beyond it, which
+* saves about 40% of the run.
+.param v0=0.384 span=3m inner=1.5m taz={4*tck} tstep={6*tck} tfast={4*tck} tslow={48*tck}
+.param tend={tstep+2*tfast+tslow+4*tck}
 .param rbias=1e15 vcm=0.85
 
 * supply and reference
@@ -26,7 +28,8 @@ Vrsel rsel 0 0
 XCl cmp 0 cparasitic c=5f
 
 * input through a real source impedance
-Vins vins 0 PWL(0 {v0} {tstep} {v0} {tstep+1n} {v0-span} {tstep+tramp} {v0+span})
+Vins vins 0 PWL(0 {v0} {tstep} {v0} {tstep+1n} {v0-span} {tstep+tfast} {v0-inner} {tstep+tfast+tslow} {v0+inner}
++ {tstep+2*tfast+tslow} {v0+span})
 Rins vins vin 1k
 
 * controls

@@ -153,6 +153,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pend
 | `make crossings` | The block benches and a 50% conversion at the six crossings, written to doc/crossings.rst (about 35 CPU-minutes) |
 | `make droop-currents` | Gate and T-switch currents into the held top plates at fast_hot |
 | `make logic`, `make flow` | The logic's testbench and reset test, and its OpenROAD flow, outside sign-off |
+| `make offset-spread` | The offset after auto-zero over 30 mismatch samples at typical and fast_hot on the extracted comparator, with a seed that CI does not use, written to doc/offset_spread.rst (about 30 CPU-minutes) |
 | `make model-check` | The model against one transistor conversion at 30 and 90% of full scale, inputs that no CI bench uses, at typical (about 10 CPU-minutes) |
 | `make plots` | Benches model and ramp at the three corners, then doc/plots from benches/datasheet_plots.py (installs matplotlib) |
 | `make logic` | ctrl around the real-number model in Verilator and Icarus, every code checked against the ideal transfer, then the Icarus reset test (about 12 CPU-seconds) |
