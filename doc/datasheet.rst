@@ -192,7 +192,7 @@ measures codes 0, 8 and 15 on transistors and agrees within 0.1 mV/us. The code 
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision f4d0199 (2026-12-25).
+Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision 9000b34 (2026-12-26).
 The three corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives)
 and fast_hot (ff, 1.32 V, 105 C, best-case passives). Min and max are over the three corners, and
 the corner that gives each is named. The trim code is 8 throughout, one step above nominal, so the
@@ -224,81 +224,81 @@ at the same corner, themselves on the extracted comparator.
      -
      - extracted
    * - Code at 75% of full scale (576 mV)
-     - 165 (fast_hot)
-     - 186
+     - 164 (fast_hot)
+     - 187
      - 210 (slow_cold)
      -
      - extracted
    * - 50% code against the line through the 10 and 75% codes
-     - -0.62 (fast_hot)
-     - 0.31
+     - -0.31 (typical)
+     - -0.31
      - 0.38 (slow_cold)
      - LSB
      - extracted
    * - INL, end-point fit, largest magnitude over codes 1 to 255
-     - 0.13 (typical)
-     - 0.13
-     - 0.49 (fast_hot)
+     - 0.14 (typical)
+     - 0.14
+     - 0.45 (fast_hot)
      - LSB
      - model
    * - DNL, largest magnitude
      - 0.127 (slow_cold)
      - 0.128
-     - 0.129 (fast_hot)
+     - 0.128 (fast_hot)
      - LSB
      - model
    * - Model code less transistor code, worst of the three inputs
-     - 0 (fast_hot)
-     - 1
-     - 1 (slow_cold)
+     - 0 (typical)
+     - 0
+     - 1 (slow_cold, fast_hot)
      - LSB
      - model and extracted
    * - LSB, end-point fit at trim code 8
      - 2.717 (slow_cold)
-     - 3.067
-     - 3.468 (fast_hot)
+     - 3.066
+     - 3.469 (fast_hot)
      - mV
      - model
    * - Gain error before trim (LSB against 3 mV)
-     - -9.4 (slow_cold)
+     - -9.5 (slow_cold)
      - 2.2
      - 15.6 (fast_hot)
      - %
      - model
    * - Zero-scale error (first transition less 0.5 LSB, counting LSB included)
-     - 1.06 (typical)
-     - 1.06
-     - 1.35 (fast_hot)
+     - 1.12 (typical)
+     - 1.12
+     - 1.42 (fast_hot)
      - LSB
      - model
    * - Comparator offset after auto-zero, 10 mismatch samples
-     - -0.21 (slow_cold)
-     - -0.20 to 1.30
-     - 1.77 (fast_hot)
+     - -0.50 (fast_hot)
+     - -0.34 to 0.47
+     - 0.47 (typical)
      - mV
      - extracted
    * - Comparator offset before auto-zero, sigma of 10 samples
-     - 1.31 (slow_cold)
+     - 1.32 (fast_hot)
      - 1.34
-     - 1.39 (fast_hot)
+     - 1.37 (slow_cold)
      - mV
      - extracted
    * - Input-referred noise, an estimate from .noise plus sampled kT/C
-     - 75.7 (slow_cold)
-     - 88.2
-     - 106.5 (fast_hot)
+     - 72.9 (slow_cold)
+     - 85.0
+     - 102.2 (fast_hot)
      - uV rms
      - extracted
    * - Comparator strobe to ``cmp`` at 1 mV overdrive
-     - 0.77 (fast_hot)
-     - 1.05
-     - 1.69 (slow_cold)
+     - 0.81 (fast_hot)
+     - 1.12
+     - 1.78 (slow_cold)
      - ns
      - model fit to extracted runs
    * - Preamplifier chain delay (phase at 1 MHz)
-     - 12.1 (fast_hot)
-     - 13.2
-     - 13.8 (slow_cold)
+     - 14.5 (fast_hot)
+     - 15.6
+     - 16.2 (slow_cold)
      - ns
      - extracted
    * - Power-down release to the end of the first conversion
@@ -315,31 +315,32 @@ at the same corner, themselves on the extracted comparator.
      - extracted
    * - Supply power over a conversion, 50% input, reference included
      -
-     - 141.0
+     - 141.1
      -
      - uW
      - extracted, typical only
    * - Power-down supply current, reference included
      -
      -
-     - 1.04 (fast_hot)
+     - 1.05 (fast_hot)
      - uA
      - extracted, fast_hot only
    * - Phase margin of the auto-zero loop
-     - 100.3 (typical)
-     - 100.3
-     - 104.5 (slow_cold)
+     - 98.2 (typical)
+     - 98.2
+     - 102.3 (slow_cold)
      - deg
      - schematic front end
    * - Trip-point shift after 8 us of hold, bottom plate 0.7 V down
-     - -0.53 (fast_hot)
-     - -0.08
-     - -0.02 (slow_cold)
+     - -0.52 (fast_hot)
+     - -0.06
+     - 0.00 (slow_cold)
      - mV
      - extracted
 
-The plots were made by ``make plots`` (benches/datasheet_plots.py) on revision f4d0199, whose
-benches model and ramp gave the same figures as the CI run. The model's INL and DNL come from a
+The plots were made by ``make plots`` (benches/datasheet_plots.py) on revision f4d0199, before the
+comparator's changes of revision 9487b12, and were not made again since. Their ramp slopes are the
+same as in the run above, and their model INL at fast_hot is 0.49 LSB against 0.45 LSB there. The model's INL and DNL come from a
 sweep with 16 inputs a code, so they are resolved to about
 0.06 LSB. At fast_hot the code range reaches 0.9 V at trim code 8, beyond the 0.768 V input range,
 and the INL there is the largest of the corners.
@@ -354,7 +355,7 @@ and the INL there is the largest of the corners.
    :width: 60%
 
 The control logic, routed by the kit's stock OpenROAD flow on sg13g2_stdcell at 32 MHz with a 5%
-derate, has 22.54 ns of setup slack at the slow corner (1.08 V, 125 C), 0.100 ns of hold slack at
+derate, has 22.05 ns of setup slack at the slow corner (1.08 V, 125 C), 0.106 ns of hold slack at
 the fast corner (1.32 V, -40 C) and no routing violation.
 
 Area
@@ -368,10 +369,10 @@ Area
      - Area (um2)
      - Source
    * - comparator
-     - 37,462 (122.7 by 305.3 um)
+     - 40,725 (122.7 by 331.9 um)
      - Drawn by layout/comparator.py, DRC clean and LVS matched
    * - control
-     - 3,767 of cells in a 10,288 core (100.8 by 102.1 um)
+     - 3,698 of cells in a 10,288 core (100.8 by 102.1 um)
      - OpenROAD flow (bench flow)
    * - bias
      - about 23,200
@@ -383,7 +384,7 @@ Area
      - about 160
      - Estimate: 55 um2 of gate area times 3
    * - total
-     - about 74,700
+     - about 77,900
      - Before the top-level wiring, which is not drawn
 
 The estimates are not layouts. The bias block is large because its pbias diode is 472 copies of the
@@ -392,11 +393,9 @@ ramp's 1 um by 8 um source unit, so that each unit runs 1/472 of the 10 uA refer
 Not met
 -------
 
-- Offset after auto-zero: one of ten mismatch samples at fast_hot reads 1.77 mV against 1.5 mV on
-  the extracted comparator. The schematic's worst at fast_hot is 1.26 mV, and the cause of the
-  extracted layout's shift is not found yet.
-- Trip-point shift in hold (a row of the project's own, 0.1 mV): -0.53 mV at fast_hot, from the
-  first pair's gate tunnelling on the held top plate (Design failures, Hold droop from gate
-  tunnelling).
-- Stretch goals, which gate nothing: INL within 0.25 LSB is missed at fast_hot (0.49 LSB), and
-  offset after auto-zero within 0.5 mV is missed at every corner.
+- Trip-point shift in hold (a row of the project's own, 0.1 mV): -0.52 mV at fast_hot, from the
+  first pair's gate tunnelling on the held top plate. It is held out of reach after three recorded
+  attempts (Design failures, Hold droop from gate tunnelling), and its effect on the codes, a gain
+  error and a bow, is within the mid-code and INL rows.
+- Stretch goals, which gate nothing: INL within 0.25 LSB is missed at fast_hot (0.45 LSB), and
+  offset after auto-zero within 0.5 mV is missed by one of thirty samples (-0.505 mV at fast_hot).

@@ -140,8 +140,9 @@ pair's gate area and falls with the storage capacitance, and the on device's sha
 Vgs more than on its drain.
 
 After these three attempts the row is held out of reach (``out_of_reach`` in
-signoff/agave_ramp.toml), printed as unmet with its best figure, -0.53 mV at fast_hot on the
-extracted comparator (CI run on f4d0199). A fourth attempt does not pay, for these reasons.
+signoff/agave_ramp.toml, with a record of each attempt in doc/attempts), printed as unmet with its
+best figure, -0.52 mV at fast_hot on the extracted comparator (CI run on 9000b34, -0.53 mV on
+f4d0199). A fourth attempt does not pay, for these reasons.
 
 - The first pair runs in weak inversion, not near an inversion coefficient of 1. On the schematic
   its gm/Id is 27 per volt at typical (Vgs 0.302 V against a threshold of 0.339 V, IC about 0.1),
@@ -513,9 +514,9 @@ had less gain (5.45 at typical). Neither was kept.
 
 On the extracted comparator the offset after auto-zero now spans -0.34 to 0.47 mV at typical,
 -0.27 to 0.42 mV at slow_cold and -0.50 to 0.46 mV at fast_hot in the ten samples that CI uses
-(bench offset), and ``make offset-spread`` gives a sigma of 0.27 mV at typical and 0.33 mV at
+(bench offset, CI run on 9000b34), and ``make offset-spread`` gives a sigma of 0.27 mV at typical and 0.33 mV at
 fast_hot over 30 samples with another seed (doc/offset_spread.rst). The stretch row (0.5 mV worst
-of ten at every corner) is missed by one fast_hot sample at -0.504 mV, and three of the 30 other
+of ten at every corner) is missed by one fast_hot sample at -0.505 mV, and three of the 30 other
 samples at each corner pass 0.5 mV. Meeting it needs a sigma near 0.2 mV, which means about twice
 A1 or a first pair of about four times the area, and neither fits the headroom and droop above.
 
@@ -532,7 +533,9 @@ switch's diffusion forward-biased by more than half a volt.
 ``az`` now rises with the release of power-down, so the auto-zero loop brings the plates to their
 auto-zero level during wake (rtl/ctrl.sv). An ordinary sequence still lifts the plate: a 0 V
 conversion leaves it at the auto-zero level, and a full-scale sample then raises it until the
-loop pulls it back. Bench top_plate reads the plate's peak on the extracted comparator:
+loop pulls it back. Bench top_plate reads the plate's peak on the extracted comparator (revision
+42a52fe, whose comparator is the one that CI ran on 9000b34 with the same first row and 314 mV for
+the second at slow_cold):
 
 =====================================  ============  ============  ============
 Plate peak, less vdd                   typical       slow_cold     fast_hot

@@ -161,11 +161,8 @@ segment with its own contact resistance, which adds about 1% to each load.
 Results
 -------
 
-Figures from the extracted comparator unless a line says otherwise, with the 2 pF first stage, from
-the CI run on revision 2462245. The smaller ramp gate of revision 08f9fc0 later raised the input
-noise to 88.2, 75.7 and 106.5 uV (CI run on f4d0199), because the noise bench drives the bottom plate
-through the ramp gate, whose resistance is now larger. The offset bench then started auto-zeroed
-from the operating point, and the fast_hot samples read -0.09 to 1.77 mV in that run.
+Figures from the extracted comparator unless a line says otherwise, from the CI run on revision
+9000b34.
 
 .. list-table::
    :header-rows: 1
@@ -178,28 +175,62 @@ from the operating point, and the fast_hot samples read -0.09 to 1.77 mV in that
    * - LVS (same run)
      - match
    * - Area, CELL.area_um2 (same run)
-     - 37,462 um2 (122.7 um by 305.3 um)
-   * - Wiring capacitance, CELL.wiring_fF (same run)
-     - 2,117 fF, about 1.3 pF of it on the floating rsil bodies
+     - 40,725 um2 (122.7 um by 331.9 um)
    * - Input noise, typical / slow_cold / fast_hot (same run, bench noise)
-     - 78.5 / 66.7 / 94.7 uV
-   * - LU.b and wide-metal spacing (make rules)
+     - 85.0 / 72.9 / 102.2 uV
+   * - LU.b and wide-metal spacing (same run, bench rules)
      - 0 and 0 violations
    * - Auto-zero step, undershoot, every corner (autozero_step)
      - 0%
    * - Auto-zero step, settling to 0.05 mV, typical / slow_cold / fast_hot (autozero_step)
-     - 175 / 213 / 169 ns
-   * - Phase margin of the auto-zero loop, typical (autozero_loop, schematic frontend and
-       preamplifiers, since the bench instantiates them directly)
-     - 100.3 deg
-   * - Offset after auto-zero, no mismatch, typical (offset)
-     - -0.08 mV (0.07 mV on the schematic)
-   * - Offset after auto-zero, no mismatch, fast_hot (offset)
-     - 0.70 mV (0.12 mV on the schematic)
-   * - Offset after auto-zero, 10 mismatch samples, typical (offset)
-     - -0.20 to 1.30 mV, sigma 0.45 mV (schematic -1.05 to 0.95 mV, sigma 0.63 mV)
-   * - Offset after auto-zero, 10 mismatch samples, fast_hot (offset)
-     - -0.10 to 1.75 mV, misses the 1.5 mV row in one sample (see Design failures)
+     - 168 / 206 / 164 ns
+   * - Phase margin of the auto-zero loop, typical / slow_cold / fast_hot (autozero_loop, schematic
+       front end and preamplifiers, since the bench instantiates them directly)
+     - 98.2 / 102.3 / 99.7 deg
+   * - Offset after auto-zero, no mismatch, typical / slow_cold / fast_hot (offset)
+     - 0.045 / 0.042 / -0.012 mV
+   * - Offset after auto-zero, 10 mismatch samples, typical / slow_cold / fast_hot (offset)
+     - -0.34 to 0.47 / -0.27 to 0.42 / -0.50 to 0.46 mV
+   * - Offset after auto-zero, 30 samples of another seed, typical / fast_hot (``make offset-spread``,
+       revision a7cda28)
+     - sigma 0.27 / 0.33 mV, worst 0.60 / -0.69 mV
+
+Matched nets in the extracted netlist (a short script outside the project read the capacitors of
+revision 9487b12's layout):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Nets
+     - Total (fF)
+     - To vdd (fF)
+   * - xlatch_outp, xlatch_outn
+     - 17.55, 17.59
+     - 4.98, 4.97
+   * - ins, ind (vss and bp counted together)
+     - 35.71, 35.77
+     - 0.11, 0.11
+   * - o1p, o1n
+     - 79.71, 79.00
+     - 0.73, 0.73
+   * - o2p, o2n
+     - 37.42, 36.03
+     - 0.45, 0.44
+   * - o3p, o3n
+     - 30.43, 29.95
+     - 0.74, 0.71
+   * - xlatch_dp, xlatch_dn
+     - 3.68, 3.69
+     - 0.65, 0.65
+   * - T-switch middle nodes
+     - 3.86, 3.86
+     - 0.29, 0.29
+
+The preamplifier outputs differ by about 1 fF, because in ABBAABBA with one-sided gate stubs and
+mirrored halves the outer A gates sit beside the dummies and the B gates beside drains. Making
+those couplings exactly equal in a copy of the netlist moved the offset by less than 0.001 mV.
+``az_b`` couples 1.28 fF to ``azd_b``.
 
 The extracted comparator draws its own mismatch for every finger of the preamplifier pairs and every
 rsil segment, where the schematic draws one for each ng=4 device and each load. Its samples are

@@ -31,7 +31,7 @@ wakes into a valid first conversion.
 | ramp | spice/ramp.spice | Self-cascoded long-channel PMOS source units on `pbias` (40 base units and a 1, 2, 4, 8 trim, nominal slope near code 7), 10 pF cap_cmim, stacked NMOS reset with a held middle node |
 | sampler | spice/sampler.spice | Split input transmission gate with a held middle node, ramp transmission gate, make-before-break interlock so the bottom plate is driven at every moment |
 | comparator | spice/comparator.spice | 2 pF Cs and Cd, PMOS T-switches, three rsil-loaded preamplifiers (spice/preamp.spice) with a swing clamp on the first, StrongARM latch with NAND SR output (spice/latch.spice), latch-based strobe gate. Drawn by layout/comparator.py |
-| control | rtl/ctrl.sv, spice/control.spice | Sequencer and counter, co-simulated in ngspice through d_cosim with Icarus Verilog |
+| control | rtl/ctrl.sv, spice/control.spice | Sequencer and counter, co-simulated in ngspice through d_cosim with Icarus Verilog. Auto-zero starts with the release of power-down |
 | adc | spice/adc.spice | Top level joining the blocks |
 | model | rtl/model.sv | Real-number model of ramp, sampler and comparator around the same rtl/ctrl.sv, in Verilator and Icarus |
 
@@ -49,7 +49,7 @@ goes through the kit's stock OpenROAD flow (flow/).
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 on revision f4d0199: `bash .ci/run` on a clean
+The figures below come from the CI run of 2026-12-26 on revision 9000b34: `bash .ci/run` on a clean
 clone of main with the specification beside it, which ended in SIGNOFF OPEN for agave_ramp (every
 failure on signoff/pending) and SIGNOFF PASS for the comparator. The View column says where each
 figure comes from. Extracted means that the comparator is its extracted layout (Magic, capacitance
@@ -62,35 +62,39 @@ datasheet.
 
 | Row | Limit | typical | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|
-| Codes at 10, 50 and 75% of full scale | | 24, 124, 186 | 27, 140, 210 | 21, 109, 165 | extracted | |
-| Smallest step between the three codes (codes_ordered, typical_codes_ordered) | at least 1 | 62 | 70 | 56 | extracted | met |
+| Codes at 10, 50 and 75% of full scale | | 24, 124, 187 | 27, 140, 210 | 21, 109, 164 | extracted | |
+| Smallest step between the three codes (codes_ordered, typical_codes_ordered) | at least 1 | 63 | 70 | 55 | extracted | met |
 | Distance of the 10 and 75% codes from 0 and 255 (codes_unclipped) | at least 1 | 24 | 27 | 21 | extracted | met |
-| 50% code against the line through the other two (mid_code_error) | -1 to 1 LSB | 0.31 | 0.38 | -0.62 | extracted | met |
-| Model code less transistor code, worst of the three (model_agreement) | -1 to 1 LSB | 1 | 1 | 0 | model against extracted | met |
-| INL over every code, end-point fit (model_inl) | at most 0.5 LSB | 0.13 | 0.15 | 0.49 | model | met |
+| 50% code against the line through the other two (mid_code_error) | -1 to 1 LSB | -0.31 | 0.38 | 0.00 | extracted | met |
+| Model code less transistor code, worst of the three (model_agreement) | -1 to 1 LSB | 0 | 1 | 1 | model against extracted | met |
+| INL over every code, end-point fit (model_inl) | at most 0.5 LSB | 0.14 | 0.20 | 0.45 | model | met |
 | Same, stretch goal (model_inl_stretch) | at most 0.25 LSB | as above | as above | as above | model | missed at fast_hot (stretch, gates nothing) |
-| DNL, largest magnitude | reported | 0.128 | 0.127 | 0.129 | model | |
-| Gain error before trim, end-point LSB against 3 mV | reported | 2.2% | -9.4% | 15.6% | model | |
-| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.20 to 1.30 | -0.21 to 1.04 | -0.09 to 1.77 | extracted | missed at fast_hot, pending |
-| Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | missed (stretch, gates nothing) |
-| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.34 mV | 1.31 mV | 1.39 mV | extracted | |
-| Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 88.2 | 75.7 | 106.5 | extracted | met |
-| Phase margin of the auto-zero loop (autozero_phase_margin) | at least 60 deg | 100.3 | 104.5 | 101.5 | schematic sub-blocks | met |
+| DNL, largest magnitude | reported | 0.128 | 0.127 | 0.128 | model | |
+| Gain error before trim, end-point LSB against 3 mV | reported | 2.2% | -9.5% | 15.6% | model | |
+| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.34 to 0.47 | -0.27 to 0.42 | -0.50 to 0.46 | extracted | met |
+| Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | missed by one fast_hot sample, -0.505 mV (stretch, gates nothing) |
+| Offset after auto-zero without mismatch (offset_nominal) | -0.2 to 0.2 mV | 0.045 | 0.042 | -0.012 | extracted | met |
+| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.34 mV | 1.37 mV | 1.32 mV | extracted | |
+| Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 85.0 | 72.9 | 102.2 | extracted | met |
+| Phase margin of the auto-zero loop (autozero_phase_margin) | at least 60 deg | 98.2 | 102.3 | 99.7 | schematic sub-blocks | met |
 | Power-down release to the end of the first conversion (wake_conversion_time) | at most 10 us | 9.485 | 9.485 | 9.485 | extracted | met |
 | First conversion after power-down less the next one (wake_code_error) | -1 to 1 LSB | 0 | 0 | 0 | extracted | met |
-| Power-down supply current, reference included (powerdown_current) | at most 2 uA | | | 1.04 | extracted | met |
-| Supply power over a conversion at 50% input, reference included (active_power) | at most 200 uW | 141.0 | | | extracted | met |
+| Power-down supply current, reference included (powerdown_current) | at most 2 uA | | | 1.05 | extracted | met |
+| Supply power over a conversion at 50% input, reference included (active_power) | at most 200 uW | 141.1 | | | extracted | met |
 | Logic bench failures, Verilator and Icarus (logic_bench) | 0 | 0 | | | RTL | met |
 | Logic outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | RTL | met |
-| Setup slack, slow and fast cells, 5% derate (logic_setup_slack) | at least 0 ns | 22.54 (slow) | | | routed logic | met |
-| Hold slack, same (logic_hold_slack) | at least 0 ns | 0.100 (fast) | | | routed logic | met |
+| Setup slack, slow and fast cells, 5% derate (logic_setup_slack) | at least 0 ns | 22.05 (slow) | | | routed logic | met |
+| Hold slack, same (logic_hold_slack) | at least 0 ns | 0.106 (fast) | | | routed logic | met |
 | Detailed-route violations (logic_route_violations) | 0 | 0 | | | routed logic | met |
-| Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.078 | -0.015 | -0.532 | extracted | missed at fast_hot, pending |
-| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | 0.003 | 0.043 | 1.145 | extracted | met |
+| Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.064 | 0.001 | -0.524 | extracted | missed at fast_hot, out of reach after three recorded attempts, pending |
+| Top plate's highest level, first full-scale conversion after power-down (plate_peak) | at most 1.65 V | 1.488 | 1.436 | 1.566 | extracted | met |
+| Same, less vdd (plate_above_vdd) | at most 400 mV | 288 | 356 | 246 | extracted | met |
+| Same, full-scale conversion after a 0 V one (plate_above_vdd_after_zero) | at most 400 mV | | 314 | | extracted | met |
+| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | 0.005 | 0.046 | 0.814 | extracted | met |
 | Step response of the auto-zero loop, undershoot (autozero_step_overshoot) | at most 10% | 0 | 0 | 0 | extracted | met |
-| Same, settling to 0.05 mV (autozero_step_settling) | at most 750 ns | 174 | 213 | 169 | extracted | met |
-| Ramp slope at trim code 0 against 96 mV/us (trim_reach_low) | at most -2% | -15.1 | -24.8 | -2.8 | schematic ramp, extracted load | met |
-| Ramp slope at trim code 15 against 96 mV/us (trim_reach_high) | at least 2% | 16.8 | 3.4 | 32.8 | schematic ramp, extracted load | met |
+| Same, settling to 0.05 mV (autozero_step_settling) | at most 750 ns | 168 | 206 | 164 | extracted | met |
+| Ramp slope at trim code 0 against 96 mV/us (trim_reach_low) | at most -2% | -15.1 | -24.8 | -2.9 | schematic ramp, extracted load | met |
+| Ramp slope at trim code 15 against 96 mV/us (trim_reach_high) | at least 2% | 16.7 | 3.4 | 32.8 | schematic ramp, extracted load | met |
 | Largest trim step (trim_step) | at most 2.2% | 2.13 | 2.13 | 2.13 | schematic | met |
 | Ramp source current change from 0 to 0.85 V (ramp_current_change) | at most 1% | 0.105 | 0.159 | 0.695 | schematic | met |
 | Ramp current 1.375 us after pd falls (pbias_wake) | -0.1 to 0.1% | 0.009 | -0.016 | 0.081 | schematic | met |
@@ -99,46 +103,55 @@ datasheet.
 | Second of two back-to-back 10% codes less the first, cmp left high (stale_cmp_code) | 0 | 0 | | | extracted | met |
 | cmp before the second conversion's first strobe (stale_cmp_present) | at least 0.9 of vdd | 1 | | | extracted | met |
 
-Two rows stay open on their figures. hold_droop is missed at fast_hot after three recorded
-attempts (Design failures, Hold droop from gate tunnelling). offset_after_autozero, a row of the
-specification, is missed in one fast_hot sample of the extracted comparator, which shifts its trip
-point by about 0.6 mV there where the schematic shifts it by 0.12 mV, for a reason not yet found
-(Design failures, Offset after auto-zero at fast_hot on the extracted comparator). The stretch rows
-for the offset (0.5 mV, every corner) and the model INL (0.25 LSB, fast_hot) are missed and gate
-nothing. The model INL at fast_hot, 0.49 LSB, meets its row with little margin. The model's sweep
-resolves it to about 0.06 LSB, and leakage into the bottom plate at 105 C is the next term to remove
-(Design failures, Ramp gate channel bends the ramp).
+One row stays open. hold_droop, a row of the project's own, is missed at fast_hot and is held out
+of reach after three recorded attempts (doc/attempts, and Design failures, Hold droop from gate
+tunnelling), so it is printed as unmet and stays on signoff/pending. Its effect on the codes is a
+gain error and a bow, which mid_code_error and the model's INL judge. The specification's offset
+row is met at every corner since the latch's outputs were balanced in the layout and the second
+preamplifier's pair was made four times larger (Design failures, Offset after auto-zero at fast_hot
+on the extracted comparator, and Offset spread after auto-zero). Its stretch goal of 0.5 mV is
+missed by one fast_hot sample at -0.505 mV, and the model INL's stretch goal of 0.25 LSB is missed
+at fast_hot. Stretch rows gate nothing.
+
+``make offset-spread`` runs the offset row with 30 samples of another seed at typical and fast_hot
+(doc/offset_spread.rst, revision a7cda28, the same comparator as the run above): worst -0.69 mV,
+sigma 0.27 mV at typical and 0.33 mV at fast_hot, no sample beyond 1.5 mV and three at each corner
+beyond 0.5 mV.
 
 The model was also held against two transistor conversions at inputs that no CI bench uses, with
 `make model-check` at typical on the extracted comparator, outside CI. On revision f4d0199, 30% of
 full scale gave 74 on transistors and 74 in the model, and 90% gave 224 and 224 (the same as a first
-run on revision 7c72933, before the model's comparator decks changed).
+run on revision 7c72933, before the model's comparator decks changed). It was not run again after
+the comparator's changes on revision 9487b12.
 
 The offset before auto-zero is a DC sweep of the preamplifier chain in each sample. Its sigma of
-ten samples is 1.34, 1.31 and 1.39 mV on the extracted comparator (typical, slow_cold, fast_hot) against
-1.76, 1.80 and 1.76 mV on the schematic (a clean-clone run of .ci/run on revision d04d742, before the layout was merged).
+ten samples is 1.34, 1.37 and 1.32 mV on the extracted comparator (typical, slow_cold, fast_hot) in the
+run above.
 
 The comparator's own configuration, signoff/comparator.toml (kind analog), judges the drawn
-comparator alone: DRC clean in the kit's deck, LVS matched, input noise 88.2, 75.7 and 106.5 uV at typical,
+comparator alone: DRC clean in the kit's deck, LVS matched, input noise 85.0, 72.9 and 102.2 uV at typical,
 slow_cold and fast_hot (an estimate from .noise plus sampled kT/C), and the project's own LU.b and
-wide-metal spacing script with no violation. Its area is 37,462 um2 (122.7 by 305.3 um). The
+wide-metal spacing script with no violation. Its area is 40,725 um2 (122.7 by 331.9 um). The
 auto-zero loop's phase margin comes from the schematic's front end and first preamplifier (bench
 autozero_loop). On the extracted comparator its stability is shown by a step with the T-switches
-closed (bench autozero_step): no undershoot, and settling to 0.05 mV in 169 to 213 ns.
+closed (bench autozero_step): no undershoot, and settling to 0.05 mV in 164 to 206 ns.
 
 Four planted faults are caught in the same run. tests/faults/nbias_unclamped.patch (a bias gate left
-without its power-down clamp) reads 82.7 uA against the 2 uA power-down row.
+without its power-down clamp) reads 83.5 uA against the 2 uA power-down row.
 tests/faults/ramp_gate_wide.patch (the ramp gate's PMOS drawn at the input gate's size) bends the
-ramp, and the model's INL reads 0.94 to 1.83 LSB against 0.5. tests/faults/count_from_cycle.patch
+ramp, and the model's INL reads 0.91 to 1.82 LSB against 0.5. tests/faults/count_from_cycle.patch
 (the code taken from the cycle count before the capturing edge) gives 50 failures in the logic
 bench. tests/faults/pair_finger_swapped.patch (a first-pair finger wired to the wrong side in the
 layout script) fails LVS.
 
 The crossings of process, supply, temperature and passives are in doc/crossings.rst, from
-`make crossings` on the schematic (revision 7bc06ec, with the bias_wake fix of the next commit in the
-work tree). Every block bench and a 50% conversion ran at all six, and no figure is outside the
-limit of its row. An earlier run found no operating point for bench bias_wake at ss, -40 C and
-1.32 V (Design failures, Operating points of the block benches with several copies).
+`make crossings` on the schematic (revision a7cda28). Every block bench and a 50% conversion ran at
+all seven. One figure is outside the limit of its row: the ramp current at wake reads -0.102%
+against ±0.1% at ss, 105 C, 1.08 V with wcs passives, the crossing with the lowest auto-zero level
+that was added in this run (Design failures, Ramp current at wake where the auto-zero level is
+lowest). It is not mended yet. The comparator's own benches hold there on the extracted comparator
+(noise 98.9 uV, phase margin 100 deg, auto-zero step settling in 570 ns against 750 ns, offset
+without mismatch 0.098 mV).
 
 ## Set-up and use
 
@@ -165,11 +178,20 @@ configuration without rows, so they print figures and judge none.
 
 ## CI time
 
-The whole of `.ci/run`, faults included, took 92.9 CPU-minutes (user plus system, from
-/usr/bin/time) and 18.0 minutes of wall time on this machine's 8 cores, in the run named above.
-On a 2-core machine that is about 47 to 60 minutes, inside the 120-minute limit. The same machine's
-speed varies: revision 70b9a19, which took 87.6 CPU-minutes on the day it was made, took 96.7 when
-run again on the day of the run above.
+The whole of `.ci/run`, faults included, took 101.9 CPU-minutes (6042 s user plus 72 s system, from
+/usr/bin/time) and 19.3 minutes of wall time on this machine's 8 cores, in the run named above, on
+a clean clone with an empty HOME. On a 2-core machine that is about 51 to 60 minutes, inside the
+120-minute limit. The same machine's speed varies by about 10%: revision 70b9a19, which took 87.6
+CPU-minutes on the day it was made, took 96.7 when run again later.
+
+The run before it, on revision f65ada1, took 110.3 CPU-minutes. The offset bench's ramp had just
+been widened from ±2 to ±3 mV at 0.0625 mV a strobe, and the top-plate benches had been added
+(about 5 CPU-minutes over the three corners). The offset bench now steps 0.0625 mV a strobe only
+within the 1.5 mV limit and 0.375 mV a strobe beyond it, which gave the same fast_hot figures
+within 0.001 mV (-0.5047 against -0.5042 mV worst, -0.012 against -0.013 mV without mismatch) and
+brought the total to the figure above. The command benches' own logs give converter 29.7, wakeup
+19.1, stale_cmp 4.2, top_plate_after_zero 3.5, model 2.9, bottom_plate 1.8 and top_plate 1.6
+CPU-minutes (run on f65ada1).
 
 The model, its block runs inside the converter bench, the flow, the logic bench and two more faults
 first brought the total to 117.5 CPU-minutes (revision f8e3840). Three changes took it back under
