@@ -553,7 +553,7 @@ judge the wake case at every corner and plate_above_vdd_after_zero the other cas
 where it comes closest. The input gate's turn-on was left as it is.
 
 Ramp current at wake where the auto-zero level is lowest
--------------------------------------------------------
+--------------------------------------------------------
 ``make crossings`` on a7cda28 added the crossing ss, 105 C, 1.08 V with wcs passives, where the
 first stage's auto-zero level is lowest (0.61 V). The comparator's rows hold there (noise 98.9 uV,
 phase margin 100 deg, auto-zero step settling in 570 ns against 750, offset without mismatch
