@@ -182,7 +182,9 @@ The whole of `.ci/run`, faults included, took 101.9 CPU-minutes (6042 s user plu
 /usr/bin/time) and 19.3 minutes of wall time on this machine's 8 cores, in the run named above, on
 a clean clone with an empty HOME. On a 2-core machine that is about 51 to 60 minutes, inside the
 120-minute limit. The same machine's speed varies by about 10%: revision 70b9a19, which took 87.6
-CPU-minutes on the day it was made, took 96.7 when run again later.
+CPU-minutes on the day it was made, took 96.7 when run again later, and revision 01f37ce, which
+changed only documents after 9000b34, took 106.6 CPU-minutes (6321 s user plus 74 s system, 20.0
+minutes of wall time) with the same figures and verdicts.
 
 The run before it, on revision f65ada1, took 110.3 CPU-minutes. The offset bench's ramp had just
 been widened from ±2 to ±3 mV at 0.0625 mV a strobe, and the top-plate benches had been added
