@@ -34,25 +34,35 @@ def comparator_nets(netlist):
     """The first pair's tail and the plate-side switch device's sizes, in the extracted or the schematic comparator.
 
     The drawn comparator is flat, so both are found by their connections to ins. The schematic keeps
-    its hierarchy and the sizes of spice/comparator.spice.
+    its hierarchy, and its plate-side device is the one in subcircuit tswitch on its plate port.
     """
-    inside, tail, switch = False, None, None
+    inside, tail, switch, schematic_switch = None, None, None, None
     for line in logical_lines(Path(netlist).read_text()):
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            inside = words[1] == "comparator"
+            inside = words[1]
             continue
-        if not inside or not words[0].lower().startswith("x") or len(words) < 6:
+        if words[0].lower() == ".ends":
+            inside = None
+            continue
+        if not words[0].lower().startswith("x") or len(words) < 6:
             continue
         drain, gate, source, model = words[1], words[2], words[3], words[5]
+        sizes = " ".join(word for word in words[6:] if re.match(r"(w|l|as|ad|ps|pd)=", word))
+        if inside == "tswitch" and model == "sg13_lv_pmos" and "plate" in (drain, source):
+            schematic_switch = sizes
+        if inside != "comparator":
+            continue
         if model == "sg13_lv_nmos" and gate == "ins":
             tail = source if drain in ("o1n", "o1p") else drain
         elif model == "sg13_lv_pmos" and gate == "az_b" and "ins" in (drain, source):
-            switch = " ".join(word for word in words[6:] if re.match(r"(w|l|as|ad|ps|pd)=", word))
+            switch = sizes
     if tail is None:
-        return "xpre1.tail", "w=0.5u l=1u"
+        if schematic_switch is None:
+            raise SystemExit(f"{netlist}: no first pair on ins and no subcircuit tswitch")
+        return "xpre1.tail", schematic_switch
     if switch is None:
         raise SystemExit(f"{netlist}: no PMOS with gate az_b on ins in the comparator")
     return tail, switch

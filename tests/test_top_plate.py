@@ -27,8 +27,15 @@ def test_extracted_tail_and_switch(tmp_path):
     assert switch == "ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=1u"
 
 
+# The case's plate-side device is 0.7u by 1.2u, unlike the fb-side one, so a wrong pick shows
 def test_schematic_keeps_its_hierarchy(tmp_path):
-    assert nets(tmp_path, SCHEMATIC) == ("xpre1.tail", "w=0.5u l=1u")
+    assert nets(tmp_path, SCHEMATIC) == ("xpre1.tail", "w=0.7u l=1.2u")
+
+
+def test_schematic_without_tswitch_fails(tmp_path):
+    with pytest.raises(SystemExit, match="tswitch"):
+        nets(tmp_path, SCHEMATIC.split(".subckt comparator")[0].replace("tswitch", "other") + ".subckt comparator"
+             + SCHEMATIC.split(".subckt comparator")[1])
 
 
 def test_missing_switch_raises(tmp_path):
