@@ -184,7 +184,9 @@ a clean clone with an empty HOME. On a 2-core machine that is about 51 to 60 min
 120-minute limit. The same machine's speed varies by about 10%: revision 70b9a19, which took 87.6
 CPU-minutes on the day it was made, took 96.7 when run again later, and revision 01f37ce, which
 changed only documents after 9000b34, took 106.6 CPU-minutes (6321 s user plus 74 s system, 20.0
-minutes of wall time) with the same figures and verdicts.
+minutes of wall time) with the same figures and verdicts. Revision 6bb18f4, which changed only how
+the top-plate bench reads the schematic's switch size, took 98.6 CPU-minutes (5843 s user plus 74 s
+system, 18.7 minutes of wall time), again with the same figures and verdicts.
 
 The run before it, on revision f65ada1, took 110.3 CPU-minutes. The offset bench's ramp had just
 been widened from ±2 to ±3 mV at 0.0625 mV a strobe, and the top-plate benches had been added
