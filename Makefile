@@ -13,7 +13,7 @@ setup:
 
 # Three conversions at the typical corner, their codes printed. Each run is shown as it
 # starts and ends; the figures come when all three are done.
-conversion: setup rtl
+conversion: setup rtl layout
 	@rm -rf build/conversion build/conversion.txt
 	@signoff sim $(OUTSIDE) converter --corner typical --out build/conversion > build/conversion.txt 2>&1 & \
 	sim=$$!; tail -n +1 -F --pid=$$sim build/conversion/spec/converter/typical/progress.log 2>/dev/null; \
