@@ -2,10 +2,8 @@
 
 .subckt sampler vdd vss vin ramp smp rsel bp
 
-* Below about 0.5 V the NMOS carries the gates and above it the PMOS. Short NMOS leak
-* least at fast_hot (about 3 nA/um at L = 0.13 um, 20 nA/um at L = 0.5 um, schematic)
-* and long PMOS conduct lowest at slow_cold, so the two differ in length. Wide PMOS are
-* split into 1 um fingers because a single wide finger conducts about 5 times less there.
+* Below about 0.5 V the NMOS carry the gates and above it the PMOS. Wide PMOS are split into
+* 1 um fingers, because a single wide finger conducts about five times less at slow_cold.
 
 * ramp gate drive
 XMR1N rseln rsel vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -24,22 +22,27 @@ XMK1N smpb smpn stack vss sg13_lv_nmos w=1u l=0.13u
 XMK2N stack rselb vss vss sg13_lv_nmos w=1u l=0.13u
 XMK1P smpb smpn vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMK2P smpb rselb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMS2N inoff smpb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the 48 PMOS fingers, about 0.5 pF
+XMS2N inoff smpb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the 52 PMOS fingers
 XMS2P inoff smpb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * input gate, vin side
-XMIAN vin smpb mid vss sg13_lv_nmos w=2u l=0.13u
-XMIAP vin inoff mid vdd sg13_lv_pmos w=24u l=1u ng=24 $ long, 1 um fingers, for a low threshold at slow_cold
+* Only the bp side leaks into the plate, so the vin side is made wide and the bp side as narrow
+* as the gate's conductance at slow_cold allows.
+XMIAN vin smpb mid vss sg13_lv_nmos w=6u l=0.13u
+XMIAP vin inoff mid vdd sg13_lv_pmos w=36u l=0.5u ng=36
 
 * input gate, bp side
-XMIBN mid smpb bp vss sg13_lv_nmos w=2u l=0.13u $ sets the off leakage near bp = 0
-XMIBP mid inoff bp vdd sg13_lv_pmos w=24u l=1u ng=24
+* While the ramp runs, the NMOS leaks into the plate below threshold near 0 V, and the PMOS
+* through its drain junctions at every level. Short NMOS leak least at fast_hot, and at
+* L = 0.5 um the PMOS give the most conductance for their junction.
+XMIBN mid smpb bp vss sg13_lv_nmos w=1.2u l=0.13u
+XMIBP mid inoff bp vdd sg13_lv_pmos w=16u l=0.5u ng=16
 
 * middle node hold
-* While the input gate is off, mid is tied to a weak divider of four long diodes, which sits
-* at 0.37 to 0.52 V (bench sampler_leak, fast_hot to slow_cold, schematic). The bp-side NMOS
-* is then reverse biased once the ramp passes a few tens of mV and the PMOS stays off, so the
-* leakage of the vin-side gate is drawn from the divider, not from bp.
+* While the input gate is off, mid is tied to a weak divider of four long diodes, which sits at
+* 0.35 to 0.52 V over the corners. The bp-side NMOS is then reverse biased once the plate passes
+* a few tens of mV and the PMOS stays off, so the leakage of the vin side is drawn from the
+* divider, not from bp.
 XMH1 half1 half1 vdd vdd sg13_lv_pmos w=0.15u l=4u
 XMH2 half half half1 vdd sg13_lv_pmos w=0.15u l=4u
 XMH3 half half half3 vss sg13_lv_nmos w=0.15u l=4u
@@ -48,11 +51,14 @@ XMHN half inoff mid vss sg13_lv_nmos w=0.5u l=0.13u
 XMHP half smpb mid vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * ramp gate
-* The ramp charges the gate's channels as it passes their thresholds, so each device is kept to
-* about 1 um2 of gate. With 8 um2 of PMOS the ramp slowed by about 1% between 0.35 and 0.65 V,
-* 0.5 to 0.9 LSB of INL (bench model). Long NMOS and short PMOS reach furthest into the middle.
-XMGN ramp rselb bp vss sg13_lv_nmos w=1u l=1u $ 84 uS or more with the PMOS, 0 to 0.85 V at slow_cold (DC sweep)
-XMGP ramp rseln bp vdd sg13_lv_pmos w=4u l=0.25u ng=4
+* The ramp charges the gate's channels as it passes their thresholds, so the thin-oxide devices
+* are kept near 1 um2 of gate. The thin-oxide NMOS also tunnels from its gate into the plate,
+* about 5 nA per um2 at fast_hot near 0 V, so it is short and only bridges the middle of the
+* range. The thick-oxide NMOS does not tunnel and carries the low end, and its channel fades
+* near the top as the PMOS channel forms, which keeps the plate's load flat.
+XMGN ramp rselb bp vss sg13_lv_nmos w=1u l=0.3u $ 85 uS or more with the others, 0 to 0.85 V at slow_cold
+XMGP ramp rseln bp vdd sg13_lv_pmos w=5u l=0.25u ng=5
+XMGH ramp rselb bp vss sg13_hv_nmos w=6u l=0.45u
 
 * wire loads
 XCWM mid vss cparasitic c=10f
