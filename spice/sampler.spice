@@ -39,10 +39,9 @@ XMIBN mid smpb bp vss sg13_lv_nmos w=1.2u l=0.13u
 XMIBP mid inoff bp vdd sg13_lv_pmos w=16u l=0.5u ng=16
 
 * middle node hold
-* While the input gate is off, mid is tied to a weak divider of four long diodes, which sits at
-* 0.35 to 0.52 V over the corners. The bp-side NMOS is then reverse biased once the plate passes
-* a few tens of mV and the PMOS stays off, so the leakage of the vin side is drawn from the
-* divider, not from bp.
+* While the input gate is off, mid is tied to a weak divider of four long diodes, which sits
+* near 0.37 V. The bp-side NMOS is then reverse biased once the plate passes a few tens of mV
+* and the PMOS stays off, so the leakage of the vin side is drawn from the divider, not from bp.
 XMH1 half1 half1 vdd vdd sg13_lv_pmos w=0.15u l=4u
 XMH2 half half half1 vdd sg13_lv_pmos w=0.15u l=4u
 XMH3 half half half3 vss sg13_lv_nmos w=0.15u l=4u
@@ -51,11 +50,12 @@ XMHN half inoff mid vss sg13_lv_nmos w=0.5u l=0.13u
 XMHP half smpb mid vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * ramp gate
-* The ramp charges the gate's channels as it passes their thresholds, so the thin-oxide devices
-* are kept near 1 um2 of gate. The thin-oxide NMOS also tunnels from its gate into the plate,
+* The ramp charges the gate's channels as it passes their thresholds, so each thin-oxide device
+* has about 1 um2 of gate or less. The thin-oxide NMOS also tunnels from its gate into the plate,
 * about 5 nA per um2 at fast_hot near 0 V, so it is short and only bridges the middle of the
-* range. The thick-oxide NMOS does not tunnel and carries the low end, and its channel fades
-* near the top as the PMOS channel forms, which keeps the plate's load flat.
+* range. The thick-oxide NMOS does not tunnel and carries the low end. At fast_hot its channel
+* fades near the top of the range while the PMOS channel forms, which cancels most of the rise
+* in the plate's load.
 XMGN ramp rselb bp vss sg13_lv_nmos w=1u l=0.3u $ 85 uS or more with the others, 0 to 0.85 V at slow_cold
 XMGP ramp rseln bp vdd sg13_lv_pmos w=5u l=0.25u ng=5
 XMGH ramp rselb bp vss sg13_hv_nmos w=6u l=0.45u
