@@ -22,21 +22,22 @@ XMK1N smpb smpn stack vss sg13_lv_nmos w=1u l=0.13u
 XMK2N stack rselb vss vss sg13_lv_nmos w=1u l=0.13u
 XMK1P smpb smpn vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMK2P smpb rselb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMS2N inoff smpb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the 52 PMOS fingers
+XMS2N inoff smpb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the 64 PMOS fingers
 XMS2P inoff smpb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * input gate, vin side
 * Only the bp side leaks into the plate, so the vin side is made wide and the bp side as narrow
 * as the gate's conductance at slow_cold allows.
-XMIAN vin smpb mid vss sg13_lv_nmos w=6u l=0.13u
-XMIAP vin inoff mid vdd sg13_lv_pmos w=36u l=0.5u ng=36
+XMIAN vin smpb mid vss sg13_lv_nmos w=4u l=0.13u
+XMIAP vin inoff mid vdd sg13_lv_pmos w=48u l=1u ng=48
 
 * input gate, bp side
 * While the ramp runs, the NMOS leaks into the plate below threshold near 0 V, and the PMOS
-* through its drain junctions at every level. Short NMOS leak least at fast_hot, and at
-* L = 0.5 um the PMOS give the most conductance for their junction.
-XMIBN mid smpb bp vss sg13_lv_nmos w=1.2u l=0.13u
-XMIBP mid inoff bp vdd sg13_lv_pmos w=16u l=0.5u ng=16
+* through its drain junctions at every level. Short NMOS leak least at fast_hot. The PMOS are
+* kept long, because shorter ones conduct more at fast_hot, and a faster plate edge at the
+* start of sampling pushes the top plate further above vdd.
+XMIBN mid smpb bp vss sg13_lv_nmos w=1.45u l=0.13u
+XMIBP mid inoff bp vdd sg13_lv_pmos w=16u l=1u ng=16
 
 * middle node hold
 * While the input gate is off, mid is tied to a weak divider of four long diodes, which sits
