@@ -48,8 +48,8 @@ tran 2n 8.6u
 * The gate's bp terminal is inside the cell, so the current is summed from the channel
 * currents of its two devices (PMOS ids counts source to drain, NMOS drain to source).
 * Their junctions to the wells are left out.
-* The average is the figure that moves the code: the charge the leak moves over the ramp is
-* what shifts the crossing, while the start value lasts a few hundred ns.
+* The average is the figure that moves the code, because the charge that the leak moves over
+* the ramp is what shifts the crossing.
 let leak = @n.xsampler.xmibp.nsg13_lv_pmos[ids] - @n.xsampler.xmibn.nsg13_lv_nmos[ids]
 let leak_abs = abs(leak)
 meas tran leak_avg avg leak_abs from=0.8u to=8.6u
