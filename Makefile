@@ -85,8 +85,8 @@ MODEL_SOURCES = rtl/ctrl.sv rtl/model.sv benches/model_sweep.sv
 rtl: build/rtl/ctrl.vvp build/rtl/model_sweep/model_sweep
 	verilator --lint-only -Wall --top-module ctrl_cosim $(RTL_SOURCES)
 
-# The model reacts to rrst at once, where ctrl registers it, and the sweep leaves az and the
-# high bits of its trim plusarg unread; Verilator would stop on either.
+# The model reacts to rrst at once, where ctrl registers it, and the sweep leaves the high
+# bits of its trim plusarg unread; Verilator would stop on either.
 build/rtl/model_sweep/model_sweep: $(MODEL_SOURCES)
 	verilator --binary --timing -Wall -Wno-SYNCASYNCNET -Wno-UNUSEDSIGNAL -O2 --top-module model_sweep \
 		--Mdir build/rtl/model_sweep -o model_sweep $(MODEL_SOURCES) > build/rtl/model_sweep.log 2>&1 \

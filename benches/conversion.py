@@ -86,9 +86,15 @@ def transient_steps(stop, captures, half):
     return steps + ["delete all", f"let later = time[length(time)-1] + {2 * PERIOD}", "stop when time > $&later", "resume"]
 
 
-def deck(settings, name, vin, stop, trim=8, lines=(), saves=(), measures=(), start_source=True, captures=0):
-    """A whole-macro deck: reference, clock and input sources around spice/adc.spice."""
+def deck(settings, name, vin, stop, trim=8, lines=(), saves=(), measures=(), start_source=True, captures=0,
+         plate=False):
+    """A whole-macro deck: reference, clock and input sources around spice/adc.spice.
+
+    With plate, the bottom plate is written to the waveform as bp.
+    """
     folder = Path(settings["SIGNOFF_DIR"])
+    written = ["bp"] if plate else []
+    saves = [*saves, *(["v(xadc.bp)"] if plate else [])]
     steps = transient_steps(stop, captures, float(settings["SIGNOFF_VDD"]) / 2)
     bits = " ".join(f"{{{(trim >> bit) & 1}*vdd}}" for bit in range(4))
     wave = folder / f"{name}.txt"
@@ -146,9 +152,10 @@ let rrst = v(xadc.rrst)
 let cmp = v(xadc.cmp)
 let ready = v(ready)
 {chr(10).join(f'let data{bit} = v(data{bit})' for bit in range(8))}
+{"let bp = v(xadc.bp)" if plate else ""}
 set wr_singlescale
 set wr_vecnames
-wrdata {wave} clk rrst cmp ready {' '.join(f'data{bit}' for bit in range(8))}
+wrdata {wave} clk rrst cmp ready {' '.join(f'data{bit}' for bit in range(8))} {' '.join(written)}
 .endc
 .end
 """

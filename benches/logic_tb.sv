@@ -7,7 +7,7 @@ module logic_tb;
     localparam real LSB        = 3.0e-3;
     localparam real TIME_LIMIT = 2.0e6;
     localparam real EDGE_GUARD = 0.05;
-    localparam int  DELAY      = 2;
+    localparam int  DELAY      = 1;
     localparam int  MAX_INPUTS = 64;
     localparam int  MAX_SHOWN  = 40;
 
@@ -54,6 +54,7 @@ module logic_tb;
         .clk  (clk),
         .pd   (pd),
         .smp  (smp),
+        .az   (az),
         .rsel (rsel),
         .en   (en),
         .rrst (rrst),
@@ -88,7 +89,8 @@ module logic_tb;
 
     // With the ideal ramp of one LSB a cycle released at a rising edge, strobe k (k = 0, 1, ...)
     // falls half a cycle later at (k + 0.5) LSB and its decision is read at the next rising edge,
-    // k + 1 edges after the release. The code is that edge count less DELAY.
+    // k + 1 edges after the release. The code is that edge count less DELAY, which is k, so
+    // code c covers c - 0.5 to c + 0.5 LSB.
     function automatic int first_strobe(input real volts);
         int k;
         k = int'($floor(volts / LSB - 0.5)) + 1;
@@ -163,7 +165,7 @@ module logic_tb;
                             phase = REF_SLEEP;
                     end else begin
                         count++;
-                        if (count == SAMPLE_END) begin
+                        if (count == AZ_END) begin
                             held    = vin;
                             capture = capture_cycle(held);
                         end
@@ -312,6 +314,29 @@ module logic_tb;
         expect_level(label, "pd after the conversion", pd, 1'b1);
     endtask
 
+    // The input steps half a cycle after az falls, while smp is still high. The code must
+    // follow the level before the step, which the top plate was isolated on.
+    task automatic convert_moving(input real held_volts, input real later_volts, input string label);
+        guard_edge(held_volts);
+        guard_edge(later_volts);
+        if (expected_code(held_volts) == expected_code(later_volts))
+            fail($sformatf("%s, %.6f V and %.6f V give the same code", label, held_volts, later_volts));
+        codes_planned++;
+        vin   = held_volts;
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        wait (az === 1'b1);
+        wait (az === 1'b0);
+        @(negedge clk);
+        expect_level(label, "smp after az fell", smp, 1'b1);
+        vin = later_volts;
+        await_ready(label);
+        check_code(label);
+        @(negedge clk);
+        expect_level(label, "pd after the conversion", pd, 1'b1);
+    endtask
+
     task automatic check_reset_values(input string where);
         expect_level(where, "pd", pd, 1'b1);
         expect_level(where, "smp", smp, 1'b0);
@@ -378,6 +403,11 @@ module logic_tb;
         convert_once(0.0, "zero single conversion");
         convert_once(-0.05, "negative single conversion");
         check_asleep("after single conversions", 40);
+
+        // Input moving between az and smp falling
+        convert_moving(0.3, 0.1, "input falling after az fell");
+        convert_moving(0.1, 0.3, "input rising after az fell");
+        check_asleep("after moving inputs", 40);
 
         // Reset in the middle of the ramp, a quarter cycle after a falling edge
         vin   = 0.5;

@@ -37,6 +37,7 @@ module model_sweep;
         .clk  (clk),
         .pd   (pd),
         .smp  (smp),
+        .az   (az),
         .rsel (rsel),
         .en   (en),
         .rrst (rrst),

@@ -5,13 +5,15 @@
 // before the first sample, and after 16 wake cycles each conversion of 288 cycles
 // samples the input while the first preamplifier is auto-zeroed, moves the
 // bottom plate to the ramp and releases the ramp reset at cycle 28. The number
-// of clock edges until the comparator first reads high, less its latency
-// DELAY, becomes the code, which is shown on data with a one-cycle ready pulse.
+// of clock edges until the comparator first reads high, less DELAY, becomes the
+// code, which is shown on data with a one-cycle ready pulse. Strobe k falls
+// k + 0.5 cycles after the release and is read k + 1 edges after it, so with
+// DELAY = 1 code c covers c - 0.5 to c + 0.5 LSB at the nominal slope.
 // The ramp gate (rsel) holds the bottom plate on the reset ramp whenever the
 // input gate (smp) is off, so the plate never floats.
 
 module ctrl #(
-    parameter int DELAY = 2
+    parameter int DELAY = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -50,7 +52,7 @@ module ctrl #(
 
     assign next_cycle = cycle + 9'd1;
 
-    // Edges counted since the ramp release, less the comparator latency
+    // Edges counted since the ramp release, less DELAY
     assign excess  = {1'b0, next_cycle} - 10'(RAMP_START + DELAY);
     assign clamped = excess[9] ? 8'd0 : (excess[8] ? 8'd255 : excess[7:0]);
 

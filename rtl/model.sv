@@ -3,15 +3,17 @@
 // Real-number model of the ramp, sampler and comparator, driven by rtl/ctrl.sv as on the die.
 // The ramp node integrates its source current into its own capacitance and the charge drawn
 // through Cs, the bottom plate follows it through the ramp gate, and at each strobe (clk low
-// while en) the comparator decides whether the bottom plate has passed the sampled input.
-// A decision reaches cmp only if the latch resolves before the logic reads it at the next
-// rising clock edge. Parameters come from a file of "name value" lines (+model=FILE), fitted
-// to block simulations at one corner. Without the plusarg the nominal design values stand.
+// while en) the comparator decides whether the bottom plate has passed the input sampled when
+// az fell. A decision reaches cmp only if the latch resolves before the logic reads it at the
+// next rising clock edge. Parameters come from a file of "name value" lines (+model=FILE),
+// fitted to block simulations at one corner. Without the plusarg the nominal design values
+// stand. +trace=FILE writes the bottom plate at every strobe after the ramp release.
 
 module model (
     input  logic       clk,
     input  logic       pd,
     input  logic       smp,
+    input  logic       az,
     input  logic       rsel,
     input  logic       en,
     input  logic       rrst,
@@ -53,8 +55,11 @@ module model (
     real half_period;
     real last_rise;
     real t_last;
+    real t_release;
     logic released;
     int unsigned random_state;
+    int  trace;
+    int  releases;
 
     // Parameters
 
@@ -167,9 +172,18 @@ module model (
 
     initial begin
         string path;
+        string trace_path;
         nominal();
         if ($value$plusargs("model=%s", path))
             read_parameters(path);
+        trace    = 0;
+        releases = 0;
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace = $fopen(trace_path, "w");
+            if (trace == 0)
+                $fatal(1, "model: cannot open trace file %s", trace_path);
+            $fwrite(trace, "conversion time ramp plate held\n");
+        end
         random_state = 32'(seed) ^ 32'h2545_f491;
         v_ramp   = 0.0;
         v_held   = 0.0;
@@ -233,17 +247,22 @@ module model (
 
     // Sampler and ramp
 
-    always @(negedge smp)
-        v_held <= vin;
+    // The top plate is isolated when az falls, a cycle before smp falls, so the input is
+    // held then. A reset drops az too, but takes no sample.
+    always @(negedge az)
+        if (smp)
+            v_held <= vin;
 
     always @(rrst) begin
         if (rrst) begin
             released = 1'b0;
             v_ramp   = 0.0;
         end else begin
-            released = 1'b1;
-            v_ramp   = v_start;
-            t_last   = $realtime * 1e-9;
+            released  = 1'b1;
+            v_ramp    = v_start;
+            t_last    = $realtime * 1e-9;
+            t_release = t_last;
+            releases++;
         end
     end
 
@@ -259,8 +278,12 @@ module model (
             cmp <= 1'b0;
         end else if (en) begin
             t = $realtime * 1e-9;
-            if (released)
+            if (released) begin
                 advance(t);
+                if (trace != 0)
+                    $fwrite(trace, "%0d %.6e %.9f %.9f %.9f\n", releases, t - t_release, v_ramp,
+                            bottom_plate(v_ramp), v_held);
+            end
             if (!rsel)
                 overdrive = vin - v_held - offset;
             else if (released)
@@ -275,6 +298,10 @@ module model (
                 cmp <= overdrive > 0.0;
         end
     end
+
+    final
+        if (trace != 0)
+            $fclose(trace);
 
     always @(posedge clk) begin
         if (last_rise >= 0.0)

@@ -20,7 +20,7 @@ from measure.codes import (
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
-DELAY = 2
+DELAY = 1
 
 
 def conversion(name, vdd=VDD, delay=DELAY):
@@ -91,10 +91,10 @@ def test_bad_delay_fails(delay):
 # Output bus
 
 def test_data_code_mid_ready_pulse():
-    # The bus holds 0x5A before the pulse, 148 (150 counts less 2) during it and 0x33 after
+    # The bus holds 0x5A before the pulse, 149 (150 counts less 1) during it and 0x33 after
     wave = read_wave(CASES / "ready_pulse.txt")
-    assert data_code(wave, VDD) == 148
-    assert convert(wave, VDD, DELAY).code == 148
+    assert data_code(wave, VDD) == 149
+    assert convert(wave, VDD, DELAY).code == 149
 
 
 def test_data_code_without_bus():
@@ -203,9 +203,9 @@ def run(*arguments):
 
 
 def test_cli_codes():
-    result = run(str(CASES / "ready_pulse.txt"), "--vdd", "1.2", "--delay", "2")
+    result = run(str(CASES / "ready_pulse.txt"), "--vdd", "1.2", "--delay", "1")
     assert result.returncode == 0
-    assert result.stdout.splitlines() == ["count = 150", "code = 148", "data_code = 148"]
+    assert result.stdout.splitlines() == ["count = 150", "code = 149", "data_code = 149"]
 
 
 def test_cli_figures():
@@ -216,8 +216,8 @@ def test_cli_figures():
 
 
 @pytest.mark.parametrize("arguments", [
-    (str(CASES / "truncated.txt"), "--vdd", "1.2", "--delay", "2"),
-    (str(CASES / "does_not_exist.txt"), "--vdd", "1.2", "--delay", "2"),
+    (str(CASES / "truncated.txt"), "--vdd", "1.2", "--delay", "1"),
+    (str(CASES / "does_not_exist.txt"), "--vdd", "1.2", "--delay", "1"),
     (str(CASES / "count_mid.txt"), "--vdd", "1.2"),
     ("--figures", "24", "125"),
 ])

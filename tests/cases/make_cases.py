@@ -13,7 +13,7 @@ EDGE = 100e-12
 FIRST_EDGE = 2e-9
 LOGIC_DELAY = 0.2e-9
 RELEASE_CYCLE = 28
-DELAY = 2
+DELAY = 1
 
 
 def rising_crossing(cycle):
