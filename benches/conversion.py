@@ -16,6 +16,7 @@ PERIOD = 31.25e-9
 LSB = 3e-3
 FULL_SCALE = 0.768
 WAKE_CYCLES = 16
+AZ_END_CYCLE = 24
 STROBE_CYCLE = 26
 RELEASE_CYCLE = 28
 CONVERSION_CYCLES = 288
@@ -25,6 +26,11 @@ CELLS = ["bias", "ramp", "sampler", "comparator"]
 # CPU seconds a simulated clock cycle, for the expected run times shown while decks run
 SECONDS_PER_CYCLE = 0.7
 MAX_STEP = "2n"  # the same codes and figures as at 1 ns and 0.1 ns (README, CI time)
+
+# The bottom plate just ahead of az falling, where the top plate keeps its level. az and rrst leave
+# the logic alike, so this is timed from the ramp release, half a nanosecond ahead of the T-switches'
+# charge kick.
+HELD_LEAD = (RELEASE_CYCLE - AZ_END_CYCLE) * PERIOD + 0.5e-9
 
 planned_cycles = {}
 

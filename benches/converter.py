@@ -7,10 +7,11 @@ Given fractions as arguments (for example 50), it runs only those conversions an
 # power row is judged) and when it runs alone. Every other run ends two cycles after its capture.
 
 import sys
+from pathlib import Path
 
 import conversion
 import model_blocks
-from measure import codes, linearity
+from measure import agreement, codes
 
 FRACTIONS = {"10": 0.10, "50": 0.50, "75": 0.75}
 
@@ -54,19 +55,32 @@ def main(chosen):
         return
     for name, value in codes.figures(found["10"].code, found["50"].code, found["75"].code).items():
         print(f"{name} = {value:.6g}")
-    report_model(settings, logs, {name: result.code for name, result in found.items()})
+    report_model(settings, logs, {name: result.code for name, result in found.items()}, waves)
 
 
-def report_model(settings, logs, transistor):
-    """The model at the same corner, parameterised by its own block runs, on the same three inputs."""
+def report_model(settings, logs, transistor, waves):
+    """The model at the same corner, parameterised by its own block runs, on the same three inputs.
+
+    Below one code, the bottom plate at each transistor decision is held against the model's at the
+    same time after the ramp release, each taken above the level that its top plate was isolated on.
+    """
     parameters = model_blocks.characterise(settings, logs)
+    folder = Path(settings["SIGNOFF_DIR"])
+    vdd = float(settings["SIGNOFF_VDD"])
     inputs = [FRACTIONS[name] * conversion.FULL_SCALE for name in FRACTIONS]
-    found = model_blocks.run_model(parameters, inputs, settings["SIGNOFF_DIR"], "model_codes")
-    errors = []
-    for name, code in zip(FRACTIONS, found):
+    found = model_blocks.run_model(parameters, inputs, folder, "model_codes", trace=True)
+    trace = agreement.read_trace(folder / "model_codes_trace.txt")
+    errors, fractions = [], []
+    for number, (name, code) in enumerate(zip(FRACTIONS, found), 1):
         print(f"model_code_{name} = {code}")
         errors.append(int(code) - transistor[name])
-    print(f"model_error_lsb = {linearity.worst(errors):.6g}")
+        decided = agreement.transistor_decision(codes.read_wave(waves[name], required=("clk", "rrst", "cmp", "bp")),
+                                                vdd, conversion.delay_cycles(), conversion.HELD_LEAD)
+        model = agreement.model_decision(trace, number, decided.after)
+        fractions.append(agreement.fraction_error(model, decided, conversion.LSB))
+        print(f"model_fraction_error_{name}_lsb = {fractions[-1]:.4g}")
+    print(f"model_error_lsb = {codes.worst(errors):.6g}")
+    print(f"model_fraction_error_lsb = {codes.worst(fractions):.4g}")
 
 
 def report_power(logs, vdd, stop):

@@ -303,8 +303,11 @@ def characterise(settings, logs=None):
     return parameters
 
 
-def run_model(parameters, inputs, folder, name, trim=TRIM, seed=1):
-    """The model and rtl/ctrl.sv converting each input in turn. Returns their codes."""
+def run_model(parameters, inputs, folder, name, trim=TRIM, seed=1, trace=False):
+    """The model and rtl/ctrl.sv converting each input in turn. Returns their codes.
+
+    With trace, the model also writes its bottom plate at every strobe to NAME_trace.txt.
+    """
     if not SWEEP.exists():
         raise SystemExit(f"{SWEEP} is missing: run make first")
     folder = Path(folder)
@@ -314,8 +317,13 @@ def run_model(parameters, inputs, folder, name, trim=TRIM, seed=1):
     inputs_file.write_text("".join(f"{value:.9f}\n" for value in inputs))
     codes_file = folder / f"{name}_codes.txt"
     codes_file.unlink(missing_ok=True)
-    done = subprocess.run([str(SWEEP), f"+model={settings_file}", f"+inputs={inputs_file}", f"+codes={codes_file}",
-                           f"+trim={trim}"], capture_output=True, text=True, timeout=600)
+    arguments = [str(SWEEP), f"+model={settings_file}", f"+inputs={inputs_file}", f"+codes={codes_file}",
+                 f"+trim={trim}"]
+    if trace:
+        trace_file = folder / f"{name}_trace.txt"
+        trace_file.unlink(missing_ok=True)
+        arguments.append(f"+trace={trace_file}")
+    done = subprocess.run(arguments, capture_output=True, text=True, timeout=600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise SystemExit(f"the model run {name} failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")

@@ -59,7 +59,7 @@ module model (
     logic released;
     int unsigned random_state;
     int  trace;
-    int  releases;
+    int  samples;
 
     // Parameters
 
@@ -176,8 +176,8 @@ module model (
         nominal();
         if ($value$plusargs("model=%s", path))
             read_parameters(path);
-        trace    = 0;
-        releases = 0;
+        trace   = 0;
+        samples = 0;
         if ($value$plusargs("trace=%s", trace_path)) begin
             trace = $fopen(trace_path, "w");
             if (trace == 0)
@@ -216,6 +216,14 @@ module model (
         return v - gate_resistance(v) * load * slope(v);
     endfunction
 
+    // Simulation time in seconds. Verilator truncates $realtime to whole nanoseconds when it is
+    // scaled in the same expression, so it is copied to a real first.
+    function automatic real now();
+        real nanoseconds;
+        nanoseconds = $realtime;
+        return nanoseconds * 1e-9;
+    endfunction
+
     // Fourth-order Runge-Kutta from t_last to t, in seconds
     task automatic advance(input real t);
         real step;
@@ -250,8 +258,10 @@ module model (
     // The top plate is isolated when az falls, a cycle before smp falls, so the input is
     // held then. A reset drops az too, but takes no sample.
     always @(negedge az)
-        if (smp)
+        if (smp) begin
             v_held <= vin;
+            samples <= samples + 1;
+        end
 
     always @(rrst) begin
         if (rrst) begin
@@ -260,9 +270,8 @@ module model (
         end else begin
             released  = 1'b1;
             v_ramp    = v_start;
-            t_last    = $realtime * 1e-9;
+            t_last    = now();
             t_release = t_last;
-            releases++;
         end
     end
 
@@ -277,11 +286,11 @@ module model (
         if (pd) begin
             cmp <= 1'b0;
         end else if (en) begin
-            t = $realtime * 1e-9;
+            t = now();
             if (released) begin
                 advance(t);
                 if (trace != 0)
-                    $fwrite(trace, "%0d %.6e %.9f %.9f %.9f\n", releases, t - t_release, v_ramp,
+                    $fwrite(trace, "%0d %.6e %.9f %.9f %.9f\n", samples, t - t_release, v_ramp,
                             bottom_plate(v_ramp), v_held);
             end
             if (!rsel)
@@ -305,8 +314,8 @@ module model (
 
     always @(posedge clk) begin
         if (last_rise >= 0.0)
-            half_period <= 0.5 * ($realtime * 1e-9 - last_rise);
-        last_rise <= $realtime * 1e-9;
+            half_period <= 0.5 * (now() - last_rise);
+        last_rise <= now();
     end
 
 endmodule

@@ -32,9 +32,16 @@ def logic(initial, *events):
     return initial, list(events)
 
 
+def analog(times, volts):
+    """A signal given by its own corners, in volts."""
+    return "analog", (np.asarray(times, dtype=float), np.asarray(volts, dtype=float))
+
+
 def breakpoints(signal, end):
     """Corners of a signal whose edges take EDGE and are centred on each event time."""
     level, events = signal
+    if level == "analog":
+        return events
     times, levels = [0.0], [level * VDD]
     for when, new_level in sorted(events):
         if new_level == level or when >= end:
@@ -92,6 +99,26 @@ def edge_case(edge, offset):
     return signals, end
 
 
+# Bottom plate of a conversion that decides at count 37: the sample settles towards 100 mV and is
+# held when az falls at cycle 24, the plate then rests at 2 mV and rises 0.1 mV/ns from the release.
+PLATE_HELD = 0.1
+PLATE_REST = 2e-3
+PLATE_SLOPE = 1e5
+PLATE_COUNT = 37
+
+
+def plate_case():
+    signals, end = conversion(PLATE_COUNT)
+    az_fall = rising_crossing(24) + LOGIC_DELAY
+    smp_fall = rising_crossing(25) + LOGIC_DELAY
+    release = rising_crossing(RELEASE_CYCLE) + LOGIC_DELAY
+    times = [0.0, az_fall, smp_fall, smp_fall + 1e-9, release, end]
+    volts = [PLATE_HELD - 1e-3, PLATE_HELD, PLATE_HELD, PLATE_REST, PLATE_REST,
+             PLATE_REST + PLATE_SLOPE * (end - release)]
+    signals["bp"] = analog(times, volts)
+    return signals, end
+
+
 def main():
     # Counts
     mid = write_wave("count_mid.txt", *conversion(37))
@@ -122,6 +149,16 @@ def main():
         levels = [(code >> bit) & 1 for code in (before, result, after)]
         signals[f"data{bit}"] = logic(levels[0], (ready_rise, levels[1]), (ready_fall, levels[2]))
     write_wave("ready_pulse.txt", signals, rising_crossing(289))
+
+    # Bottom plate and the model's trace of it
+    write_wave("plate_decision.txt", *plate_case())
+    rows = ["conversion time ramp plate held"]
+    for number, (start, held) in enumerate([(5e-3, 0.3), (1e-3, 0.1)], 1):
+        for strobe in range(60):
+            after = (strobe + 0.5) * PERIOD
+            plate = start + PLATE_SLOPE * after
+            rows.append(f"{number} {after:.6e} {plate + 1e-5:.9f} {plate:.9f} {held:.9f}")
+    (HERE / "plate_trace.txt").write_text("\n".join(rows) + "\n")
 
     # Broken files, all made from count_mid.txt
     lines = mid.splitlines(keepends=True)
