@@ -68,7 +68,7 @@ def report_model(settings, logs, transistor, waves):
     folder = Path(settings["SIGNOFF_DIR"])
     vdd = float(settings["SIGNOFF_VDD"])
     inputs = [FRACTIONS[name] * conversion.FULL_SCALE for name in FRACTIONS]
-    found = model_blocks.run_model(parameters, inputs, folder, "model_codes", trace=True)
+    found = model_blocks.run_model(parameters, inputs, folder, "model_codes", trace=True, wake=True)
     trace = agreement.read_trace(folder / "model_codes_trace.txt")
     errors, fractions = [], []
     for number, (name, code) in enumerate(zip(FRACTIONS, found), 1):

@@ -15,6 +15,8 @@ TRIM = 8
 AZ_END = 4 * TCK
 STEP_START = 8 * TCK
 HELD_INPUT = 0.768  # full scale, so the top plate covers every offset from the input that a conversion meets
+SAMPLED_INPUTS = [0.192, 0.384, 0.576]  # the sampling phase alone, with full scale from the ramp deck
+SAMPLE_START = 2
 OFFSET_INPUT = 0.384
 OVERDRIVES = [0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3]
 SWEEP = ROOT / "build" / "rtl" / "model_sweep" / "model_sweep"
@@ -46,10 +48,22 @@ def _trim_sources():
     return "\n".join(lines)
 
 
-def ramp_deck(settings):
-    """The ramp released onto the bottom plate, which holds full scale, with the comparator idle."""
+def ramp_deck(settings, held=HELD_INPUT, name="model_ramp"):
+    """A first conversion's sampling phase from the reset ramp, then the ramp released onto the
+    loaded bottom plate, with the comparator idle.
+
+    At full scale the ramp runs on to 0.95 V for the ramp's fit. At any other input the deck stops
+    a few cycles after the release, and gives only the sampled level and the ramp's start.
+    """
     folder = Path(settings["SIGNOFF_DIR"])
-    wave = folder / "model_ramp.txt"
+    wave = folder / f"{name}.txt"
+    whole = held == HELD_INPUT
+    release = (SAMPLE_START + 28) * TCK
+    if whole:
+        run = f"""stop when v(ramp) > 0.95
+tran 5n {release + 11e-6}"""
+    else:
+        run = f"tran 1n {release + 4 * TCK}"
     text = _head(settings, "agave-ramp model: ramp onto the loaded bottom plate") + f"""
 Xbias vdd 0 iref pd nbias pbias ref_en bias
 Xramp vdd 0 pbias rrst trim0 trim1 trim2 trim3 ramp ramp
@@ -59,15 +73,18 @@ XCl cmp 0 cparasitic c=5f
 XCwsmp smp 0 cparasitic c=10f
 XCwrsel rsel 0 cparasitic c=10f
 XCwrrst rrst 0 cparasitic c=10f
+XCwaz az 0 cparasitic c=10f
+XCwvin vin 0 cparasitic c=20f
 {_trim_sources()}
 
 * input through a source impedance
-Vvin vins 0 {HELD_INPUT}
+Vvin vins 0 {held}
 Rvin vins vin 1k
 
-* awake from the operating point, the strobes off
+* awake and auto-zeroed from the operating point with the plate on the reset ramp, then one
+* conversion's sampling, the strobes off
 * The clock rests high, so the strobe gate is off and its enable latch transparent.
-.param taz={10 * TCK} tsmp={11 * TCK} trel={14 * TCK}
+.param tstart={SAMPLE_START * TCK} taz={{tstart+24*tck}} tsmp={{tstart+25*tck}} trel={{tstart+28*tck}}
 Vpd pds 0 0
 Rpd pds pd 100
 Vclk clks 0 {{vdd}}
@@ -76,17 +93,21 @@ Ven ens 0 0
 Ren ens en 100
 Vaz azs 0 PWL(0 {{vdd}} {{taz}} {{vdd}} {{taz+edge}} 0)
 Raz azs az 100
-Vsmp smps 0 PWL(0 {{vdd}} {{tsmp}} {{vdd}} {{tsmp+edge}} 0)
+Vsmp smps 0 PWL(0 0 {{tstart}} 0 {{tstart+edge}} {{vdd}} {{tsmp}} {{vdd}} {{tsmp+edge}} 0)
 Rsmp smps smp 100
-Vrsel rsels 0 PWL(0 0 {{tsmp}} 0 {{tsmp+edge}} {{vdd}})
+Vrsel rsels 0 PWL(0 {{vdd}} {{tstart}} {{vdd}} {{tstart+edge}} 0 {{tsmp}} 0 {{tsmp+edge}} {{vdd}})
 Rrsel rsels rsel 100
 Vrrst rrsts 0 PWL(0 {{vdd}} {{trel}} {{vdd}} {{trel+edge}} 0)
 Rrrst rrsts rrst 100
+.csparam half={{vdd/2}} tbare={{tstart-1n}} tsampled={{taz-0.5n}}
 
 .control
 save v(ramp) v(bp) v(xcmp.ins) v(rrst)
-stop when v(ramp) > 0.95
-tran 5n {14 * TCK + 11e-6}
+{run}
+meas tran bare_start find v(ramp) at=$&tbare
+meas tran sampled_level find v(bp) at=$&tsampled
+meas tran release_start find v(ramp) when v(rrst)=$&half fall=1
+print bare_start sampled_level release_start
 let ramp = v(ramp)
 let bp = v(bp)
 let top = v(xcmp.ins)
@@ -97,7 +118,7 @@ wrdata {wave} ramp bp top rrst
 .endc
 .end
 """
-    path = folder / "model_ramp.spice"
+    path = folder / f"{name}.spice"
     path.write_text(text)
     return path, wave
 
@@ -190,7 +211,7 @@ Rtd td xdut.ind {{rbias}}
 .csparam tfrom={{tstep+tck}} taz={{taz}}
 
 .control
-save v(bp) v(cmp) v(clk) v(xdut.ind) v(xdut.o3p) v(xdut.o3n)
+save v(bp) v(cmp) v(clk) v(xdut.ins) v(xdut.ind) v(xdut.o3p) v(xdut.o3n)
 stop when time > $&tfrom
 tran 1n {STEP_START + 50 * TCK}
 delete all
@@ -205,11 +226,12 @@ meas tran vaz find v(xdut.ind) at=$&taz
 meas tran sampled find v(bp) at=$&taz
 
 * phase of the preamplifier chain, the top plates held at the auto-zero level
+* The phase is taken from the top plates, not from the source, because 1k into Cs adds about 2 ns.
 alterparam rbias=1k
 alterparam vcm=$&vaz
 reset
 ac lin 3 0.9meg 1.1meg
-let chain = v(xdut.o3p) - v(xdut.o3n)
+let chain = (v(xdut.o3p) - v(xdut.o3n))/(v(xdut.ins) - v(xdut.ind))
 let phase = cph(chain)
 let chain_delay = -(phase[2] - phase[0])/(2*pi*0.2meg)
 print chain_delay
@@ -259,9 +281,14 @@ def noise_deck(settings):
     return path
 
 
+def _sample_name(level):
+    return f"model_sample_{level * 1e3:.0f}"
+
+
 def first_decks(settings):
     """The decks that need nothing from another run, to be simulated together with any others."""
-    return [ramp_deck(settings)[0], offset_deck(settings)[0], current_deck(settings), noise_deck(settings)]
+    decks = [ramp_deck(settings)[0], offset_deck(settings)[0], current_deck(settings), noise_deck(settings)]
+    return decks + [ramp_deck(settings, level, _sample_name(level))[0] for level in SAMPLED_INPUTS]
 
 
 def characterise(settings, logs=None):
@@ -296,17 +323,28 @@ def characterise(settings, logs=None):
     wave = codes.read_wave(ramp_wave, required=("ramp", "bp", "top", "rrst"))
     ramp = model_fit.fit_ramp(wave["time"], wave["ramp"], wave["bp"], wave["top"], wave["rrst"], vdd,
                               held=HELD_INPUT, cs=CS_DRAWN * CAP_FACTORS[cap], current=current, period=TCK)
+
+    levels, sampled, starts = [], [], []
+    for level, name in [(level, _sample_name(level)) for level in SAMPLED_INPUTS] + [(HELD_INPUT, "model_ramp")]:
+        text = logs[name][0]
+        levels.append(level)
+        sampled.append(conversion.measured(text, "sampled_level"))
+        starts.append(conversion.measured(text, "release_start"))
+    bare = conversion.measured(logs["model_ramp"][0], "bare_start")
+    sample_error, start_shift = model_fit.sampling_tables(levels, sampled, starts, bare, HELD_INPUT)
+
     parameters = model_fit.Parameters(trim_ref=TRIM, offset=offset, noise=noise, chain_delay=chain_delay,
                                       latch_delay=latch_delay, latch_tau=latch_tau, overdrives=overdrives,
-                                      delays=delays, **ramp)
+                                      delays=delays, sample_error=sample_error, start_shift=start_shift, **ramp)
     model_fit.check(parameters)
     return parameters
 
 
-def run_model(parameters, inputs, folder, name, trim=TRIM, seed=1, trace=False):
+def run_model(parameters, inputs, folder, name, trim=TRIM, seed=1, trace=False, wake=False):
     """The model and rtl/ctrl.sv converting each input in turn. Returns their codes.
 
-    With trace, the model also writes its bottom plate at every strobe to NAME_trace.txt.
+    With trace, the model also writes its bottom plate at every strobe to NAME_trace.txt. With
+    wake, each input is the first conversion after power-down, as in the transistor decks.
     """
     if not SWEEP.exists():
         raise SystemExit(f"{SWEEP} is missing: run make first")
@@ -319,6 +357,8 @@ def run_model(parameters, inputs, folder, name, trim=TRIM, seed=1, trace=False):
     codes_file.unlink(missing_ok=True)
     arguments = [str(SWEEP), f"+model={settings_file}", f"+inputs={inputs_file}", f"+codes={codes_file}",
                  f"+trim={trim}"]
+    if wake:
+        arguments.append("+wake")
     if trace:
         trace_file = folder / f"{name}_trace.txt"
         trace_file.unlink(missing_ok=True)

@@ -18,7 +18,7 @@ def main():
 
     parameters = model_blocks.characterise(settings, logs)
     inputs = [fraction * conversion.FULL_SCALE for fraction in FRACTIONS.values()]
-    found = model_blocks.run_model(parameters, inputs, settings["SIGNOFF_DIR"], "check_codes")
+    found = model_blocks.run_model(parameters, inputs, settings["SIGNOFF_DIR"], "check_codes", wake=True)
     for (name, wave), model in zip(waves.items(), found):
         transistor = conversion.code_of(wave, vdd).code
         print(f"code_{name} = {transistor}")

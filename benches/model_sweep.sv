@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
-// rtl/ctrl.sv and the model converting a list of inputs back to back at 32 MHz
+// rtl/ctrl.sv and the model converting a list of inputs back to back at 32 MHz, or with +wake
+// each one as the first conversion after power-down
 module model_sweep;
 
     logic       clk;
@@ -55,11 +56,13 @@ module model_sweep;
         int    codes_file;
         logic [31:0] trim_code;
         real   next;
+        logic  wake;
 
         if (!$value$plusargs("inputs=%s", inputs_path) || !$value$plusargs("codes=%s", codes_path))
             $fatal(1, "model_sweep: give +inputs=FILE and +codes=FILE");
         if (!$value$plusargs("trim=%d", trim_code))
             trim_code = 8;
+        wake = $test$plusargs("wake");
         inputs_file = $fopen(inputs_path, "r");
         codes_file  = $fopen(codes_path, "w");
         if (inputs_file == 0 || codes_file == 0)
@@ -78,11 +81,18 @@ module model_sweep;
         vin = next;
         @(negedge clk) start = 1'b1;
         forever begin
+            // ctrl reads start again only at the end of the conversion, and then sleeps.
+            if (wake)
+                @(negedge clk) start = 1'b0;
             @(posedge ready);
             $fwrite(codes_file, "%.9f %0d\n", vin, data);
             if ($feof(inputs_file) || $fscanf(inputs_file, "%f\n", next) != 1)
                 break;
             vin = next;
+            if (wake) begin
+                @(posedge pd);
+                @(negedge clk) start = 1'b1;
+            end
         end
         $fclose(codes_file);
         $finish;

@@ -34,6 +34,8 @@ class Parameters:
     latch_tau: float
     overdrives: list = field(default_factory=list)
     delays: list = field(default_factory=list)
+    sample_error: list = field(default_factory=list)
+    start_shift: list = field(default_factory=list)
 
     def text(self, seed=1):
         """The parameter file that rtl/model.sv reads."""
@@ -43,6 +45,8 @@ class Parameters:
                  f"latch_delay {self.latch_delay:.9g}", f"latch_tau {self.latch_tau:.9g}", f"seed {seed}"]
         lines += [f"top_gain {u:.9g} {gain:.9g}" for u, gain in self.top]
         lines += [f"gate_r {v:.9g} {r:.9g}" for v, r in self.gate]
+        lines += [f"sample_error {kick:.9g} {error:.9g}" for kick, error in self.sample_error]
+        lines += [f"start_shift {held:.9g} {shift:.9g}" for held, shift in self.start_shift]
         return "\n".join(lines) + "\n"
 
 
@@ -180,6 +184,35 @@ def fit_ramp(time, ramp, bottom_plate, top, rrst, vdd, held, cs, current, period
             "v_start": float(v_start), "cs": float(cs), "top": top_rows, "gate": gate_rows}
 
 
+# Sampling
+
+def sampling_tables(levels, sampled, starts, bare, reference):
+    """The sampled level's error against the input's step from the reset ramp, and the ramp's start
+    against the held input, as rows for the model.
+
+    Each input was sampled from the plate on the reset ramp, so its step is the input itself. The
+    errors are the plate just before az falls less the input, and the starts are the ramp node at
+    the release less that of the reference input, whose start the ramp fit stands for. A zero step
+    gives no error and the bare reset level.
+    """
+    levels = np.asarray(levels, dtype=float)
+    sampled = np.asarray(sampled, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or sampled.shape != levels.shape or starts.shape != levels.shape:
+        raise FitError("sampling needs two or more inputs, each with its sampled level and ramp start")
+    _finite("sampling", levels, sampled, starts, bare, reference)
+    if np.any(levels <= 0) or np.unique(levels).size != levels.size:
+        raise FitError("the sampled inputs must be distinct and above zero")
+    matches = np.flatnonzero(np.isclose(levels, reference, rtol=0, atol=1e-9))
+    if matches.size != 1:
+        raise FitError(f"no sampled input at the reference {reference} V")
+    order = np.argsort(levels)
+    start_ref = starts[matches[0]]
+    errors = [(0.0, 0.0)] + [(float(levels[i]), float(sampled[i] - levels[i])) for i in order]
+    shifts = [(0.0, float(bare - start_ref))] + [(float(levels[i]), float(starts[i] - start_ref)) for i in order]
+    return errors, shifts
+
+
 # Model output
 
 def read_codes(path, count):
@@ -215,6 +248,8 @@ def describe(parameters):
         "top_gain_min": min(gain for _, gain in parameters.top),
         "top_gain_max": max(gain for _, gain in parameters.top),
         "gate_r_max_kohm": max(r for _, r in parameters.gate) * 1e-3,
+        "sample_error_full_mv": parameters.sample_error[-1][1] * 1e3 if parameters.sample_error else 0.0,
+        "start_shift_zero_mv": parameters.start_shift[0][1] * 1e3 if parameters.start_shift else 0.0,
         "comparator_offset_mv": parameters.offset * 1e3,
         "comparator_noise_uv": parameters.noise * 1e6,
         "chain_delay_ns": parameters.chain_delay * 1e9,

@@ -42,6 +42,14 @@ module model (
     real gate_r [TABLE_SIZE];    // Ohm, ramp gate at gate_v
     int  gate_points;
 
+    // Sampling
+    real kick_v [TABLE_SIZE];    // V, input less the plate level that the top plate last settled at
+    real kick_error [TABLE_SIZE];  // V, plate less input when az falls
+    int  kick_points;
+    real shift_v [TABLE_SIZE];   // V, held input
+    real shift [TABLE_SIZE];     // V, ramp start less v_start
+    int  shift_points;
+
     // Comparator
     real offset;           // V, input-referred, after auto-zero
     real noise;            // V rms, input-referred
@@ -52,6 +60,7 @@ module model (
 
     real v_ramp;
     real v_held;
+    real v_settled;
     real half_period;
     real last_rise;
     real t_last;
@@ -82,6 +91,29 @@ module model (
         return gate_r[gate_points-1];
     endfunction
 
+    function automatic real kick_follow(input real size);
+        if (kick_points == 1 || size <= kick_v[0])
+            return kick_error[0];
+        for (int i = 1; i < kick_points; i++)
+            if (size <= kick_v[i])
+                return kick_error[i-1] + (kick_error[i] - kick_error[i-1]) * (size - kick_v[i-1]) / (kick_v[i] - kick_v[i-1]);
+        return kick_error[kick_points-1];
+    endfunction
+
+    // Odd in the step, because a falling input pulls the top plate the other way
+    function automatic real sample_error(input real step);
+        return step < 0.0 ? -kick_follow(-step) : kick_follow(step);
+    endfunction
+
+    function automatic real start_shift(input real v);
+        if (shift_points == 1 || v <= shift_v[0])
+            return shift[0];
+        for (int i = 1; i < shift_points; i++)
+            if (v <= shift_v[i])
+                return shift[i-1] + (shift[i] - shift[i-1]) * (v - shift_v[i-1]) / (shift_v[i] - shift_v[i-1]);
+        return shift[shift_points-1];
+    endfunction
+
     task automatic nominal();
         slope_ref   = 96e3 * real'(BASE_UNITS + 8) / real'(BASE_UNITS + 7);
         trim_ref    = 8;
@@ -95,6 +127,12 @@ module model (
         gate_v[0]   = 0.0;
         gate_r[0]   = 0.0;
         gate_points = 1;
+        kick_v[0]     = 0.0;
+        kick_error[0] = 0.0;
+        kick_points   = 1;
+        shift_v[0]    = 0.0;
+        shift[0]      = 0.0;
+        shift_points  = 1;
         offset      = 0.0;
         noise       = 0.0;
         chain_delay = 0.0;
@@ -109,12 +147,16 @@ module model (
         string name;
         real   first;
         real   second;
+        int    kicks;
+        int    shifts;
 
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "model: cannot open parameter file %s", path);
         top_points  = 0;
         gate_points = 0;
+        kicks       = 0;
+        shifts      = 0;
 
         // Line by line, and each line scanned for exactly the fields it must hold, because
         // $sscanf in Verilator returns -1 where a format asks for more fields than there are
@@ -161,6 +203,18 @@ module model (
                 gate_v[gate_points] = first;
                 gate_r[gate_points] = second;
                 gate_points++;
+            end else if (name == "sample_error") begin
+                if ($sscanf(line, "%s %f %f", name, first, second) != 3 || kicks == TABLE_SIZE)
+                    $fatal(1, "model: bad sample_error row in %s", path);
+                kick_v[kicks]     = first;
+                kick_error[kicks] = second;
+                kicks++;
+            end else if (name == "start_shift") begin
+                if ($sscanf(line, "%s %f %f", name, first, second) != 3 || shifts == TABLE_SIZE)
+                    $fatal(1, "model: bad start_shift row in %s", path);
+                shift_v[shifts] = first;
+                shift[shifts]   = second;
+                shifts++;
             end else
                 $fatal(1, "model: unknown parameter %s in %s", name, path);
         end
@@ -168,6 +222,12 @@ module model (
 
         if (top_points == 0 || gate_points == 0 || c_ramp <= 0.0 || slope_ref <= 0.0)
             $fatal(1, "model: %s lacks the ramp or its load", path);
+
+        // The sampling tables are optional, and stay at zero without rows.
+        if (kicks > 0)
+            kick_points = kicks;
+        if (shifts > 0)
+            shift_points = shifts;
     endtask
 
     initial begin
@@ -185,8 +245,9 @@ module model (
             $fwrite(trace, "conversion time ramp plate held\n");
         end
         random_state = 32'(seed) ^ 32'h2545_f491;
-        v_ramp   = 0.0;
-        v_held   = 0.0;
+        v_ramp    = 0.0;
+        v_held    = 0.0;
+        v_settled = 0.0;
         t_last   = 0.0;
         released = 1'b0;
         cmp      = 1'b0;
@@ -256,11 +317,17 @@ module model (
     // Sampler and ramp
 
     // The top plate is isolated when az falls, a cycle before smp falls, so the input is
-    // held then. A reset drops az too, but takes no sample.
-    always @(negedge az)
-        if (smp) begin
-            v_held <= vin;
-            samples <= samples + 1;
+    // held then. The auto-zero loop is still settling from the plate's step at the start of
+    // sampling, and its current through Cs leaves the plate short of the input. The step is
+    // taken from the level that the top plate last settled at, which is the last held input,
+    // or the reset ramp after power-down. A reset drops az too, but takes no sample.
+    always @(negedge az or posedge pd)
+        if (pd)
+            v_settled <= 0.0;
+        else if (smp) begin
+            v_held    <= vin + sample_error(vin - v_settled);
+            v_settled <= vin + sample_error(vin - v_settled);
+            samples   <= samples + 1;
         end
 
     always @(rrst) begin
@@ -269,7 +336,7 @@ module model (
             v_ramp   = 0.0;
         end else begin
             released  = 1'b1;
-            v_ramp    = v_start;
+            v_ramp    = v_start + start_shift(v_held);
             t_last    = now();
             t_release = t_last;
         end

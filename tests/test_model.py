@@ -1,6 +1,8 @@
 """Known answers for the model's INL computation and parameter fits."""
 
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -217,3 +219,91 @@ def test_negative_level_that_leaves_cmp_high_fails():
     time, clk, cmp, start, spacing = strobed([True, None])
     with pytest.raises(model_fit.FitError):
         model_fit.latch_delays(time, clk, cmp, 1.2, start, spacing, [1e-3, -1e-3])
+
+
+# Sampling
+
+SAMPLED = [0.192, 0.384, 0.576, 0.768]
+
+
+def test_sampling_tables_are_errors_and_shifts_from_zero():
+    # Given out of order, with full scale as the reference in the middle of the list
+    levels = [0.576, 0.192, 0.768, 0.384]
+    sampled = [level - error for level, error in zip(levels, [1.4e-3, 0.1e-3, 2.0e-3, 0.6e-3])]
+    starts = [2.5e-3, 2.3e-3, 2.6e-3, 2.4e-3]
+    errors, shifts = model_fit.sampling_tables(levels, sampled, starts, 2.2e-3, 0.768)
+    assert [level for level, _ in errors] == [0.0] + SAMPLED
+    assert [error for _, error in errors] == pytest.approx([0.0, -0.1e-3, -0.6e-3, -1.4e-3, -2.0e-3], abs=1e-12)
+    assert [level for level, _ in shifts] == [0.0] + SAMPLED
+    assert [shift for _, shift in shifts] == pytest.approx([-0.4e-3, -0.3e-3, -0.2e-3, -0.1e-3, 0.0], abs=1e-12)
+
+
+@pytest.mark.parametrize("levels, sampled, starts", [
+    ([0.192, 0.384], [0.19, 0.38], [2e-3, 2e-3]),
+    ([0.768], [0.767], [2e-3]),
+    ([0.384, 0.768], [0.38], [2e-3, 2e-3]),
+    ([0.0, 0.768], [0.0, 0.767], [2e-3, 2e-3]),
+    ([0.768, 0.768], [0.767, 0.767], [2e-3, 2e-3]),
+    ([0.384, 0.768], [0.38, float("nan")], [2e-3, 2e-3]),
+])
+def test_sampling_without_the_reference_or_with_garbled_levels_fails(levels, sampled, starts):
+    with pytest.raises(model_fit.FitError):
+        model_fit.sampling_tables(levels, sampled, starts, 2e-3, 0.768)
+
+
+def test_parameter_file_holds_the_sampling_rows():
+    parameters = model_fit.Parameters(slope_ref=1e5, trim_ref=8, lambda_=0, c_ramp=1e-11, v_start=2e-3, cs=2e-12,
+                                      top=[(0.0, 0.95)], gate=[(0.0, 5e3)], offset=0, noise=0, chain_delay=1e-8,
+                                      latch_delay=1e-9, latch_tau=4e-11, sample_error=[(0.0, 0.0), (0.768, -2e-3)],
+                                      start_shift=[(0.0, -0.4e-3), (0.768, 0.0)])
+    lines = parameters.text().splitlines()
+    assert "sample_error 0.768 -0.002" in lines
+    assert "start_shift 0 -0.0004" in lines
+    figures = model_fit.describe(parameters)
+    assert figures["sample_error_full_mv"] == pytest.approx(-2.0)
+    assert figures["start_shift_zero_mv"] == pytest.approx(-0.4)
+
+
+# The model's own use of the sampling rows, through the compiled sweep (make rtl)
+
+SWEEP = Path(__file__).resolve().parent.parent / "build" / "rtl" / "model_sweep" / "model_sweep"
+NOMINAL = """slope_ref 98042.5532
+trim_ref 8
+lambda 0
+c_ramp 1e-11
+v_start 0
+cs 2e-12
+top_gain 0 1
+gate_r 0 0
+"""
+
+
+def sweep_codes(tmp_path, rows, inputs, *options):
+    assert SWEEP.exists(), f"{SWEEP} is missing: run make rtl"
+    (tmp_path / "model.par").write_text(NOMINAL + rows)
+    (tmp_path / "inputs.txt").write_text("".join(f"{value:.9f}\n" for value in inputs))
+    done = subprocess.run([str(SWEEP), f"+model={tmp_path / 'model.par'}", f"+inputs={tmp_path / 'inputs.txt'}",
+                           f"+codes={tmp_path / 'codes.txt'}", "+trim=7", *options], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return list(model_fit.read_codes(tmp_path / "codes.txt", len(inputs)))
+
+
+def test_model_codes_are_centred_without_sampling_rows(tmp_path):
+    # 3 mV a cycle at trim code 7, so code c covers c - 0.5 to c + 0.5 LSB
+    assert sweep_codes(tmp_path, "", [0.0, 0.0012, 0.0018, 0.3006, 0.3012]) == [0, 0, 1, 100, 100]
+
+
+def test_sample_error_follows_the_step_from_the_last_settled_level(tmp_path):
+    # 1 mV high after a 0.3 V step lifts 100.2 LSB past the edge. Back to back, the second
+    # conversion steps from the first one's held level, so its error is small.
+    rows = "sample_error 0 0\nsample_error 0.3 1e-3\n"
+    assert sweep_codes(tmp_path, rows, [0.3006, 0.3006], "+wake") == [101, 101]
+    assert sweep_codes(tmp_path, rows, [0.3006, 0.3006]) == [101, 100]
+    assert sweep_codes(tmp_path, "sample_error 0 0\nsample_error 0.3 -1e-3\n", [0.3006], "+wake") == [100]
+
+
+def test_start_shift_follows_the_held_input(tmp_path):
+    # A ramp that starts 2 mV higher at 0.3 V reads 0.67 LSB lower there (99.9 LSB), and not at 0.1 V
+    rows = "start_shift 0 0\nstart_shift 0.2 0\nstart_shift 0.3 2e-3\n"
+    assert sweep_codes(tmp_path, "", [0.2997, 0.1012], "+wake") == [100, 34]
+    assert sweep_codes(tmp_path, rows, [0.2997, 0.1012], "+wake") == [99, 34]
