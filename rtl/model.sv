@@ -31,7 +31,7 @@ module model (
     int  trim_ref;
     real lambda;           // 1/V, fall of that slope per volt on the ramp node (source and junctions)
     real c_ramp;           // F, ramp node without the load through Cs
-    real v_start;          // V, ramp node just after the reset switch opens
+    real v_start;          // V, ramp node just after the reset switch opens, full scale held
 
     // Load through Cs and the ramp gate
     real cs;               // F
@@ -43,11 +43,11 @@ module model (
     int  gate_points;
 
     // Sampling
-    real kick_v [TABLE_SIZE];    // V, input less the plate level that the top plate last settled at
-    real kick_error [TABLE_SIZE];  // V, plate less input when az falls
+    real kick_v [TABLE_SIZE];      // V, input less the plate level that the top plate last settled at
+    real kick_error [TABLE_SIZE];  // V, plate less input when az falls after that step
     int  kick_points;
-    real shift_v [TABLE_SIZE];   // V, held input
-    real shift [TABLE_SIZE];     // V, ramp start less v_start
+    real shift_v [TABLE_SIZE];     // V, held input
+    real shift [TABLE_SIZE];       // V, ramp start less v_start at shift_v
     int  shift_points;
 
     // Comparator
@@ -127,12 +127,12 @@ module model (
         gate_v[0]   = 0.0;
         gate_r[0]   = 0.0;
         gate_points = 1;
-        kick_v[0]     = 0.0;
+        kick_v[0]   = 0.0;
         kick_error[0] = 0.0;
-        kick_points   = 1;
-        shift_v[0]    = 0.0;
-        shift[0]      = 0.0;
-        shift_points  = 1;
+        kick_points = 1;
+        shift_v[0]  = 0.0;
+        shift[0]    = 0.0;
+        shift_points = 1;
         offset      = 0.0;
         noise       = 0.0;
         chain_delay = 0.0;
@@ -245,12 +245,12 @@ module model (
             $fwrite(trace, "conversion time ramp plate held\n");
         end
         random_state = 32'(seed) ^ 32'h2545_f491;
-        v_ramp    = 0.0;
-        v_held    = 0.0;
-        v_settled = 0.0;
-        t_last   = 0.0;
-        released = 1'b0;
-        cmp      = 1'b0;
+        v_ramp      = 0.0;
+        v_held      = 0.0;
+        v_settled   = 0.0;
+        t_last      = 0.0;
+        released    = 1'b0;
+        cmp         = 1'b0;
         half_period = 15.625e-9;
         last_rise   = -1.0;
     end
@@ -320,7 +320,7 @@ module model (
     // held then. The auto-zero loop is still settling from the plate's step at the start of
     // sampling, and its current through Cs leaves the plate short of the input. The step is
     // taken from the level that the top plate last settled at, which is the last held input,
-    // or the reset ramp after power-down. A reset drops az too, but takes no sample.
+    // or the reset ramp after power-down.
     always @(negedge az or posedge pd)
         if (pd)
             v_settled <= 0.0;
