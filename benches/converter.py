@@ -34,7 +34,8 @@ def main(chosen):
             stop = conversion.window_end()
             measures = []
         path, waves[name] = conversion.deck(settings, f"convert_{name}", fraction * conversion.FULL_SCALE, stop,
-                                            saves=["v(xadc.smp)"], plate=True, measures=measures, captures=0 if measures else 1)
+                                            saves=["v(xadc.smp)"], measures=measures, captures=0 if measures else 1,
+                                            plate=True)
         decks.append(path)
 
     # The model's own block runs go alongside the conversions, which they share nothing with.

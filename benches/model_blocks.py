@@ -58,13 +58,13 @@ def ramp_deck(settings, held=HELD_INPUT, name="model_ramp"):
     folder = Path(settings["SIGNOFF_DIR"])
     wave = folder / f"{name}.txt"
     whole = held == HELD_INPUT
-    release = (SAMPLE_START + 28) * TCK
+    release = (SAMPLE_START + conversion.RELEASE_CYCLE) * TCK
     if whole:
         run = f"""stop when v(ramp) > 0.95
 tran 5n {release + 11e-6}"""
     else:
         run = f"tran 1n {release + 4 * TCK}"
-    text = _head(settings, "agave-ramp model: ramp onto the loaded bottom plate") + f"""
+    text = _head(settings, f"agave-ramp model: sampling {held} V, then the ramp onto the loaded bottom plate") + f"""
 Xbias vdd 0 iref pd nbias pbias ref_en bias
 Xramp vdd 0 pbias rrst trim0 trim1 trim2 trim3 ramp ramp
 Xsmp vdd 0 vin ramp smp rsel bp sampler
@@ -84,7 +84,8 @@ Rvin vins vin 1k
 * awake and auto-zeroed from the operating point with the plate on the reset ramp, then one
 * conversion's sampling, the strobes off
 * The clock rests high, so the strobe gate is off and its enable latch transparent.
-.param tstart={SAMPLE_START * TCK} taz={{tstart+24*tck}} tsmp={{tstart+25*tck}} trel={{tstart+28*tck}}
+.param tstart={SAMPLE_START * TCK} taz={{tstart+{conversion.AZ_END_CYCLE}*tck}}
++ tsmp={{tstart+{conversion.AZ_END_CYCLE + 1}*tck}} trel={{tstart+{conversion.RELEASE_CYCLE}*tck}}
 Vpd pds 0 0
 Rpd pds pd 100
 Vclk clks 0 {{vdd}}
