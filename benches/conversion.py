@@ -16,6 +16,7 @@ PERIOD = 31.25e-9
 LSB = 3e-3
 FULL_SCALE = 0.768
 WAKE_CYCLES = 16
+AZ_END_CYCLE = 24
 STROBE_CYCLE = 26
 RELEASE_CYCLE = 28
 CONVERSION_CYCLES = 288
@@ -25,6 +26,11 @@ CELLS = ["bias", "ramp", "sampler", "comparator"]
 # CPU seconds a simulated clock cycle, for the expected run times shown while decks run
 SECONDS_PER_CYCLE = 0.7
 MAX_STEP = "2n"  # the same codes and figures as at 1 ns and 0.1 ns (README, CI time)
+
+# The bottom plate just ahead of az falling, where the top plate keeps its level. az and rrst leave
+# the logic alike, so this is timed from the ramp release, half a nanosecond ahead of the T-switches'
+# charge kick.
+HELD_LEAD = (RELEASE_CYCLE - AZ_END_CYCLE) * PERIOD + 0.5e-9
 
 planned_cycles = {}
 
@@ -86,9 +92,15 @@ def transient_steps(stop, captures, half):
     return steps + ["delete all", f"let later = time[length(time)-1] + {2 * PERIOD}", "stop when time > $&later", "resume"]
 
 
-def deck(settings, name, vin, stop, trim=8, lines=(), saves=(), measures=(), start_source=True, captures=0):
-    """A whole-macro deck: reference, clock and input sources around spice/adc.spice."""
+def deck(settings, name, vin, stop, trim=8, lines=(), saves=(), measures=(), start_source=True, captures=0,
+         plate=False):
+    """A whole-macro deck: reference, clock and input sources around spice/adc.spice.
+
+    With plate, the bottom plate is written to the waveform as bp.
+    """
     folder = Path(settings["SIGNOFF_DIR"])
+    written = ["bp"] if plate else []
+    saves = [*saves, *(["v(xadc.bp)"] if plate else [])]
     steps = transient_steps(stop, captures, float(settings["SIGNOFF_VDD"]) / 2)
     bits = " ".join(f"{{{(trim >> bit) & 1}*vdd}}" for bit in range(4))
     wave = folder / f"{name}.txt"
@@ -146,9 +158,10 @@ let rrst = v(xadc.rrst)
 let cmp = v(xadc.cmp)
 let ready = v(ready)
 {chr(10).join(f'let data{bit} = v(data{bit})' for bit in range(8))}
+{"let bp = v(xadc.bp)" if plate else ""}
 set wr_singlescale
 set wr_vecnames
-wrdata {wave} clk rrst cmp ready {' '.join(f'data{bit}' for bit in range(8))}
+wrdata {wave} clk rrst cmp ready {' '.join(f'data{bit}' for bit in range(8))} {' '.join(written)}
 .endc
 .end
 """

@@ -3,15 +3,17 @@
 // Real-number model of the ramp, sampler and comparator, driven by rtl/ctrl.sv as on the die.
 // The ramp node integrates its source current into its own capacitance and the charge drawn
 // through Cs, the bottom plate follows it through the ramp gate, and at each strobe (clk low
-// while en) the comparator decides whether the bottom plate has passed the sampled input.
-// A decision reaches cmp only if the latch resolves before the logic reads it at the next
-// rising clock edge. Parameters come from a file of "name value" lines (+model=FILE), fitted
-// to block simulations at one corner. Without the plusarg the nominal design values stand.
+// while en) the comparator decides whether the bottom plate has passed the input sampled when
+// az fell. A decision reaches cmp only if the latch resolves before the logic reads it at the
+// next rising clock edge. Parameters come from a file of "name value" lines (+model=FILE),
+// fitted to block simulations at one corner. Without the plusarg the nominal design values
+// stand. +trace=FILE writes the bottom plate at every strobe after the ramp release.
 
 module model (
     input  logic       clk,
     input  logic       pd,
     input  logic       smp,
+    input  logic       az,
     input  logic       rsel,
     input  logic       en,
     input  logic       rrst,
@@ -29,7 +31,7 @@ module model (
     int  trim_ref;
     real lambda;           // 1/V, fall of that slope per volt on the ramp node (source and junctions)
     real c_ramp;           // F, ramp node without the load through Cs
-    real v_start;          // V, ramp node just after the reset switch opens
+    real v_start;          // V, ramp node just after the reset switch opens, full scale held
 
     // Load through Cs and the ramp gate
     real cs;               // F
@@ -39,6 +41,14 @@ module model (
     real gate_v [TABLE_SIZE];    // V, ramp node
     real gate_r [TABLE_SIZE];    // Ohm, ramp gate at gate_v
     int  gate_points;
+
+    // Sampling
+    real kick_v [TABLE_SIZE];      // V, input less the plate level that the top plate last settled at
+    real kick_error [TABLE_SIZE];  // V, plate less input when az falls after that step
+    int  kick_points;
+    real shift_v [TABLE_SIZE];     // V, held input
+    real shift [TABLE_SIZE];       // V, ramp start less v_start at shift_v
+    int  shift_points;
 
     // Comparator
     real offset;           // V, input-referred, after auto-zero
@@ -50,11 +60,15 @@ module model (
 
     real v_ramp;
     real v_held;
+    real v_settled;
     real half_period;
     real last_rise;
     real t_last;
+    real t_release;
     logic released;
     int unsigned random_state;
+    int  trace;
+    int  samples;
 
     // Parameters
 
@@ -77,6 +91,29 @@ module model (
         return gate_r[gate_points-1];
     endfunction
 
+    function automatic real kick_follow(input real size);
+        if (kick_points == 1 || size <= kick_v[0])
+            return kick_error[0];
+        for (int i = 1; i < kick_points; i++)
+            if (size <= kick_v[i])
+                return kick_error[i-1] + (kick_error[i] - kick_error[i-1]) * (size - kick_v[i-1]) / (kick_v[i] - kick_v[i-1]);
+        return kick_error[kick_points-1];
+    endfunction
+
+    // Odd in the step, because a falling input pulls the top plate the other way
+    function automatic real sample_error(input real step);
+        return step < 0.0 ? -kick_follow(-step) : kick_follow(step);
+    endfunction
+
+    function automatic real start_shift(input real v);
+        if (shift_points == 1 || v <= shift_v[0])
+            return shift[0];
+        for (int i = 1; i < shift_points; i++)
+            if (v <= shift_v[i])
+                return shift[i-1] + (shift[i] - shift[i-1]) * (v - shift_v[i-1]) / (shift_v[i] - shift_v[i-1]);
+        return shift[shift_points-1];
+    endfunction
+
     task automatic nominal();
         slope_ref   = 96e3 * real'(BASE_UNITS + 8) / real'(BASE_UNITS + 7);
         trim_ref    = 8;
@@ -90,6 +127,12 @@ module model (
         gate_v[0]   = 0.0;
         gate_r[0]   = 0.0;
         gate_points = 1;
+        kick_v[0]   = 0.0;
+        kick_error[0] = 0.0;
+        kick_points = 1;
+        shift_v[0]  = 0.0;
+        shift[0]    = 0.0;
+        shift_points = 1;
         offset      = 0.0;
         noise       = 0.0;
         chain_delay = 0.0;
@@ -104,12 +147,16 @@ module model (
         string name;
         real   first;
         real   second;
+        int    kicks;
+        int    shifts;
 
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "model: cannot open parameter file %s", path);
         top_points  = 0;
         gate_points = 0;
+        kicks       = 0;
+        shifts      = 0;
 
         // Line by line, and each line scanned for exactly the fields it must hold, because
         // $sscanf in Verilator returns -1 where a format asks for more fields than there are
@@ -156,6 +203,18 @@ module model (
                 gate_v[gate_points] = first;
                 gate_r[gate_points] = second;
                 gate_points++;
+            end else if (name == "sample_error") begin
+                if ($sscanf(line, "%s %f %f", name, first, second) != 3 || kicks == TABLE_SIZE)
+                    $fatal(1, "model: bad sample_error row in %s", path);
+                kick_v[kicks]     = first;
+                kick_error[kicks] = second;
+                kicks++;
+            end else if (name == "start_shift") begin
+                if ($sscanf(line, "%s %f %f", name, first, second) != 3 || shifts == TABLE_SIZE)
+                    $fatal(1, "model: bad start_shift row in %s", path);
+                shift_v[shifts] = first;
+                shift[shifts]   = second;
+                shifts++;
             end else
                 $fatal(1, "model: unknown parameter %s in %s", name, path);
         end
@@ -163,19 +222,35 @@ module model (
 
         if (top_points == 0 || gate_points == 0 || c_ramp <= 0.0 || slope_ref <= 0.0)
             $fatal(1, "model: %s lacks the ramp or its load", path);
+
+        // The sampling tables are optional, and stay at zero without rows.
+        if (kicks > 0)
+            kick_points = kicks;
+        if (shifts > 0)
+            shift_points = shifts;
     endtask
 
     initial begin
         string path;
+        string trace_path;
         nominal();
         if ($value$plusargs("model=%s", path))
             read_parameters(path);
+        trace   = 0;
+        samples = 0;
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace = $fopen(trace_path, "w");
+            if (trace == 0)
+                $fatal(1, "model: cannot open trace file %s", trace_path);
+            $fwrite(trace, "conversion time ramp plate held\n");
+        end
         random_state = 32'(seed) ^ 32'h2545_f491;
-        v_ramp   = 0.0;
-        v_held   = 0.0;
-        t_last   = 0.0;
-        released = 1'b0;
-        cmp      = 1'b0;
+        v_ramp      = 0.0;
+        v_held      = 0.0;
+        v_settled   = 0.0;
+        t_last      = 0.0;
+        released    = 1'b0;
+        cmp         = 1'b0;
         half_period = 15.625e-9;
         last_rise   = -1.0;
     end
@@ -200,6 +275,14 @@ module model (
         real load;
         load = cs * (1.0 - top_follow(v - v_held));
         return v - gate_resistance(v) * load * slope(v);
+    endfunction
+
+    // Simulation time in seconds. Verilator truncates $realtime to whole nanoseconds when it is
+    // scaled in the same expression, so it is copied to a real first.
+    function automatic real now();
+        real nanoseconds;
+        nanoseconds = $realtime;
+        return nanoseconds * 1e-9;
     endfunction
 
     // Fourth-order Runge-Kutta from t_last to t, in seconds
@@ -233,17 +316,29 @@ module model (
 
     // Sampler and ramp
 
-    always @(negedge smp)
-        v_held <= vin;
+    // The top plate is isolated when az falls, a cycle before smp falls, so the input is
+    // held then. The auto-zero loop is still settling from the plate's step at the start of
+    // sampling, and its current through Cs leaves the plate short of the input. The step is
+    // taken from the level that the top plate last settled at, which is the last held input,
+    // or the reset ramp after power-down.
+    always @(negedge az or posedge pd)
+        if (pd)
+            v_settled <= 0.0;
+        else if (smp) begin
+            v_held    <= vin + sample_error(vin - v_settled);
+            v_settled <= vin + sample_error(vin - v_settled);
+            samples   <= samples + 1;
+        end
 
     always @(rrst) begin
         if (rrst) begin
             released = 1'b0;
             v_ramp   = 0.0;
         end else begin
-            released = 1'b1;
-            v_ramp   = v_start;
-            t_last   = $realtime * 1e-9;
+            released  = 1'b1;
+            v_ramp    = v_start + start_shift(v_held);
+            t_last    = now();
+            t_release = t_last;
         end
     end
 
@@ -258,9 +353,13 @@ module model (
         if (pd) begin
             cmp <= 1'b0;
         end else if (en) begin
-            t = $realtime * 1e-9;
-            if (released)
+            t = now();
+            if (released) begin
                 advance(t);
+                if (trace != 0)
+                    $fwrite(trace, "%0d %.6e %.9f %.9f %.9f\n", samples, t - t_release, v_ramp,
+                            bottom_plate(v_ramp), v_held);
+            end
             if (!rsel)
                 overdrive = vin - v_held - offset;
             else if (released)
@@ -276,10 +375,14 @@ module model (
         end
     end
 
+    final
+        if (trace != 0)
+            $fclose(trace);
+
     always @(posedge clk) begin
         if (last_rise >= 0.0)
-            half_period <= 0.5 * ($realtime * 1e-9 - last_rise);
-        last_rise <= $realtime * 1e-9;
+            half_period <= 0.5 * (now() - last_rise);
+        last_rise <= now();
     end
 
 endmodule
