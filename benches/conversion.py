@@ -176,6 +176,21 @@ wrdata {wave} clk rrst cmp ready {' '.join(f'data{bit}' for bit in range(8))} {'
 FAILURES = re.compile(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|Unable to open input file|"
                       r"mismatched XSPICE/co-simulator|Transient op started")
 
+# rsil's r3_cmc model warns where a terminal stands more than vmax (9.9e9 V unless the model card
+# sets it, which the kit's does not) from its body. No solution comes near that, so such a warning
+# can only come from a Newton iterate while the operating point is searched. One after the initial
+# transient solution would mean a real fault in the transient, and fails the run.
+VMAX_WARNING = "greater than specified by vmax"
+SOLVED = "Initial Transient Solution"
+
+
+def solver_warnings(text, name):
+    """The number of rsil vmax warnings from the operating point's search, or a failure on one after it."""
+    search, solved, transient = text.partition(SOLVED)
+    if solved and VMAX_WARNING in transient:
+        raise SystemExit(f"ngspice warned of an rsil terminal beyond vmax during the transient of {name}")
+    return search.count(VMAX_WARNING)
+
 
 def progress(line):
     """A line on standard error and in progress.log beside the decks, for long runs."""
@@ -213,6 +228,9 @@ def simulate(paths, minutes=30):
         errors = [line for line in text.splitlines() if FAILURES.search(line)]
         if code or errors:
             raise SystemExit(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % code])[0]}")
+        warnings = solver_warnings(text, path.name)
+        if warnings:
+            progress(f"{path.stem}: {warnings} rsil vmax warnings, all from the operating point's search")
         results[path.stem] = (text, seconds)
     return results
 
