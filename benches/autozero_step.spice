@@ -15,7 +15,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Xref vdd 0 iref ref_en reference
-Xbias vdd 0 iref pd nbias pbias ref_en bias
+Xbias vdd 0 iref pd nbias pbias pcas ref_en bias
 Vpd pd 0 0
 
 * input through a real source impedance, sampled onto the bottom plate

@@ -29,8 +29,8 @@ vbp bps 0 0.4
 rbp bps bp 1k
 
 Xref vdd 0 iref ref_en reference
-Xbias vdd 0 iref pd nbias pbias ref_en bias
-Xramp vdd 0 pbias rrst lowb lowb lowb highb out ramp
+Xbias vdd 0 iref pd nbias pbias pcas ref_en bias
+Xramp vdd 0 pbias pcas rrst lowb lowb lowb highb out ramp
 vout out 0 0.4
 * the comparator's tails load nbias as in the converter
 Xcomparator vdd 0 bp nbias pd az en clk cmp comparator

@@ -13,7 +13,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Xref vdd 0 iref ref_en reference
-Xbias vdd 0 iref pd nbias pbias ref_en bias
+Xbias vdd 0 iref pd nbias pbias pcas ref_en bias
 
 * sampler held on, bottom plate 0.7 V down at tstep
 Xsmp vdd 0 vin ramp smp rsel bp sampler

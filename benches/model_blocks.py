@@ -51,8 +51,8 @@ def ramp_deck(settings):
     folder = Path(settings["SIGNOFF_DIR"])
     wave = folder / "model_ramp.txt"
     text = _head(settings, "agave-ramp model: ramp onto the loaded bottom plate") + f"""
-Xbias vdd 0 iref pd nbias pbias ref_en bias
-Xramp vdd 0 pbias rrst trim0 trim1 trim2 trim3 ramp ramp
+Xbias vdd 0 iref pd nbias pbias pcas ref_en bias
+Xramp vdd 0 pbias pcas rrst trim0 trim1 trim2 trim3 ramp ramp
 Xsmp vdd 0 vin ramp smp rsel bp sampler
 Xcmp vdd 0 bp nbias pd az en clk cmp comparator
 XCl cmp 0 cparasitic c=5f
@@ -111,8 +111,8 @@ def current_deck(settings):
 .option rshunt=1e12
 Vpd pd 0 0
 Vrrst rrst 0 0
-Xbias vdd 0 iref pd nbias pbias ref_en bias
-Xramp vdd 0 pbias rrst trim0 trim1 trim2 trim3 out ramp
+Xbias vdd 0 iref pd nbias pbias pcas ref_en bias
+Xramp vdd 0 pbias pcas rrst trim0 trim1 trim2 trim3 out ramp
 {_trim_sources()}
 Vout out 0 0.4
 
@@ -136,7 +136,7 @@ def _comparator_deck(settings, name, title, source, measure, enable=EN_CONTINUOU
     folder = Path(settings["SIGNOFF_DIR"])
     wave = folder / f"{name}.txt"
     text = _head(settings, title) + f"""
-Xbias vdd 0 iref pd nbias pbias ref_en bias
+Xbias vdd 0 iref pd nbias pbias pcas ref_en bias
 Xsmp vdd 0 vin ramp smp rsel bp sampler
 Xdut vdd 0 bp nbias pd az en clk cmp comparator
 Vramp ramp 0 0

@@ -39,8 +39,8 @@ Rtrim3 trims3 trim3 1k
 * macro
 Xctrl vdd 0 clk rst_n start cmp pd smp az rsel en rrst ready
 + data0 data1 data2 data3 data4 data5 data6 data7 control
-Xbias vdd 0 iref pd nbias pbias ref_en bias
-Xramp vdd 0 pbias rrst trim0 trim1 trim2 trim3 ramp ramp
+Xbias vdd 0 iref pd nbias pbias pcas ref_en bias
+Xramp vdd 0 pbias pcas rrst trim0 trim1 trim2 trim3 ramp ramp
 Xsampler vdd 0 vin ramp smp rsel bp sampler
 Xcomparator vdd 0 bp nbias pd az en clk cmp comparator
 XCwpd pd 0 cparasitic c=15f

@@ -21,12 +21,12 @@ vhigha higha 0 {vdd}
 rhigha higha highina 1k
 rlowa 0 lowina 1k
 Xrefa vdd 0 irefa ref_ena reference
-Xbiasa vdd 0 irefa pdina nbiasa pbiasa ref_ena bias
-Xrampa vdd 0 pbiasa rrstina lowina lowina lowina highina outa ramp
+Xbiasa vdd 0 irefa pdina nbiasa pbiasa pcasa ref_ena bias
+Xrampa vdd 0 pbiasa pcasa rrstina lowina lowina lowina highina outa ramp
 vouta outa 0 0.4
 Xrefc vdd 0 irefc ref_enc reference
-Xbiasc vdd 0 irefc pdina nbiasc pbiasc ref_enc bias
-Xrampc vdd 0 pbiasc rrstina highina highina highina highina outc ramp
+Xbiasc vdd 0 irefc pdina nbiasc pbiasc pcasc ref_enc bias
+Xrampc vdd 0 pbiasc pcasc rrstina highina highina highina highina outc ramp
 voutc outc 0 0.4
 
 * free outputs at codes 0, 8 and 15, for slope and reset
@@ -54,20 +54,20 @@ vin ins 0 0.4
 rin ins vin 1k
 
 Xref8 vdd 0 iref8 ref_en8 reference
-Xbias8 vdd 0 iref8 pdinb nbias8 pbias8 ref_en8 bias
-Xramp8 vdd 0 pbias8 rrstinb lowb lowb lowb highb out8 ramp
+Xbias8 vdd 0 iref8 pdinb nbias8 pbias8 pcas8 ref_en8 bias
+Xramp8 vdd 0 pbias8 pcas8 rrstinb lowb lowb lowb highb out8 ramp
 Xsampler8 vdd 0 vin out8 smp rsel bp8 sampler
 Xcomparator8 vdd 0 bp8 nbias8 pdinb az en clk cmp8 comparator
 
 Xref0 vdd 0 iref0 ref_en0 reference
-Xbias0 vdd 0 iref0 pdinb nbias0 pbias0 ref_en0 bias
-Xramp0 vdd 0 pbias0 rrstinb lowb lowb lowb lowb out0 ramp
+Xbias0 vdd 0 iref0 pdinb nbias0 pbias0 pcas0 ref_en0 bias
+Xramp0 vdd 0 pbias0 pcas0 rrstinb lowb lowb lowb lowb out0 ramp
 Xsampler0 vdd 0 vin out0 smp rsel bp0 sampler
 Xcomparator0 vdd 0 bp0 nbias0 pdinb az en clk cmp0 comparator
 
 Xref15 vdd 0 iref15 ref_en15 reference
-Xbias15 vdd 0 iref15 pdinb nbias15 pbias15 ref_en15 bias
-Xramp15 vdd 0 pbias15 rrstinb highb highb highb highb out15 ramp
+Xbias15 vdd 0 iref15 pdinb nbias15 pbias15 pcas15 ref_en15 bias
+Xramp15 vdd 0 pbias15 pcas15 rrstinb highb highb highb highb out15 ramp
 Xsampler15 vdd 0 vin out15 smp rsel bp15 sampler
 Xcomparator15 vdd 0 bp15 nbias15 pdinb az en clk cmp15 comparator
 
@@ -93,11 +93,11 @@ print reset_leak_na
 * trim segments at 0.4 V, against code 7
 * Code k draws the base and the segments of its set bits, so the step from k to k+1 is the
 * segment of its lowest clear bit less every segment below it.
-let ibase = abs(@n.xrampc.xmb1.nsg13_lv_pmos[ids])
-let iseg0 = abs(@n.xrampc.xms0b.nsg13_lv_pmos[ids])
-let iseg1 = abs(@n.xrampc.xms1b.nsg13_lv_pmos[ids])
-let iseg2 = abs(@n.xrampc.xms2b.nsg13_lv_pmos[ids])
-let iseg3 = abs(@n.xrampc.xms3b.nsg13_lv_pmos[ids])
+let ibase = abs(@n.xrampc.xbase.xmc.nsg13_lv_pmos[ids])
+let iseg0 = abs(@n.xrampc.xseg0.xmc.nsg13_lv_pmos[ids])
+let iseg1 = abs(@n.xrampc.xseg1.xmc.nsg13_lv_pmos[ids])
+let iseg2 = abs(@n.xrampc.xseg2.xmc.nsg13_lv_pmos[ids])
+let iseg3 = abs(@n.xrampc.xseg3.xmc.nsg13_lv_pmos[ids])
 let inominal = ibase + iseg0 + iseg1 + iseg2
 let trim_low_pct = 100*(ibase/inominal - 1)
 let trim_high_pct = 100*((ibase + iseg0 + iseg1 + iseg2 + iseg3)/inominal - 1)

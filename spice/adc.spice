@@ -8,8 +8,8 @@ Xctrl vdd vss clk rst_n start cmp pd smp az rsel en rrst ready
 + data0 data1 data2 data3 data4 data5 data6 data7 control
 
 * analog blocks
-Xbias vdd vss iref pd nbias pbias ref_en bias
-Xramp vdd vss pbias rrst trim0 trim1 trim2 trim3 ramp ramp
+Xbias vdd vss iref pd nbias pbias pcas ref_en bias
+Xramp vdd vss pbias pcas rrst trim0 trim1 trim2 trim3 ramp ramp
 Xsampler vdd vss vin ramp smp rsel bp sampler
 Xcomparator vdd vss bp nbias pd az en clk cmp comparator
 

@@ -1,6 +1,6 @@
-* bias: nbias and pbias lines with power-down and wake boost
+* bias: nbias, pbias and pcas lines with power-down and wake boost
 
-.subckt bias vdd vss iref pd nbias pbias ref_en
+.subckt bias vdd vss iref pd nbias pbias pcas ref_en
 
 * pd buffering
 XMI1N pdn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -30,8 +30,20 @@ XMCP pbias pdn vdd vdd sg13_lv_pmos w=4u l=0.13u $ wide, the pbias line is heavi
 * pbias branch
 XMS sink nbias vss vss sg13_lv_nmos w=4u l=2u $ one unit, 10 uA
 XMSC pbias iref sink vss sg13_lv_nmos w=32u l=1u $ low Vgs, iref stays 0.32 V below vdd at slow_cold
-XMPA pdiode pbias vdd vdd sg13_lv_pmos w=1u l=8u m=472 $ ramp unit times 472: 47 units at code 7 make 96 mV/us at typical with the ramp loaded
-XMPB pbias pbias pdiode vdd sg13_lv_pmos w=4u l=2u m=472 $ self-cascode top, as in the ramp array
+XMPA pdiode pbias vdd vdd sg13_lv_pmos w=1u l=8u m=476 $ ramp unit times 476: 47 units at code 7 make 96 mV/us at typical with the ramp loaded
+XMPB pbias pbias pdiode vdd sg13_lv_pmos w=4u l=2u m=476 $ self-cascode top, as in the ramp array
+
+* ramp cascode gate
+* A copy of the ramp's cascodes, near their current density, hangs from vdd under a resistor. The
+* ramp's cascodes then hold every unit's drain one resistor drop below vdd, about 0.15 V at
+* slow_cold, which leaves their own 0.08 V (4 UT) at 1.08 V with the ramp at 0.85 V. A larger drop
+* puts them in triode near the top of the ramp, where the units' drains join the ramp node again.
+* rppd, because its sheet resistance hardly moves with temperature. The drop grows from 0.15 to
+* 0.19 V between -40 and 105 C with the sink's current, which the hot corners need.
+XMQS pcas nbias vss vss sg13_lv_nmos w=1u l=2u $ about 2.3 uA, gate charge of pcas settles in 0.1 us
+XMQC pcas pcas qsource vdd sg13_lv_pmos w=0.25u l=1u m=100 $ ramp cascode times 100
+XRQ vdd qsource vss rppd w=0.5u l=150u $ 78 kOhm
+XMCQ pcas pdn vdd vdd sg13_lv_pmos w=1u l=0.13u $ power-down clamp
 
 * wake boost
 * pbias carries the gates of about 530 long-channel units, which the 10 uA branch alone
@@ -60,5 +72,6 @@ XMND boost timingn norm vdd sg13_lv_pmos w=2u l=0.13u
 * wire loads
 XCWN nbias vss cparasitic c=30f
 XCWP pbias vss cparasitic c=40f
+XCWQ pcas vss cparasitic c=30f
 
 .ends bias
