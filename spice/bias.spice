@@ -30,8 +30,8 @@ XMCP pbias pdn vdd vdd sg13_lv_pmos w=4u l=0.13u $ wide, the pbias line is heavi
 * pbias branch
 XMS sink nbias vss vss sg13_lv_nmos w=4u l=2u $ one unit, 10 uA
 XMSC pbias iref sink vss sg13_lv_nmos w=32u l=1u $ low Vgs, iref stays 0.32 V below vdd at slow_cold
-XMPA pdiode pbias vdd vdd sg13_lv_pmos w=1u l=8u m=476 $ ramp unit times 476: 47 units at code 7 make 96 mV/us at typical with the ramp loaded
-XMPB pbias pbias pdiode vdd sg13_lv_pmos w=4u l=2u m=476 $ self-cascode top, as in the ramp array
+XMPA pdiode pbias vdd vdd sg13_lv_pmos w=1u l=8u m=472 $ ramp unit times 472: 47 units at code 7 make 96 mV/us at typical with the ramp loaded
+XMPB pbias pbias pdiode vdd sg13_lv_pmos w=4u l=2u m=472 $ self-cascode top, as in the ramp array
 
 * ramp cascode gate
 * A copy of the ramp's cascodes, near their current density, hangs from vdd under a resistor. The
@@ -40,7 +40,8 @@ XMPB pbias pbias pdiode vdd sg13_lv_pmos w=4u l=2u m=476 $ self-cascode top, as 
 * puts them in triode near the top of the ramp, where the units' drains join the ramp node again.
 * rppd, because its sheet resistance hardly moves with temperature. The drop grows from 0.15 to
 * 0.19 V between -40 and 105 C with the sink's current, which the hot corners need.
-XMQS pcas nbias vss vss sg13_lv_nmos w=1u l=2u $ about 2.3 uA, gate charge of pcas settles in 0.1 us
+XMQS qsink nbias vss vss sg13_lv_nmos w=1u l=2u $ about 2.3 uA, gate charge of pcas settles in 0.1 us
+XMQE pcas pdn qsink vss sg13_lv_nmos w=0.5u l=0.13u $ off in power-down, where the sink alone leaked 16 nA at fast_hot
 XMQC pcas pcas qsource vdd sg13_lv_pmos w=0.25u l=1u m=100 $ ramp cascode times 100
 XRQ vdd qsource vss rppd w=0.5u l=150u $ 78 kOhm
 XMCQ pcas pdn vdd vdd sg13_lv_pmos w=1u l=0.13u $ power-down clamp

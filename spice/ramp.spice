@@ -84,7 +84,7 @@ XMRS2 reset rrstb vss vss sg13_lv_nmos w=0.8u l=0.13u
 * it to about -0.35 V at every release. The capacitor holds it near ground.
 XCRM reset vss cap_cmim w=8u l=8u $ about 96 fF
 
-* integrating capacitor, 8 x 1.25 pF
+* integrating capacitor, 8 x 1.25 pF and a trim
 XC1 out vss cap_cmim w=28.86u l=28.86u
 XC2 out vss cap_cmim w=28.86u l=28.86u
 XC3 out vss cap_cmim w=28.86u l=28.86u
@@ -93,6 +93,7 @@ XC5 out vss cap_cmim w=28.86u l=28.86u
 XC6 out vss cap_cmim w=28.86u l=28.86u
 XC7 out vss cap_cmim w=28.86u l=28.86u
 XC8 out vss cap_cmim w=28.86u l=28.86u
+XC9 out vss cap_cmim w=7.6u l=7.6u $ about 87 fF, puts the nominal slope back near code 7 after the cascodes took about 0.15 pF of drains off out
 
 * wire loads
 XCWO out vss cparasitic c=60f
