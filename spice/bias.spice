@@ -49,7 +49,7 @@ XMCQ pcas pdn vdd vdd sg13_lv_pmos w=1u l=0.13u $ power-down clamp
 * wake boost
 * pbias carries the gates of about 530 long-channel units, which the 10 uA branch alone
 * slews for over a microsecond after the clamp lets go. Two more units pull on it until the
-* timing node below has discharged, 321 ns (fast_hot), 343 ns (typical) and 369 ns
+* timing node below has discharged, 275 ns (fast_hot), 340 ns (typical) and 408 ns
 * (slow_cold) after pd falls (bench bias_wake, schematic). With one unit the ramp current
 * was still 0.1% low at ramp start at slow_cold.
 XMBU pbias nbias boostn vss sg13_lv_nmos w=4u l=2u m=2 $ 20 uA boost
@@ -60,11 +60,16 @@ XMBS boostn boost vss vss sg13_lv_nmos w=4u l=0.13u m=2
 * so the pulse tracks the bias current. Its capacitor is PMOS gate, like the pbias load it
 * has to charge. A MIM capacitor followed the passive corner instead, and an NMOS gate drew
 * 0.3 uA through its oxide in power-down at fast_hot (PMOS, 31 nA).
+* The pulse ends when the timing node is one PMOS Vsg below vdd, so it lasts longer where the
+* pbias diode's Vsg is larger and pbias has further to go. With an inverter's threshold near
+* half of vdd it ran longest at 1.32 V, and the ramp current at ramp start read +0.09% at
+* fast_hot and -0.11% at ss, 105 C, 1.08 V.
 XMTC timing pdn vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMTD timing nbias vss vss sg13_lv_nmos w=1u l=2u $ about 2.5 uA
-XCT timing vss timing timing sg13_lv_pmos w=10u l=6.8u $ 68 um2 of gate, for 343 ns at typical
-XMTIN timingn timing vss vss sg13_lv_nmos w=0.3u l=1u $ long to limit crowbar on the slow edge
-XMTIP timingn timing vdd vdd sg13_lv_pmos w=0.6u l=1u
+XCT timing vss timing timing sg13_lv_pmos w=11u l=6.8u $ 75 um2 of gate
+XMTIP timingn timing vdd vdd sg13_lv_pmos w=0.7u l=1u $ narrow, so it trips a few UT above its threshold
+XMTIN timingn nbias vss vss sg13_lv_nmos w=1u l=2u $ about 2.5 uA load
+XMTIR timingn pdb vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds timingn low while nbias is clamped
 XMNA boost pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNB boost timingn vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNC norm pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
