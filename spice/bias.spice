@@ -34,13 +34,13 @@ XMPA pdiode pbias vdd vdd sg13_lv_pmos w=1u l=8u m=472 $ ramp unit times 472: 47
 XMPB pbias pbias pdiode vdd sg13_lv_pmos w=4u l=2u m=472 $ self-cascode top, as in the ramp array
 
 * ramp cascode gate
-* A copy of the ramp's cascodes, near their current density, hangs from vdd under a resistor. The
-* ramp's cascodes then hold every unit's drain one resistor drop below vdd, about 0.15 V at
-* slow_cold, which leaves their own 0.08 V (4 UT) at 1.08 V with the ramp at 0.85 V. A larger drop
-* puts them in triode near the top of the ramp, where the units' drains join the ramp node again.
-* rppd, because its sheet resistance hardly moves with temperature. The drop grows from 0.15 to
-* 0.19 V between -40 and 105 C with the sink's current, which the hot corners need.
-XMQS qsink nbias vss vss sg13_lv_nmos w=1u l=2u $ about 2.3 uA, gate charge of pcas settles in 0.1 us
+* A copy of the ramp's cascodes, near their current density, hangs from vdd under a resistor, so
+* the ramp's cascodes hold every unit's drain one resistor drop below vdd. That is about 0.15 V at
+* slow_cold, which leaves the cascodes 0.08 V (4 UT) at 1.08 V with the ramp at 0.85 V. A larger
+* drop puts them in triode near the top of the ramp, where the units' drains join the ramp node
+* again. The drop grows to about 0.19 V at 105 C with the sink's current, which the units need
+* there. rppd, because its sheet resistance hardly moves with temperature.
+XMQS qsink nbias vss vss sg13_lv_nmos w=1u l=2u $ 1.9 to 2.7 uA over the corners
 XMQE pcas pdn qsink vss sg13_lv_nmos w=0.5u l=0.13u $ off in power-down, where the sink alone leaked 16 nA at fast_hot
 XMQC pcas pcas qsource vdd sg13_lv_pmos w=0.25u l=1u m=100 $ ramp cascode times 100
 XRQ vdd qsource vss rppd w=0.5u l=150u $ 78 kOhm
