@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
 at the worst corners. A second reading of the plan and the specification added two cases (9 and 10).
 A review of the plan's changes after the first cut added cases 11 to 13, simulations of the first
 cut on transistors added cases 14 to 20, and a review of the drawn comparator and the logic's wake
-sequence added cases 21 to 27.
+sequence added cases 21 to 27. A review of the ramp's source and the model after the fourth landing
+added cases 28 to 36.
 Each case below failed in the plan as it stood. The table gives the fix that went into the design
 and the bench or row that now covers it.
 
@@ -247,3 +248,68 @@ and the bench or row that now covers it.
      - The input ramp spans ±3 mV, twice the specification's limit either way, at the same 0.0625 mV
        a strobe.
      - Bench offset, and ``make offset-spread``, which lists any sample without a figure.
+   * - 28
+     - At fast_hot and trim code 8, an off trim segment whose cascode gate stays biased while its
+       units' gates are at vdd rests its drain node near 0.91 V. Clamped high in power-down, that node
+       drains into the ramp through the cascode for about a microsecond after wake, about +0.03 to
+       +0.04% of the ramp current at ramp start, and trim code 0 doubles the term.
+     - medium
+     - Each trim segment is switched at its cascode's gate as well as at its units' gates, both to
+       vdd when the bit is clear (spice/ramp.spice).
+     - Row pbias_wake (bench bias_wake), which runs at trim codes 8 and 0 and judges the larger error.
+   * - 29
+     - The segment cascodes take about 0.15 to 0.2 pF of unit drains off the ramp node, so the slope
+       rises by 1.3 to 2%, while each unit's current falls by about 0.8%. At fast_hot code 0 would
+       move from -2.85% to between -2.5 and -1.8% against the row's -2%.
+     - medium-low
+     - The trim is centred again with 87 fF of cap_cmim added to the ramp node, so the nominal slope
+       stays near code 7.
+     - Rows trim_reach_low, trim_reach_high and trim_step (bench ramp) at every corner.
+   * - 30
+     - ``make conversion`` stopped after 10 s on a fresh clone, because the comparator's layout had
+       not been built.
+     - minor
+     - The target builds the layout first, as every target that simulates the extracted comparator
+       does.
+     - tests/test_make.py checks that each such target builds the layout before it runs signoff.
+   * - 31
+     - Bench sampler_leak judged the average of the off input gate's current (0.187 nA) while the
+       same run printed -3.30 nA at its start, without saying which figure moves the code, and its
+       deck held a 1 pF Cs.
+     - minor
+     - The figure is named ``leak_avg_na`` and the largest magnitude is printed beside it. The
+       comment says why the average is the one that moves the code: the charge that the current
+       moves over the ramp shifts the crossing. The deck holds the 2 pF Cs.
+     - Row sampler_off_leak.
+   * - 32
+     - The fast_hot model_ramp deck was reported to log about 200 rsil ``vmax`` warnings.
+     - minor
+     - r3_cmc's ``vmax`` is 9.9e9 V by default, so such a warning can only come from a Newton iterate
+       of the operating point's search. The command benches count these warnings, note them, and fail
+       a run that gives one during the transient (Design failures, Solver warnings from rsil bodies).
+     - tests/test_solver_warnings.py, and every command bench.
+   * - 33
+     - The ramp gate's comment gave 84 uS or more at slow_cold, while bench sampler printed 80.58 uS.
+     - minor
+     - The 84 uS came from a 50 mV grid. Netlist comments now give the reason for a size only, and
+       the history is in Design failures (Ramp gate conductance read on a coarse grid).
+     - Bench sampler prints ``g_min_ramp_us``, 85.32 uS for the new gate.
+   * - 34
+     - ``make model-check`` and ``make plots`` had not been run again after the comparator changed.
+     - minor
+     - Both were run on the straightened ramp, and their results name that run.
+     - The README and the datasheet.
+   * - 35
+     - The model held the input when ``smp`` fell, while the top plate is isolated when ``az`` falls,
+       one cycle earlier. DC inputs do not show it; a moving one would.
+     - minor
+     - The model takes ``az`` and holds the input when it falls in a conversion.
+     - Two logic-bench conversions step the input half a cycle after ``az`` falls. With the model
+       holding at ``smp`` instead, the bench gives 270 failures in each simulator.
+   * - 36
+     - Code c covered c + 0.5 to c + 1.5 LSB at the nominal slope, so one LSB of the 1.06 to 1.35 LSB
+       zero-scale error was the counting convention alone.
+     - minor
+     - The logic subtracts a latency of one cycle, not two, so code c covers c - 0.5 to c + 0.5 LSB.
+       The logic bench, the model and the datasheet follow.
+     - Row zero_scale_error (model, every corner, ±0.5 LSB) and the logic bench.

@@ -613,3 +613,109 @@ format asks for more fields than a line holds, so every two-field line was skipp
 nominal values stood. Running one file in both simulators showed it. The model now reads
 line by line with ``$fgets``, scans each line for exactly the fields it must hold, and compares
 names in an if chain. Both simulators then give the same codes for the same file.
+
+Plate leakage from the ramp gate's tunnelling
+---------------------------------------------
+With the ramp gate on and the input gate off, about 10.6 nA leaked into the ramp node and the bottom
+plate at 0 V at fast_hot and 4.9 nA at 0.1 V (DC sweep of the sampler in its ramp phase, with an
+ammeter in every plate-side terminal, revision 6988816). Half of it at 0 V, and 3.5 of the 4.9 nA
+at 0.1 V, was gate tunnelling of the ramp gate's 1 um by 1 um thin-oxide NMOS, whose gate sits at vdd
+over a channel at the plate's level. The bp-side NMOS's channel gave 3.7 nA at 0 V but only 0.25 nA at
+0.1 V, and the bp-side PMOS's drain junctions about 1.1 nA at 0 V. The ramp gate's thin-oxide NMOS is
+now 1 um by 0.3 um, beside a 6 um by 0.45 um thick-oxide NMOS that does not tunnel and carries the
+low end. The input gate's bp side was narrowed (NMOS 1.45 um, PMOS 16 fingers) and its vin side
+widened (4 um, 48 fingers), so it keeps 41.9 uS at slow_cold and the ramp gate 85.3 uS. The leakage
+is now 5.26 nA at most (at 0 V) and 1.15 nA on average over 0 to 0.85 V (bench sampler_leak,
+revision 790070f). The model's ramp slope change at fast_hot fell from 1.81 to 1.36% a volt with
+this change alone.
+
+Plate leakage below 0.5 nA out of reach
+---------------------------------------
+At slow_cold only thin-oxide NMOS conduct between about 0.35 and 0.55 V. Thick-oxide NMOS stop near
+0.35 V, thick-oxide PMOS conduct nothing below 0.85 V, and thin-oxide PMOS start near 0.5 V. At
+fast_hot a thin-oxide NMOS leaks about 1.8 nA per um when it is off with a plate near 0 V as its
+source, and tunnels about 5 nA per um2 with its gate at vdd. Both NMOS on the plate are the smallest
+that keep 41 and 85 uS at slow_cold. With the gates cut to 10 and 25 uS, below the 20 uS that the
+settling needs, the sweep still gave 1.5 nA at 0 V. A lower hold for the middle node (two PMOS
+diodes and one NMOS diode, 0.23 V) removed 0.45 nA at 0 V but tripled the divider's current, which
+also flows in power-down, so it was not kept. The row sampler_plate_leak stays open at 5.26 nA.
+
+Shorter input-gate PMOS raised the top plate at wake
+----------------------------------------------------
+A first cut of the leakage repair used 0.5 um input-gate PMOS, which conduct more per micrometre at
+slow_cold but about 60% more at fast_hot above 0.6 V. The plate's faster edge at the start of
+sampling raised the top plate's peak at wake from 1.566 to 1.591 V (bench top_plate, fast_hot,
+extracted comparator). The PMOS are back at 1 um, with the vin side wider than the bp side, and the
+peak is 1.563 V.
+
+Sampler load read through its leakage
+-------------------------------------
+The sampler's share of the ramp node, 6 to 56 fF between 0.1 and 0.8 V at fast_hot, was read from a
+transient as current over slope, so it included the leakage. A small-signal sweep of the ramp node
+and bottom plate together gives 50.6 fF at 0.1 V and 60.0 fF at 0.8 V (revision 6988816), and at
+111 mV/us the 4.9 nA of leakage accounts for the missing 44 fF at 0.1 V. With the new ramp gate the
+thick-oxide channel fades near the top of the range while the PMOS channel forms, so the load now
+spreads by 7.2 fF over 0 to 0.85 V at fast_hot and 3.0 fF at typical. At slow_cold it fades near
+0.3 V, before the PMOS forms, and the spread there rose from 5.4 to 10.7 fF (bench sampler_leak).
+The model's INL at slow_cold did not move.
+
+Ramp gate conductance read on a coarse grid
+-------------------------------------------
+The ramp gate's least conductance at slow_cold was given as 84 uS from a DC sweep in 50 mV steps,
+which missed the minimum between two points. Bench sampler's 5 mV sweep gave 80.58 uS for the old
+gate, and gives 85.32 uS for the gate with the thick-oxide NMOS.
+
+Model held the input itself
+---------------------------
+The model held the input exactly, and read one code high at 75% at slow_cold. On the extracted
+comparator the bottom plate is still short of the input when ``az`` falls, because the auto-zero loop
+is still settling from the plate's step at the start of sampling, and its current through Cs drops
+across the source and the input gate. For 10, 50 and 75% of full scale sampled from the reset ramp
+the shortfall is 0.03, 0.15 and 0.33 mV at typical, 0.06, 0.58 and 1.45 mV at slow_cold and 0.03,
+0.09 and 0.14 mV at fast_hot (converter decks, revision c20f6ea). Bench model now samples three
+inputs from the reset ramp besides full scale, and the model adds the plate's shortfall, looked up by
+the step from the level that the top plate last settled at (0 after power-down, otherwise the last
+held input). The shortfall is a memory of the previous input, up to about 0.5 LSB at slow_cold,
+which no row judges yet (see Sampled level short of the input after a large step).
+
+Chain delay carried the drive's RC
+----------------------------------
+The chain delay was the phase of the preamplifier chain's output against an AC source that drives
+the top plate through 1 kOhm into Cs, so it included about 1.8 ns of that RC (15.6 against 13.7 ns
+at typical). The model decided about 0.06 LSB late, one code high at 75% at fast_hot, where the
+transistors decided with only 0.03 mV to spare. The phase is now taken from the top plates.
+
+Ramp start fitted on a full-scale sample
+----------------------------------------
+The reset switch has three cycles to clear the charge that the bottom plate dumps on the ramp node
+when ``smp`` falls, so the ramp's start rises with the input (1.83 to 1.96 mV over the range at
+typical). The fit took it from a full-scale sample, and the model's ramp stood up to 0.42 mV high at
+10% at slow_cold. The model now shifts its start by the held input, from the same sampling decks.
+
+Model times truncated in Verilator
+----------------------------------
+Verilator truncates ``$realtime * 1e-9`` to whole nanoseconds, where Icarus does not, so the model's
+strobe and release times were up to 0.75 ns off (0.025 LSB) in Verilator. The time is now copied to
+a real before it is scaled.
+
+Sampled level short of the input after a large step
+---------------------------------------------------
+This one is not mended. Bench sampler holds the top plate at 0.85 V through 10 kOhm, so it cannot
+see the auto-zero loop's slow tail after a large step. On the extracted comparator the bottom plate
+is 1.45 mV short of a 0.576 V input sampled from the reset ramp when ``az`` falls at slow_cold (0.33 mV
+at typical, 0.14 mV at fast_hot), against the 0.3 mV that row sampler_settling allows on its own
+bench. A DC input repeated gives the same shortfall every conversion, so it is a gain error there,
+but an input that steps from the previous held level gives an error that depends on the previous
+input, up to about 0.5 LSB at slow_cold. The model carries the effect and agrees with the
+transistors at the three corner codes. The sampling window is fixed at 24 cycles by the sequence, so
+the remedy lies in the auto-zero loop's large-signal settling, in the drawn comparator.
+
+Solver warnings from rsil bodies
+--------------------------------
+A fast_hot log of the model's ramp deck was reported to hold about 200 rsil warnings that a terminal
+stood beyond ``vmax`` from its body. The kit's rsil card does not set ``vmax``, and r3_cmc's default
+is 9.9e9 V, which no solution comes near, so such a warning can only come from a Newton iterate
+while the operating point is searched (by dynamic gmin stepping in these decks). The command
+benches now count the warnings before the initial transient solution, note them in progress.log,
+and fail a run that gives one during the transient. None appeared in the model and converter decks
+at the three corners on revision 3a7aaf6 or on the changes after it.
