@@ -68,8 +68,9 @@ XMTC timing pdn vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMTD timing nbias vss vss sg13_lv_nmos w=1u l=2u $ about 2.5 uA
 XCT timing vss timing timing sg13_lv_pmos w=11u l=6.8u $ 75 um2 of gate
 XMTIP timingn timing vdd vdd sg13_lv_pmos w=0.7u l=1u $ narrow, so it trips a few UT above its threshold
-XMTIN timingn nbias vss vss sg13_lv_nmos w=1u l=2u $ about 2.5 uA load
-XMTIR timingn pdb vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds timingn low while nbias is clamped
+XMTIN tload nbias vss vss sg13_lv_nmos w=1u l=2u $ about 2.5 uA load
+XMTIS timingn boost tload vss sg13_lv_nmos w=0.5u l=0.13u $ drops the load once the boost ends, so the trip latches and draws nothing after
+XMTIR timingn pdb vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds timingn low in power-down
 XMNA boost pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNB boost timingn vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNC norm pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
