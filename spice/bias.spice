@@ -49,7 +49,7 @@ XMCQ pcas pdn vdd vdd sg13_lv_pmos w=1u l=0.13u $ power-down clamp
 * wake boost
 * pbias carries the gates of about 530 long-channel units, which the 10 uA branch alone
 * slews for over a microsecond after the clamp lets go. Two more units pull on it until the
-* timing node below has discharged, 275 ns (fast_hot), 340 ns (typical) and 408 ns
+* timing node below has discharged, 275 ns (fast_hot), 339 ns (typical) and 407 ns
 * (slow_cold) after pd falls (bench bias_wake, schematic). With one unit the ramp current
 * was still 0.1% low at ramp start at slow_cold.
 XMBU pbias nbias boostn vss sg13_lv_nmos w=4u l=2u m=2 $ 20 uA boost
