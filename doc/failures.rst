@@ -562,6 +562,9 @@ phase margin 100 deg, auto-zero step settling in 570 ns against 750, offset with
 passives reads -0.096%. It is the bias block's wake boost, which these changes did not touch, and it
 is not mended yet. The row holds at the specification's three corners.
 
+It is mended since the wake boost ends one PMOS Vsg below vdd (Wake boost ran longest at the
+highest supply): the crossing reads -0.025% (bench bias_wake, schematic, revision b8a6b99).
+
 Operating points of the block benches with several copies
 ---------------------------------------------------------
 Bench ramp drives three loaded ramps, each with its own reference, bias, sampler and comparator, and
@@ -719,3 +722,53 @@ while the operating point is searched (by dynamic gmin stepping in these decks).
 benches now count the warnings before the initial transient solution, note them in progress.log,
 and fail a run that gives one during the transient. None appeared in the model and converter decks
 at the three corners on revision 3a7aaf6 or on the changes after it.
+
+Units' drains on the ramp node
+------------------------------
+At fast_hot each source unit's drain junction leaked about 90 pA into the ramp node, 0.42% of its
+current, and the source current changed by 0.695% from 0 to 0.85 V (bench ramp), three quarters of
+it from those junctions. Every segment (the 40 base units, and the 1, 2, 4 and 8 trim units) now
+reaches the ramp node through one PMOS cascode of 0.25 um by 1 um a unit, so the node sees only the
+cascodes' drains. The current changes by 0.011, 0.015 and 0.101% at typical, slow_cold and fast_hot,
+and by 0.32% at worst over the crossings (ff, 105 C, 1.08 V, where it read 0.78%), and the model's
+ramp slope change at fast_hot fell to 0.35% a volt with the sampler's repair beside it (bench
+model, revision 606d1ce, extracted comparator). At 105 C and 1.08 V the cascodes keep only 46 to
+69 mV at 0.85 V, under 4 UT, because unit and cascode cannot both saturate in the 0.23 V left there.
+
+Cascode gate a fixed drop below pbias
+-------------------------------------
+The cascodes' gate, ``pcas``, was first taken 0.22 to 0.40 V below pbias, from a 24-unit copy of
+the pbias diode at five times its current density under 100 kOhm of rppd. The current change met its
+row (0.099% at fast_hot, 0.31% at ff, 105 C, 1.08 V), but at 1.08 V the cascodes were left 8 to 22 mV
+at 0.85 V, so the units' drains joined the ramp node again near the top: the base segment's
+capacitance rose by about 130 fF at slow_cold and 210 fF at ff, 105 C, 1.08 V between 0.05 and
+0.85 V (AC sweep, schematic). ``pcas`` now comes from a copy of the cascodes (m=100) fed by an nbias
+sink and hung from vdd under 78 kOhm of rppd, which sets the units' drain one resistor drop below
+vdd: 0.146 V at slow_cold and 0.16 to 0.18 V at 105 C and 1.08 V.
+
+Cascode bias sink leaking in power-down
+---------------------------------------
+With its gate clamped and ``pcas`` at vdd, the quarter-unit sink of the cascode bias leaked 16 nA at
+fast_hot (operating point of bias, reference and ramp). An NMOS switched off in power-down now sits
+in series with it, and the branch leaks 1.4 nA. The power-down current at fast_hot reads 1.042 uA
+(bench powerdown, revision b8a6b99).
+
+Wake boost ran longest at the highest supply
+--------------------------------------------
+With the cascodes in, bench bias_wake read +0.092% at fast_hot, and -0.110% and -0.114% at ss,
+105 C, 1.08 V with typical and wcs passives. The one-shot ended at an inverter's threshold near
+half of vdd, so it lasted longest at 1.32 V, while the charge that pbias needs grows with the pbias
+diode's Vsg (0.26 V at ff, 105 C, against 0.36 V at ss, 105 C). It now ends when the timing node is
+one PMOS Vsg below vdd, and the detector's load switches off with the boost. The boost lasts 275,
+339 and 407 ns at fast_hot, typical and slow_cold, and the ramp current at ramp start is within
+0.025% at the three corners and the seven crossings, at trim codes 8 and 0 (bench bias_wake,
+schematic, revision b8a6b99).
+
+Trim centred by a larger pbias diode
+------------------------------------
+The cascodes took about 0.15 pF of drains off the ramp node and about 0.8% of current off each
+unit, which moved the nominal slope towards code 6. A 476-unit pbias diode centred it again but added
+to pbias's load, and bias_wake at ss, 105 C, 1.08 V with wcs passives went from -0.113 to -0.122%
+(with the old boost). The trim is now centred with 87 fF of cap_cmim on the ramp node instead. Code
+7 is 0.03% from 96 mV/us at typical, code 0 reads -3.55% at fast_hot and code 15 reads +3.66% at
+slow_cold (bench ramp, revision 2600224).
