@@ -12,6 +12,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# Limits that the crossings hold in place of the corners' rows. The ramp's units and their cascodes
+# cannot both saturate in the 0.23 V left at 105 C and 1.08 V, so the source current change there
+# is held to 0.35%, against 0.2% at the specification's corners.
+CROSSING_LIMITS = {"ramp.current_change_pct": (None, 0.35)}
 RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
@@ -75,12 +79,14 @@ def main(source, target):
     if not figures:
         raise SystemExit(f"{source} holds no figures")
     corners = sorted({corner for values in figures.values() for corner in values})
-    bounds = limits()
+    bounds = limits() | CROSSING_LIMITS
     lines = ["Crossings", "=========", "",
              f"Figures from ``make crossings``, run on {time.strftime('%Y-%m-%d')} on revision {revision()}, on the",
              "schematic (no extracted layout), written by benches/crossings.py from what ``signoff sim`` printed.",
-             "A limit is that of the row which judges the figure in CI at the specification's corners. Here it",
-             "is only compared, and a figure outside it is marked as missed. Trim code 8 throughout.", ""]
+             "A limit is that of the row which judges the figure in CI at the specification's corners, except",
+             "the ramp source's current change, held to 0.35% at the crossings. Here a limit is only compared,",
+             "and a figure outside it is marked as missed. Trim code 8 throughout, and code 0 as well in bench",
+             "bias_wake.", ""]
     lines += describe(corners) + ["", ".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - Figure")
     lines.append("     - Limit")

@@ -24,8 +24,9 @@ Pins
      - 1.08 to 1.32 V, one domain for the analog blocks and the logic
    * - vin
      - input
-     - Analog input, 0 to 0.768 V. It is sampled onto 2 pF for 25 cycles at the start of each
-       conversion, so the source must settle that load within about 0.7 us
+     - Analog input, 0 to 0.768 V. It is tracked on 2 pF for the first 24 cycles of each
+       conversion and held when the 24th ends, so the source must settle that load within about
+       0.7 us
    * - iref
      - input
      - Reference current, 10 uA sunk by the macro while ``ref_en`` is high. Pulled to vss in power-down
@@ -65,30 +66,34 @@ cycles:
    cycle        0                  24  25 26  28                          287 | 0
    start   ____/-------------------------------------------------- ... ------|----  (back to back)
    sample      |<-- vin tracked, preamp auto-zeroed -->|
-   vin held                            ^ cycle 25
+   vin held                        ^ cycle 24
    strobes                                 |<-- every clk low until the count ends
    ramp                                       /
                                              /  released at cycle 28
    ready   ______________________________________________________ ... _____/--\___
    data    ======== previous code ================================ ... ===X= new code
 
-The input is tracked on the bottom plate of Cs from cycle 0 and held at the clock edge that ends
-cycle 24, while the first preamplifier settles in unity feedback. The bottom plate then moves to the
-ramp node, which is released from ground at cycle 28. The comparator is strobed in every low half of
+The input is tracked on the bottom plate of Cs from cycle 0 while the first preamplifier settles in
+unity feedback, and it is held at the clock edge that begins cycle 24, where auto-zero ends and the
+top plates float. The bottom plate then moves to the ramp node, which is released from ground at
+cycle 28. The comparator is strobed in every low half of
 the clock, and the logic counts rising edges until the first high decision. The code is that count
-less two, clamped to 0 to 255, and an input above the ramp's reach at cycle 286 reads 255. If
+less one, clamped to 0 to 255, and an input above the ramp's reach at cycle 286 reads 255. If
 ``start`` is low at cycle 287, the macro returns to power-down after the ``ready`` pulse. The first
 conversion after power-down ends 9.5 us after ``start`` is taken.
 
-With an ideal ramp and comparator, code c covers inputs from (c + 0.5) to (c + 1.5) LSB. The first
-transition therefore lies 1 LSB above the customary half LSB, and this LSB is part of the zero-scale
-error below.
+With an ideal ramp and comparator, code c covers inputs from (c - 0.5) to (c + 0.5) LSB, so the
+first transition lies at the customary half LSB. The ideal ramp stands at (k + 0.5) LSB at strobe k
+after the release (k = 0, 1, and so on, each half a cycle after a rising edge), and a first high
+decision there gives code k. The zero-scale error below is then the ramp's resting level and start step alone,
+less the comparator chain's lag.
 
 Trim
 ----
 
-The ramp source is 40 base units and binary segments of 1, 2, 4 and 8 units, so trim code k runs
-(40 + k) units and the slope scales as (40 + k) / 47 of its value at code 7. Each step is 2.13% of
+The ramp source is 40 base units and binary segments of 1, 2, 4 and 8 units, each segment reaching
+the ramp node through its own PMOS cascode, which the trim bit switches together with the units'
+gates. Trim code k runs (40 + k) units and the slope scales as (40 + k) / 47 of its value at code 7. Each step is 2.13% of
 code 7 (bench ramp, schematic). The gain is trimmed once per part against a known input.
 
 The table gives the ramp slope for each code at the three corners. The slopes are the model's,

@@ -21,29 +21,33 @@ wakes into a valid first conversion.
   ready <---|           |<--------------------------------------------------------------------+
             +-----------+  pd    +------+ nbias (tails)     |
   iref ------------------------->| bias |-------------------+
-  ref_en <-----------------------|      |--- pbias (ramp)
+  ref_en <-----------------------|      |--- pbias, pcas (ramp)
                                  +------+
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| bias | spice/bias.spice | NMOS diode under a cascode copy on `iref`, `nbias` for the tails, `pbias` branch whose sink sees the diode's own Vds, wake boost timed by a PMOS gate capacitor, power-down clamps, `ref_en` |
-| ramp | spice/ramp.spice | Self-cascoded long-channel PMOS source units on `pbias` (40 base units and a 1, 2, 4, 8 trim, nominal slope near code 7), 10 pF cap_cmim, stacked NMOS reset with a held middle node |
-| sampler | spice/sampler.spice | Split input transmission gate with a held middle node, ramp transmission gate, make-before-break interlock so the bottom plate is driven at every moment |
+| bias | spice/bias.spice | NMOS diode under a cascode copy on `iref`, `nbias` for the tails, `pbias` branch whose sink sees the diode's own Vds, `pcas` for the ramp's cascodes from a copy of them under an rppd drop, wake boost timed by a PMOS gate capacitor and ended one PMOS Vsg below vdd, power-down clamps, `ref_en` |
+| ramp | spice/ramp.spice | Self-cascoded long-channel PMOS source units on `pbias` (40 base units and a 1, 2, 4, 8 trim, nominal slope near code 7), each segment reaching the ramp node through one PMOS cascode on `pcas` that its trim bit switches with the units, 10 pF cap_cmim, stacked NMOS reset with a held middle node |
+| sampler | spice/sampler.spice | Split input transmission gate with a held middle node, narrow on the plate side, ramp transmission gate with a thick-oxide NMOS for the low end, make-before-break interlock so the bottom plate is driven at every moment |
 | comparator | spice/comparator.spice | 2 pF Cs and Cd, PMOS T-switches, three rsil-loaded preamplifiers (spice/preamp.spice) with a swing clamp on the first, StrongARM latch with NAND SR output (spice/latch.spice), latch-based strobe gate. Drawn by layout/comparator.py |
 | control | rtl/ctrl.sv, spice/control.spice | Sequencer and counter, co-simulated in ngspice through d_cosim with Icarus Verilog. Auto-zero starts with the release of power-down |
 | adc | spice/adc.spice | Top level joining the blocks |
 | model | rtl/model.sv | Real-number model of ramp, sampler and comparator around the same rtl/ctrl.sv, in Verilator and Icarus |
 
 The model takes its parameters at each corner from block simulations that the bench itself runs
-(benches/model_blocks.py): the ramp released onto the loaded bottom plate (slope, curvature, start
-level, the ramp gate's resistance from the plate's lag, and the top plate's share of the plate's
-swing, which sets the charge drawn through Cs), the ramp source current, the comparator's offset and
-its latch delay against overdrive from strobed runs, the preamplifier chain's delay from its phase,
-and the noise estimate of bench noise. It then converts an input every sixteenth of a code from
-below code 0 to above code 255, and INL and DNL come from the code histogram with an end-point fit.
-The converter bench runs the same block simulations again and compares the model's codes with its
-own at 10, 50 and 75% of full scale. The logic has its own testbench around the nominal model
+(benches/model_blocks.py): one conversion's sampling from the reset ramp at four inputs, then the
+ramp released onto the loaded bottom plate (slope, curvature, start level and its shift with the
+held input, how far the plate falls short of the input when `az` falls, the ramp gate's resistance
+from the plate's lag, and the top plate's share of the plate's swing, which sets the charge drawn
+through Cs), the ramp source current, the comparator's offset and its latch delay against overdrive
+from strobed runs, the preamplifier chain's delay from the phase of its output against the top
+plates, and the noise estimate of bench noise. The model holds the input when `az` falls, as the
+top plate does. It then converts an input every sixteenth of a code from below code 0 to above code
+255, and INL and DNL come from the code histogram with an end-point fit. The converter bench runs
+the same block simulations again and compares the model's codes with its own at 10, 50 and 75% of
+full scale, and below one code the bottom plate's rise above its sampled level at each transistor
+decision against the model's at the same time after the ramp release. The logic has its own testbench around the nominal model
 (benches/logic_tb.sv, in Verilator and Icarus), a reset test in Icarus (benches/reset_tb.sv), and
 goes through the kit's stock OpenROAD flow (flow/).
 
