@@ -380,16 +380,16 @@ Area
      - 3,698 of cells in a 10,288 core (100.8 by 102.1 um)
      - OpenROAD flow (bench flow)
    * - bias
-     - about 23,200
-     - Estimate: 7,723 um2 of device gate area (W times L times m, summed) times 3
+     - about 23,400
+     - Estimate: 7,759 um2 of device gate area (W times L times m, summed) times 3, and 75 um2 of rppd
    * - ramp
-     - about 10,100
-     - Estimate: 884 um2 of gate area times 3, and 6,727 um2 of MIM capacitor times 1.1
+     - about 10,200
+     - Estimate: 899 um2 of gate area times 3, and 6,785 um2 of MIM capacitor times 1.1
    * - sampler
-     - about 160
-     - Estimate: 55 um2 of gate area times 3
+     - about 220
+     - Estimate: 73 um2 of gate area times 3
    * - total
-     - about 77,900
+     - about 78,200
      - Before the top-level wiring, which is not drawn
 
 The estimates are not layouts. The bias block is large because its pbias diode is 472 copies of the
