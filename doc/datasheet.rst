@@ -197,7 +197,7 @@ measures codes 0, 8 and 15 on transistors and agrees within 0.1 mV/us. The code 
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision 9000b34 (2026-12-26).
+Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision 9095856 (2026-12-26).
 The three corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives)
 and fast_hot (ff, 1.32 V, 105 C, best-case passives). Min and max are over the three corners, and
 the corner that gives each is named. The trim code is 8 throughout, one step above nominal, so the
@@ -217,81 +217,87 @@ at the same corner, themselves on the extracted comparator.
      - Unit
      - View
    * - Code at 10% of full scale (76.8 mV)
-     - 21 (fast_hot)
-     - 24
-     - 27 (slow_cold)
+     - 22 (fast_hot)
+     - 25
+     - 28 (slow_cold)
      -
      - extracted
    * - Code at 50% of full scale (384 mV)
-     - 109 (fast_hot)
-     - 124
+     - 111 (fast_hot)
+     - 125
      - 140 (slow_cold)
      -
      - extracted
    * - Code at 75% of full scale (576 mV)
-     - 164 (fast_hot)
+     - 166 (fast_hot)
      - 187
      - 210 (slow_cold)
      -
      - extracted
    * - 50% code against the line through the 10 and 75% codes
-     - -0.31 (typical)
-     - -0.31
-     - 0.38 (slow_cold)
+     - 0.00 (slow_cold)
+     - 0.31
+     - 0.38 (fast_hot)
      - LSB
      - extracted
    * - INL, end-point fit, largest magnitude over codes 1 to 255
-     - 0.14 (typical)
-     - 0.14
-     - 0.45 (fast_hot)
+     - 0.12 (fast_hot)
+     - 0.16
+     - 0.16 (typical)
      - LSB
      - model
    * - DNL, largest magnitude
-     - 0.127 (slow_cold)
-     - 0.128
-     - 0.128 (fast_hot)
+     - 0.119 (typical)
+     - 0.119
+     - 0.129 (slow_cold)
      - LSB
      - model
    * - Model code less transistor code, worst of the three inputs
-     - 0 (typical)
+     - 0 (typical, fast_hot)
      - 0
-     - 1 (slow_cold, fast_hot)
+     - 1 (slow_cold)
+     - LSB
+     - model and extracted
+   * - Bottom plate's rise above its sample at each decision, transistors less model, worst of three
+     - -0.033 (fast_hot)
+     - 0.020
+     - 0.036 (slow_cold)
      - LSB
      - model and extracted
    * - LSB, end-point fit at trim code 8
-     - 2.717 (slow_cold)
-     - 3.066
-     - 3.469 (fast_hot)
+     - 2.727 (slow_cold)
+     - 3.077
+     - 3.461 (fast_hot)
      - mV
      - model
    * - Gain error before trim (LSB against 3 mV)
-     - -9.5 (slow_cold)
-     - 2.2
-     - 15.6 (fast_hot)
+     - -9.1 (slow_cold)
+     - 2.6
+     - 15.4 (fast_hot)
      - %
      - model
-   * - Zero-scale error (first transition less 0.5 LSB, counting LSB included)
-     - 1.12 (typical)
-     - 1.12
-     - 1.42 (fast_hot)
+   * - Zero-scale error (first transition less 0.5 LSB)
+     - 0.11 (typical)
+     - 0.11
+     - 0.21 (slow_cold)
      - LSB
      - model
    * - Comparator offset after auto-zero, 10 mismatch samples
-     - -0.50 (fast_hot)
-     - -0.34 to 0.47
-     - 0.47 (typical)
+     - -0.57 (fast_hot)
+     - -0.40 to 0.48
+     - 0.53 (fast_hot)
      - mV
      - extracted
    * - Comparator offset before auto-zero, sigma of 10 samples
-     - 1.32 (fast_hot)
-     - 1.34
-     - 1.37 (slow_cold)
+     - 1.57 (slow_cold)
+     - 1.63
+     - 1.69 (fast_hot)
      - mV
      - extracted
    * - Input-referred noise, an estimate from .noise plus sampled kT/C
-     - 72.9 (slow_cold)
-     - 85.0
-     - 102.2 (fast_hot)
+     - 68.5 (slow_cold)
+     - 77.7
+     - 92.3 (fast_hot)
      - uV rms
      - extracted
    * - Comparator strobe to ``cmp`` at 1 mV overdrive
@@ -300,10 +306,10 @@ at the same corner, themselves on the extracted comparator.
      - 1.78 (slow_cold)
      - ns
      - model fit to extracted runs
-   * - Preamplifier chain delay (phase at 1 MHz)
-     - 14.5 (fast_hot)
-     - 15.6
-     - 16.2 (slow_cold)
+   * - Preamplifier chain delay (phase at 1 MHz, output against the top plates)
+     - 12.8 (fast_hot)
+     - 13.7
+     - 14.2 (slow_cold)
      - ns
      - extracted
    * - Power-down release to the end of the first conversion
@@ -313,27 +319,27 @@ at the same corner, themselves on the extracted comparator.
      - us
      - extracted
    * - First conversion after power-down less the next one (50% input)
+     - -1 (slow_cold)
      - 0
-     - 0
-     - 0
+     - 0 (typical, fast_hot)
      - LSB
      - extracted
    * - Supply power over a conversion, 50% input, reference included
      -
-     - 141.1
+     - 143.8
      -
      - uW
      - extracted, typical only
    * - Power-down supply current, reference included
      -
      -
-     - 1.05 (fast_hot)
+     - 1.04 (fast_hot)
      - uA
      - extracted, fast_hot only
    * - Phase margin of the auto-zero loop
-     - 98.2 (typical)
-     - 98.2
-     - 102.3 (slow_cold)
+     - 98.1 (typical)
+     - 98.1
+     - 101.9 (slow_cold)
      - deg
      - schematic front end
    * - Trip-point shift after 8 us of hold, bottom plate 0.7 V down
@@ -360,7 +366,7 @@ and the INL there is the largest of the corners.
    :width: 60%
 
 The control logic, routed by the kit's stock OpenROAD flow on sg13g2_stdcell at 32 MHz with a 5%
-derate, has 22.05 ns of setup slack at the slow corner (1.08 V, 125 C), 0.106 ns of hold slack at
+derate, has 22.15 ns of setup slack at the slow corner (1.08 V, 125 C), 0.108 ns of hold slack at
 the fast corner (1.32 V, -40 C) and no routing violation.
 
 Area
@@ -377,7 +383,7 @@ Area
      - 40,725 (122.7 by 331.9 um)
      - Drawn by layout/comparator.py, DRC clean and LVS matched
    * - control
-     - 3,698 of cells in a 10,288 core (100.8 by 102.1 um)
+     - 3,738 of cells in a 10,288 core (100.8 by 102.1 um)
      - OpenROAD flow (bench flow)
    * - bias
      - about 23,400
@@ -389,7 +395,7 @@ Area
      - about 220
      - Estimate: 73 um2 of gate area times 3
    * - total
-     - about 78,200
+     - about 78,300
      - Before the top-level wiring, which is not drawn
 
 The estimates are not layouts. The bias block is large because its pbias diode is 472 copies of the
@@ -402,5 +408,8 @@ Not met
   first pair's gate tunnelling on the held top plate. It is held out of reach after three recorded
   attempts (Design failures, Hold droop from gate tunnelling), and its effect on the codes, a gain
   error and a bow, is within the mid-code and INL rows.
-- Stretch goals, which gate nothing: INL within 0.25 LSB is missed at fast_hot (0.45 LSB), and
-  offset after auto-zero within 0.5 mV is missed by one of thirty samples (-0.505 mV at fast_hot).
+- Leakage into the bottom plate and the ramp node (a row of the project's own, 0.5 nA): 5.26 nA at
+  0 V at fast_hot, 1.15 nA averaged from 0 to 0.85 V (Design failures, Plate leakage below 0.5 nA
+  out of reach). Its effect on the codes is in the model's INL.
+- Stretch goal, which gates nothing: offset after auto-zero within 0.5 mV is missed by two of thirty
+  samples (-0.57 and 0.53 mV at fast_hot). INL within 0.25 LSB is met at every corner.
