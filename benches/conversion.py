@@ -176,8 +176,8 @@ wrdata {wave} clk rrst cmp ready {' '.join(f'data{bit}' for bit in range(8))} {'
 FAILURES = re.compile(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|Unable to open input file|"
                       r"mismatched XSPICE/co-simulator|Transient op started")
 
-# rsil's r3_cmc model warns where a terminal stands more than vmax (9.9e9 V unless the model card
-# sets it, which the kit's does not) from its body. No solution comes near that, so such a warning
+# The kit's resistors (r3_cmc: rsil, rppd) warn where a terminal stands more than vmax (9.9e9 V unless
+# the model card sets it, which the kit's do not) from the body. No solution comes near that, so such a warning
 # can only come from a Newton iterate while the operating point is searched. One after the initial
 # transient solution would mean a real fault in the transient, and fails the run.
 VMAX_WARNING = "greater than specified by vmax"
@@ -185,10 +185,10 @@ SOLVED = "Initial Transient Solution"
 
 
 def solver_warnings(text, name):
-    """The number of rsil vmax warnings from the operating point's search, or a failure on one after it."""
+    """The number of resistor vmax warnings from the operating point's search, or a failure on one after it."""
     search, solved, transient = text.partition(SOLVED)
     if solved and VMAX_WARNING in transient:
-        raise SystemExit(f"ngspice warned of an rsil terminal beyond vmax during the transient of {name}")
+        raise SystemExit(f"ngspice warned of a resistor terminal beyond vmax during the transient of {name}")
     return search.count(VMAX_WARNING)
 
 
@@ -230,7 +230,7 @@ def simulate(paths, minutes=30):
             raise SystemExit(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % code])[0]}")
         warnings = solver_warnings(text, path.name)
         if warnings:
-            progress(f"{path.stem}: {warnings} rsil vmax warnings, all from the operating point's search")
+            progress(f"{path.stem}: {warnings} resistor vmax warnings, all from the operating point's search")
         results[path.stem] = (text, seconds)
     return results
 

@@ -286,7 +286,7 @@ and the bench or row that now covers it.
      - minor
      - r3_cmc's ``vmax`` is 9.9e9 V by default, so such a warning can only come from a Newton iterate
        of the operating point's search. The command benches count these warnings, note them, and fail
-       a run that gives one during the transient (Design failures, Solver warnings from rsil bodies).
+       a run that gives one during the transient (Design failures, Solver warnings from resistor bodies).
      - tests/test_solver_warnings.py, and every command bench.
    * - 33
      - The ramp gate's comment gave 84 uS or more at slow_cold, while bench sampler printed 80.58 uS.

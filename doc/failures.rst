@@ -713,15 +713,18 @@ input, up to about 0.5 LSB at slow_cold. The model carries the effect and agrees
 transistors at the three corner codes. The sampling window is fixed at 24 cycles by the sequence, so
 the remedy lies in the auto-zero loop's large-signal settling, in the drawn comparator.
 
-Solver warnings from rsil bodies
---------------------------------
+Solver warnings from resistor bodies
+------------------------------------
 A fast_hot log of the model's ramp deck was reported to hold about 200 rsil warnings that a terminal
-stood beyond ``vmax`` from its body. The kit's rsil card does not set ``vmax``, and r3_cmc's default
-is 9.9e9 V, which no solution comes near, so such a warning can only come from a Newton iterate
-while the operating point is searched (by dynamic gmin stepping in these decks). The command
-benches now count the warnings before the initial transient solution, note them in progress.log,
-and fail a run that gives one during the transient. None appeared in the model and converter decks
-at the three corners on revision 3a7aaf6 or on the changes after it.
+stood beyond ``vmax`` from its body. The kit's resistor cards (rsil, rppd) do not set ``vmax``, and
+r3_cmc's default is 9.9e9 V, which no solution comes near, so such a warning can only come from a
+Newton iterate while the operating point is searched (by dynamic gmin stepping in these decks). The
+command benches now count the warnings before the initial transient solution, note them in
+progress.log, and fail a run that gives one during the transient. In the CI run on 9095856 one
+appeared, in the fast_hot latch-delay deck of benches model and converter, from the bias block's
+rppd, before the initial transient solution, and none in any other command bench's deck. The plain
+decks are not counted: bench autozero_step's fast_hot log held two, also before the initial
+transient solution, in the run on 5fd0a61.
 
 Units' drains on the ramp node
 ------------------------------

@@ -1,4 +1,4 @@
-"""Tests of how benches/conversion.py tells the operating point's rsil warnings from the transient's."""
+"""Tests of how benches/conversion.py tells the operating point's resistor warnings from the transient's."""
 
 import sys
 from pathlib import Path
