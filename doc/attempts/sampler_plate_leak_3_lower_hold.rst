@@ -8,7 +8,7 @@ diodes and one NMOS diode, so the middle node of the off input gate sits near 0.
 Run: the DC sweep of bench sampler_leak at fast_hot, and the divider's current at typical,
 schematic.
 
-Result: 0.45 nA less at 0 V, about 4.8 nA at most. The divider's current rose from 9 to 29 nA at
+Result: 0.45 nA less at 0 V. The divider's current rose from 9 to 29 nA at
 typical, and it flows in power-down as well.
 
 Outcome: not kept. Design failures, Plate leakage below 0.5 nA out of reach.
