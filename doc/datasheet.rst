@@ -97,9 +97,9 @@ gates. Trim code k runs (40 + k) units and the slope scales as (40 + k) / 47 of 
 code 7 (bench ramp, schematic). The gain is trimmed once per part against a known input.
 
 The table gives the ramp slope for each code at the three corners. The slopes are the model's,
-from the slope at code 8 that bench model fits at each corner, scaled by the unit count. Bench ramp
-measures codes 0, 8 and 15 on transistors and agrees within 0.1 mV/us. The code that comes nearest
-96 mV/us is 7 at typical, 13 at slow_cold and 1 at fast_hot.
+from the slope at code 8 that bench model fits at each corner in the CI run on 9095856, scaled by the
+unit count. Bench ramp measures codes 0, 8 and 15 on transistors in the same run and agrees within
+0.1 mV/us. The code that comes nearest 96 mV/us is 7 at typical, 13 at slow_cold and 2 at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -112,84 +112,84 @@ measures codes 0, 8 and 15 on transistors and agrees within 0.1 mV/us. The code 
      - fast_hot (mV/us)
    * - 0
      - 0.851
-     - 81.5
-     - 72.3
-     - 92.8
+     - 81.6
+     - 72.4
+     - 92.0
    * - 1
      - 0.872
-     - 83.6
-     - 74.1
-     - 95.1
+     - 83.7
+     - 74.2
+     - 94.3
    * - 2
      - 0.894
-     - 85.6
-     - 75.9
-     - 97.4
+     - 85.7
+     - 76.0
+     - 96.6
    * - 3
      - 0.915
-     - 87.6
-     - 77.7
-     - 99.7
+     - 87.7
+     - 77.8
+     - 98.9
    * - 4
      - 0.936
-     - 89.7
-     - 79.5
-     - 102.1
+     - 89.8
+     - 79.6
+     - 101.2
    * - 5
      - 0.957
-     - 91.7
-     - 81.3
-     - 104.4
+     - 91.8
+     - 81.4
+     - 103.5
    * - 6
      - 0.979
-     - 93.7
-     - 83.1
-     - 106.7
+     - 93.9
+     - 83.2
+     - 105.8
    * - 7
      - 1.000
-     - 95.8
-     - 84.9
-     - 109.0
+     - 95.9
+     - 85.0
+     - 108.1
    * - 8
      - 1.021
-     - 97.8
-     - 86.7
-     - 111.3
+     - 97.9
+     - 86.9
+     - 110.4
    * - 9
      - 1.043
-     - 99.9
-     - 88.6
-     - 113.7
+     - 100.0
+     - 88.7
+     - 112.7
    * - 10
      - 1.064
-     - 101.9
-     - 90.4
-     - 116.0
+     - 102.0
+     - 90.5
+     - 115.0
    * - 11
      - 1.085
-     - 103.9
-     - 92.2
-     - 118.3
+     - 104.1
+     - 92.3
+     - 117.3
    * - 12
      - 1.106
-     - 106.0
-     - 94.0
-     - 120.6
+     - 106.1
+     - 94.1
+     - 119.6
    * - 13
      - 1.128
-     - 108.0
-     - 95.8
-     - 122.9
+     - 108.1
+     - 95.9
+     - 121.9
    * - 14
      - 1.149
-     - 110.0
-     - 97.6
-     - 125.3
+     - 110.2
+     - 97.7
+     - 124.2
    * - 15
      - 1.170
-     - 112.1
-     - 99.4
-     - 127.6
+     - 112.2
+     - 99.5
+     - 126.5
 
 .. image:: plots/ramp_trim.png
    :width: 60%
@@ -349,12 +349,10 @@ at the same corner, themselves on the extracted comparator.
      - mV
      - extracted
 
-The plots were made by ``make plots`` (benches/datasheet_plots.py) on revision f4d0199, before the
-comparator's changes of revision 9487b12, and were not made again since. Their ramp slopes are the
-same as in the run above, and their model INL at fast_hot is 0.49 LSB against 0.45 LSB there. The model's INL and DNL come from a
-sweep with 16 inputs a code, so they are resolved to about
-0.06 LSB. At fast_hot the code range reaches 0.9 V at trim code 8, beyond the 0.768 V input range,
-and the INL there is the largest of the corners.
+The plots were made by ``make plots`` (benches/datasheet_plots.py) on the circuits of revision
+9095856, outside CI. Their ramp slopes and model INL are the same as in the run above. The model's
+INL and DNL come from a sweep with 16 inputs a code, so they are resolved to about 0.06 LSB. At
+fast_hot the code range reaches 0.9 V at trim code 8, beyond the 0.768 V input range.
 
 .. image:: plots/transfer.png
    :width: 60%
