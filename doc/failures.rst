@@ -624,24 +624,31 @@ plate at 0 V at fast_hot and 4.9 nA at 0.1 V (DC sweep of the sampler in its ram
 ammeter in every plate-side terminal, revision 6988816). Half of it at 0 V, and 3.5 of the 4.9 nA
 at 0.1 V, was gate tunnelling of the ramp gate's 1 um by 1 um thin-oxide NMOS, whose gate sits at vdd
 over a channel at the plate's level. The bp-side NMOS's channel gave 3.7 nA at 0 V but only 0.25 nA at
-0.1 V, and the bp-side PMOS's drain junctions about 1.1 nA at 0 V. The ramp gate's thin-oxide NMOS is
-now 1 um by 0.3 um, beside a 6 um by 0.45 um thick-oxide NMOS that does not tunnel and carries the
-low end. The input gate's bp side was narrowed (NMOS 1.45 um, PMOS 16 fingers) and its vin side
-widened (4 um, 48 fingers), so it keeps 41.9 uS at slow_cold and the ramp gate 85.3 uS. The leakage
-is now 5.26 nA at most (at 0 V) and 1.15 nA on average over 0 to 0.85 V (bench sampler_leak,
-revision 790070f). The model's ramp slope change at fast_hot fell from 1.81 to 1.36% a volt with
-this change alone.
+0.1 V, and the bp-side PMOS's drain junctions about 1.1 nA at 0 V. The ramp gate's NMOS is now
+1 um by 0.3 um. The input gate's bp side was narrowed (NMOS 1.45 um, PMOS 16 fingers) and its vin
+side widened (4 um, 48 fingers), so it keeps 41.9 uS at slow_cold and the ramp gate 85.3 uS. The
+leakage is now 5.26 nA at most (at 0 V) and 1.15 nA on average over 0 to 0.85 V (bench sampler_leak).
+
+A first version of this repair put a 6 um by 0.45 um thick-oxide NMOS beside the short one. It
+carried no leakage of its own and did not set the least conductance, but its channel faded near the
+top of the range at fast_hot while the PMOS channel formed, which held the plate's load within
+0.33 fF from 0.1 to 0.8 V (12.7 fF without it). It was taken out because the macro uses sg13_lv
+devices only. Without it the leakage and the conductances are the same to 0.01 nA and 0.01 uS, and
+the model's INL is 0.166, 0.167 and 0.164 LSB at typical, slow_cold and fast_hot, against 0.165,
+0.161 and 0.122 LSB with it (bench model, extracted comparator, runs outside CI on the circuits of
+revision 9095856 with and without the device).
 
 Plate leakage below 0.5 nA out of reach
 ---------------------------------------
-At slow_cold only thin-oxide NMOS conduct between about 0.35 and 0.55 V. Thick-oxide NMOS stop near
-0.35 V, thick-oxide PMOS conduct nothing below 0.85 V, and thin-oxide PMOS start near 0.5 V. At
-fast_hot a thin-oxide NMOS leaks about 1.8 nA per um when it is off with a plate near 0 V as its
+At slow_cold only the NMOS conduct between about 0.35 and 0.55 V, because the PMOS start near
+0.5 V. The kit's thick-oxide devices do not tunnel, but they lie outside the sg13_lv devices that the
+macro uses, and they would not serve there either: their NMOS stop near 0.35 V and their PMOS conduct
+nothing below 0.85 V. At fast_hot a thin-oxide NMOS leaks about 1.8 nA per um when it is off with a plate near 0 V as its
 source, and tunnels about 5 nA per um2 with its gate at vdd. Both NMOS on the plate are the smallest
 that keep 41 and 85 uS at slow_cold. With the gates cut to 10 and 25 uS, below the 20 uS that the
 settling needs, the sweep still gave 1.5 nA at 0 V. A lower hold for the middle node (two PMOS
 diodes and one NMOS diode, 0.23 V) removed 0.45 nA at 0 V but tripled the divider's current, which
-also flows in power-down, so it was not kept. The row sampler_plate_leak stays open at 5.26 nA.
+also flows in power-down, so it was not kept. The row sampler_plate_leak stays open at 5.26 nA, with these three attempts recorded in doc/attempts.
 
 Shorter input-gate PMOS raised the top plate at wake
 ----------------------------------------------------
@@ -656,17 +663,15 @@ Sampler load read through its leakage
 The sampler's share of the ramp node, 6 to 56 fF between 0.1 and 0.8 V at fast_hot, was read from a
 transient as current over slope, so it included the leakage. A small-signal sweep of the ramp node
 and bottom plate together gives 50.6 fF at 0.1 V and 60.0 fF at 0.8 V (revision 6988816), and at
-111 mV/us the 4.9 nA of leakage accounts for the missing 44 fF at 0.1 V. With the new ramp gate the
-thick-oxide channel fades near the top of the range while the PMOS channel forms, so the load now
-spreads by 7.2 fF over 0 to 0.85 V at fast_hot and 3.0 fF at typical. At slow_cold it fades near
-0.3 V, before the PMOS forms, and the spread there rose from 5.4 to 10.7 fF (bench sampler_leak).
-The model's INL at slow_cold did not move.
+111 mV/us the 4.9 nA of leakage accounts for the missing 44 fF at 0.1 V. With the repaired gates
+the load rises by 12.7 fF from 0.1 to 0.8 V at fast_hot (bench sampler_leak), about 0.12% of the
+ramp node, which the model's slope fit carries.
 
 Ramp gate conductance read on a coarse grid
 -------------------------------------------
 The ramp gate's least conductance at slow_cold was given as 84 uS from a DC sweep in 50 mV steps,
 which missed the minimum between two points. Bench sampler's 5 mV sweep gave 80.58 uS for the old
-gate, and gives 85.32 uS for the gate with the thick-oxide NMOS.
+gate, and gives 85.3 uS for the repaired one.
 
 Model held the input itself
 ---------------------------

@@ -51,15 +51,11 @@ XMHN half inoff mid vss sg13_lv_nmos w=0.5u l=0.13u
 XMHP half smpb mid vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * ramp gate
-* The ramp charges the gate's channels as it passes their thresholds, so each thin-oxide device
-* has about 1 um2 of gate or less. The thin-oxide NMOS also tunnels from its gate into the plate,
-* about 5 nA per um2 at fast_hot near 0 V, so it is short and only bridges the middle of the
-* range. The thick-oxide NMOS does not tunnel and carries the low end. At fast_hot its channel
-* fades near the top of the range while the PMOS channel forms, which cancels most of the rise
-* in the plate's load.
-XMGN ramp rselb bp vss sg13_lv_nmos w=1u l=0.3u $ 85 uS or more with the others, 0 to 0.85 V at slow_cold
+* The ramp charges the gate's channels as it passes their thresholds, so each device has about
+* 1 um2 of gate or less. The NMOS also tunnels from its gate into the plate, about 5 nA per um2
+* at fast_hot near 0 V, so it is short.
+XMGN ramp rselb bp vss sg13_lv_nmos w=1u l=0.3u $ 85 uS or more with the PMOS, 0 to 0.85 V at slow_cold
 XMGP ramp rseln bp vdd sg13_lv_pmos w=5u l=0.25u ng=5
-XMGH ramp rselb bp vss sg13_hv_nmos w=6u l=0.45u
 
 * wire loads
 XCWM mid vss cparasitic c=10f

@@ -13,4 +13,7 @@ Result: 5.26 nA at most (at 0 V) and 1.15 nA on average, from 10.6 and 2.32 nA. 
 and 85.3 uS. What is left at 0 V is 1.62 nA of tunnelling in the thin-oxide ramp-gate NMOS, 2.51 nA
 of the bp-side NMOS's channel, and about 1.1 nA of PMOS drain junctions.
 
-Outcome: kept. Design failures, Plate leakage from the ramp gate's tunnelling.
+Outcome: kept without the thick-oxide NMOS, which was taken out because the macro uses sg13_lv
+devices only. Without it the sweep gives the same 5.26 and 1.15 nA (bench sampler_leak, run outside
+CI on the circuits of revision 9095856). Design failures, Plate leakage from the ramp gate's
+tunnelling.

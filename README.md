@@ -29,7 +29,7 @@ wakes into a valid first conversion.
 |---|---|---|
 | bias | spice/bias.spice | NMOS diode under a cascode copy on `iref`, `nbias` for the tails, `pbias` branch whose sink sees the diode's own Vds, `pcas` for the ramp's cascodes from a copy of them under an rppd drop, wake boost timed by a PMOS gate capacitor and ended one PMOS Vsg below vdd, power-down clamps, `ref_en` |
 | ramp | spice/ramp.spice | Self-cascoded long-channel PMOS source units on `pbias` (40 base units and a 1, 2, 4, 8 trim, nominal slope near code 7), each segment reaching the ramp node through one PMOS cascode on `pcas` that its trim bit switches with the units, 10 pF cap_cmim, stacked NMOS reset with a held middle node |
-| sampler | spice/sampler.spice | Split input transmission gate with a held middle node, narrow on the plate side, ramp transmission gate with a thick-oxide NMOS for the low end, make-before-break interlock so the bottom plate is driven at every moment |
+| sampler | spice/sampler.spice | Split input transmission gate with a held middle node, narrow on the plate side, ramp transmission gate with a short NMOS, make-before-break interlock so the bottom plate is driven at every moment |
 | comparator | spice/comparator.spice | 2 pF Cs and Cd, PMOS T-switches, three rsil-loaded preamplifiers (spice/preamp.spice) with a swing clamp on the first, StrongARM latch with NAND SR output (spice/latch.spice), latch-based strobe gate. Drawn by layout/comparator.py |
 | control | rtl/ctrl.sv, spice/control.spice | Sequencer and counter, co-simulated in ngspice through d_cosim with Icarus Verilog. Auto-zero starts with the release of power-down |
 | adc | spice/adc.spice | Top level joining the blocks |
