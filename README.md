@@ -53,7 +53,7 @@ goes through the kit's stock OpenROAD flow (flow/).
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 on revision 9095856: `bash .ci/run` on a clean
+The figures below come from the CI run of 2026-12-26 on revision 7116f1b: `bash .ci/run` on a clean
 clone of main with the specification beside it, which ended in SIGNOFF OPEN for agave_ramp (every
 failure on signoff/pending) and SIGNOFF PASS for the comparator. The View column says where each
 figure comes from. Extracted means that the comparator is its extracted layout (Magic, capacitance
@@ -66,25 +66,25 @@ doc/datasheet.rst gives the same run as an integrator's datasheet.
 
 | Row | Limit | typical | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|
-| Codes at 10, 50 and 75% of full scale | | 25, 125, 187 | 28, 140, 210 | 22, 111, 166 | extracted | |
-| Smallest step between the three codes (codes_ordered, typical_codes_ordered) | at least 1 | 62 | 70 | 55 | extracted | met |
+| Codes at 10, 50 and 75% of full scale | | 25, 124, 187 | 28, 140, 210 | 22, 111, 166 | extracted | |
+| Smallest step between the three codes (codes_ordered, typical_codes_ordered) | at least 1 | 63 | 70 | 55 | extracted | met |
 | Distance of the 10 and 75% codes from 0 and 255 (codes_unclipped) | at least 1 | 25 | 28 | 22 | extracted | met |
-| 50% code against the line through the other two (mid_code_error) | -1 to 1 LSB | 0.31 | 0.00 | 0.38 | extracted | met |
-| Model code less transistor code, worst of the three (model_agreement) | -1 to 1 LSB | 0 | 1 | 0 | model against extracted | met |
-| Bottom plate's rise above its sample at each decision, transistors less model, worst of three (model_fraction_agreement) | -0.5 to 0.5 LSB | 0.020 | 0.036 | -0.033 | model against extracted | met |
-| INL over every code, end-point fit (model_inl, model_inl_margin) | at most 0.5 and 0.35 LSB | 0.16 | 0.16 | 0.12 | model | met |
+| 50% code against the line through the other two (mid_code_error) | -1 to 1 LSB | -0.69 | 0.00 | 0.38 | extracted | met |
+| Model code less transistor code, worst of the three (model_agreement) | -1 to 1 LSB | 0 | 0 | 0 | model against extracted | met |
+| Bottom plate's rise above its sample at each decision, transistors less model, worst of three (model_fraction_agreement) | -0.5 to 0.5 LSB | 0.023 | 0.024 | -0.021 | model against extracted | met |
+| INL over every code, end-point fit (model_inl, model_inl_margin) | at most 0.5 and 0.35 LSB | 0.17 | 0.17 | 0.16 | model | met |
 | Same, stretch goal (model_inl_stretch) | at most 0.25 LSB | as above | as above | as above | model | met |
 | First transition less 0.5 LSB (zero_scale_error) | -0.5 to 0.5 LSB | 0.11 | 0.21 | 0.18 | model | met |
-| DNL, largest magnitude | reported | 0.119 | 0.129 | 0.128 | model | |
-| Gain error before trim, end-point LSB against 3 mV | reported | 2.6% | -9.1% | 15.4% | model | |
-| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.40 to 0.48 | -0.33 to 0.42 | -0.57 to 0.53 | extracted | met |
-| Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | missed by two fast_hot samples (stretch, gates nothing) |
-| Offset after auto-zero without mismatch (offset_nominal) | -0.2 to 0.2 mV | 0.047 | 0.042 | -0.016 | extracted | met |
-| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.63 mV | 1.57 mV | 1.69 mV | extracted | |
-| Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 77.7 | 68.5 | 92.3 | extracted | met |
+| DNL, largest magnitude | reported | 0.129 | 0.129 | 0.122 | model | |
+| Gain error before trim, end-point LSB against 3 mV | reported | 2.7% | -9.0% | 15.6% | model | |
+| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.33 to 0.49 | -0.27 to 0.42 | -0.40 to 0.55 | extracted | met |
+| Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | missed by one fast_hot sample, 0.548 mV (stretch, gates nothing) |
+| Offset after auto-zero without mismatch (offset_nominal) | -0.2 to 0.2 mV | 0.047 | 0.043 | -0.016 | extracted | met |
+| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.28 mV | 1.31 mV | 1.26 mV | extracted | |
+| Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 79.1 | 68.6 | 94.7 | extracted | met |
 | Phase margin of the auto-zero loop (autozero_phase_margin) | at least 60 deg | 98.1 | 101.9 | 99.7 | schematic sub-blocks | met |
 | Power-down release to the end of the first conversion (wake_conversion_time) | at most 10 us | 9.485 | 9.485 | 9.485 | extracted | met |
-| First conversion after power-down less the next one (wake_code_error) | -1 to 1 LSB | 0 | -1 | 0 | extracted | met |
+| First conversion after power-down less the next one (wake_code_error) | -1 to 1 LSB | -1 | 0 | 0 | extracted | met |
 | Power-down supply current, reference included (powerdown_current) | at most 2 uA | | | 1.04 | extracted | met |
 | Supply power over a conversion at 50% input, reference included (active_power) | at most 200 uW | 143.8 | | | extracted | met |
 | Logic bench failures, Verilator and Icarus (logic_bench) | 0 | 0 | | | RTL | met |
@@ -93,20 +93,20 @@ doc/datasheet.rst gives the same run as an integrator's datasheet.
 | Hold slack, same (logic_hold_slack) | at least 0 ns | 0.108 (fast) | | | routed logic | met |
 | Detailed-route violations (logic_route_violations) | 0 | 0 | | | routed logic | met |
 | Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.064 | 0.003 | -0.518 | extracted | missed at fast_hot, out of reach after three recorded attempts, pending |
-| Top plate's highest level, first full-scale conversion after power-down (plate_peak) | at most 1.65 V | 1.489 | 1.438 | 1.564 | extracted | met |
-| Same, less vdd (plate_above_vdd) | at most 400 mV | 289 | 358 | 244 | extracted | met |
+| Top plate's highest level, first full-scale conversion after power-down (plate_peak) | at most 1.65 V | 1.490 | 1.438 | 1.565 | extracted | met |
+| Same, less vdd (plate_above_vdd) | at most 400 mV | 290 | 358 | 245 | extracted | met |
 | Same, full-scale conversion after a 0 V one (plate_above_vdd_after_zero) | at most 400 mV | | 318 | | extracted | met |
-| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | -0.010 | 0.058 | -0.022 | extracted | met |
+| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | -0.023 | 0.039 | -0.053 | extracted | met |
 | Step response of the auto-zero loop, undershoot (autozero_step_overshoot) | at most 10% | 0 | 0 | 0 | extracted | met |
 | Same, settling to 0.05 mV (autozero_step_settling) | at most 750 ns | 167 | 204 | 163 | extracted | met |
-| Ramp slope at trim code 0 against 96 mV/us (trim_reach_low) | at most -2% | -15.0 | -24.7 | -4.0 | schematic ramp, extracted load | met |
-| Ramp slope at trim code 15 against 96 mV/us (trim_reach_high) | at least 2% | 17.0 | 3.6 | 31.8 | schematic ramp, extracted load | met |
+| Ramp slope at trim code 0 against 96 mV/us (trim_reach_low) | at most -2% | -14.8 | -24.6 | -3.8 | schematic ramp, extracted load | met |
+| Ramp slope at trim code 15 against 96 mV/us (trim_reach_high) | at least 2% | 17.2 | 3.8 | 32.1 | schematic ramp, extracted load | met |
 | Largest trim step (trim_step) | at most 2.2% | 2.13 | 2.13 | 2.13 | schematic | met |
 | Ramp source current change from 0 to 0.85 V (ramp_current_change) | at most 0.2% | 0.011 | 0.015 | 0.101 | schematic | met |
 | Ramp current 1.375 us after pd falls, trim codes 8 and 0, the larger error (pbias_wake) | -0.1 to 0.1% | 0.008 | 0.004 | 0.022 | schematic | met |
 | Bottom plate error after 24 cycles sampling 0.576 V from 0 V (sampler_settling) | -0.3 to 0.3 mV | | -0.0001 | | schematic | met |
-| Ramp current drawn by the off input gate, averaged over the ramp, vin falling to 0 V (sampler_off_leak) | at most 1 nA | | | 0.125 | schematic | met |
-| Current that the sampler puts into the ramp node and bottom plate, largest from 0 to 0.85 V (sampler_plate_leak) | at most 0.5 nA | | | 5.26 | schematic | missed, pending |
+| Ramp current drawn by the off input gate, averaged over the ramp, vin falling to 0 V (sampler_off_leak) | at most 1 nA | | | 0.126 | schematic | met |
+| Current that the sampler puts into the ramp node and bottom plate, largest from 0 to 0.85 V (sampler_plate_leak) | at most 0.5 nA | | | 5.26 | schematic | missed after three recorded attempts, pending |
 | Second of two back-to-back 10% codes less the first, cmp left high (stale_cmp_code) | 0 | 0 | | | extracted | met |
 | cmp before the second conversion's first strobe (stale_cmp_present) | at least 0.9 of vdd | 1 | | | extracted | met |
 
@@ -116,26 +116,25 @@ tunnelling), so it is printed as unmet and stays on signoff/pending. Its effect 
 gain error and a bow, which mid_code_error and the model's INL judge. sampler_plate_leak, also a row
 of the project's own, reads 5.26 nA at 0 V at fast_hot against 0.5 nA (1.15 nA averaged over the
 levels, from 10.6 and 2.32 nA before the sampler's repair). Between about 0.35 and 0.55 V at
-slow_cold only thin-oxide NMOS conduct, and at 105 C they leak below threshold and tunnel (Design
-failures, Plate leakage below 0.5 nA out of reach). It stays on signoff/pending with that figure.
+slow_cold only the NMOS conduct, and at 105 C they leak below threshold and tunnel (Design
+failures, Plate leakage below 0.5 nA out of reach, and three attempts in doc/attempts). It stays on
+signoff/pending with that figure.
 
 The ramp is straight since every source segment reaches the ramp node through its own cascode and
-the sampler's ramp gate carries the low end on a thick-oxide NMOS (Design failures, Units' drains on
-the ramp node, and Plate leakage from the ramp gate's tunnelling). The model's INL at fast_hot fell
-from 0.45 to 0.12 LSB, and its slope change from 1.81 to 0.35% a volt, so the stretch goal is met
-at every corner. The offset's stretch goal of 0.5 mV is missed by two fast_hot samples (-0.57 and
-0.53 mV). The sampler's new devices changed the order of the mismatch draws, so these ten samples
-differ from those of earlier runs, and the sigma before auto-zero reads 1.57 to 1.69 mV where it read
-1.32 to 1.37 mV.
+the sampler's ramp-gate NMOS is short (Design failures, Units' drains on the ramp node, and Plate
+leakage from the ramp gate's tunnelling). The model's INL at fast_hot fell from 0.45 to 0.16 LSB,
+and its slope change from 1.81 to 0.53% a volt, so the stretch goal is met at every corner. The
+offset's stretch goal of 0.5 mV is missed by one fast_hot sample (0.548 mV). The sampler's and the
+bias's new devices changed the order of the mismatch draws, so these ten samples differ from those
+of earlier runs.
 
-Two figures sit at the edge of their rows, both from one cause that no row judges yet. The bottom
-plate is still short of the input when `az` falls after a large step, because the auto-zero loop is
-still settling (1.45 mV at slow_cold for 0.576 V sampled from the reset ramp, Design failures,
-Sampled level short of the input after a large step). The first conversion after wake samples from
-the reset ramp, so at slow_cold it reads 140 where the next one reads 141 (wake_code_error -1). The
-model carries the shortfall. Its one code of disagreement at 75% at slow_cold is a decision within
-about 0.05 LSB of a code edge: the bottom plates agree within 0.036 LSB there, and the model's
-comparator lag decides one strobe later.
+The first conversion after wake at typical reads 124 where the next one reads 125 (wake_code_error
+-1, inside its row). The bottom plate is still short of the input when `az` falls after a large
+step, because the auto-zero loop is still settling (0.15 mV at typical for 0.384 V and 1.45 mV at slow_cold
+for 0.576 V, sampled from the reset ramp in the converter decks of revision c20f6ea), and the first conversion after wake samples from the
+reset ramp while the next one samples from the same input (Design failures, Sampled level short of
+the input after a large step). No row judges that shortfall yet. The model carries it, and agrees
+with the transistors at all nine corner codes.
 
 ``make offset-spread`` runs the offset row with 30 samples of another seed at typical and fast_hot
 (doc/offset_spread.rst, revision a7cda28, the same comparator as the run above with the sampler
@@ -150,11 +149,11 @@ run on revision 7c72933, before the model's comparator decks changed). It was no
 the comparator's changes on revision 9487b12.
 
 The offset before auto-zero is a DC sweep of the preamplifier chain in each sample. Its sigma of
-ten samples is 1.63, 1.57 and 1.69 mV on the extracted comparator (typical, slow_cold, fast_hot) in
+ten samples is 1.28, 1.31 and 1.26 mV on the extracted comparator (typical, slow_cold, fast_hot) in
 the run above.
 
 The comparator's own configuration, signoff/comparator.toml (kind analog), judges the drawn
-comparator alone: DRC clean in the kit's deck, LVS matched, input noise 77.7, 68.5 and 92.3 uV at
+comparator alone: DRC clean in the kit's deck, LVS matched, input noise 79.1, 68.6 and 94.7 uV at
 typical, slow_cold and fast_hot (an estimate from .noise plus sampled kT/C), and the project's own LU.b and
 wide-metal spacing script with no violation. Its area is 40,725 um2 (122.7 by 331.9 um). The
 auto-zero loop's phase margin comes from the schematic's front end and first preamplifier (bench
@@ -164,7 +163,7 @@ closed (bench autozero_step): no undershoot, and settling to 0.05 mV in 163 to 2
 Five planted faults are caught in the same run. tests/faults/nbias_unclamped.patch (a bias gate left
 without its power-down clamp) reads 82.6 uA against the 2 uA power-down row.
 tests/faults/ramp_gate_wide.patch (the ramp gate's PMOS drawn with 24 fingers of 1 um by 1 um) bends
-the ramp, and the model's INL reads 0.81 to 1.47 LSB against 0.5.
+the ramp, and the model's INL reads 0.84 to 1.48 LSB against 0.5.
 tests/faults/trim_cascode_biased.patch (the trim segments' cascode gates wired to `pcas`, so an off
 segment's cascode stays biased) reads +0.156% against the ±0.1% wake row at fast_hot, from its trim
 code 0 run. tests/faults/count_from_cycle.patch (the code taken from the cycle count before the
@@ -205,26 +204,31 @@ configuration without rows, so they print figures and judge none.
 
 ## CI time
 
-The whole of `.ci/run`, faults included, took 101.7 CPU-minutes (6043 s user plus 60 s system, from
-/usr/bin/time) and 18.3 minutes of wall time on this machine's 8 cores, in the run named above, on
+The whole of `.ci/run`, faults included, took 101.6 CPU-minutes (6040 s user plus 56 s system, from
+/usr/bin/time) and 18.5 minutes of wall time on this machine's 8 cores, in the run named above, on
 a clean clone with an empty HOME. On a 2-core machine that is about 51 to 60 minutes, inside the
 120-minute limit. The same machine's speed varies by about 10% from run to run: revision 70b9a19
 took 87.6 CPU-minutes on the day it was made and 96.7 when run again later. The command benches'
-own logs give converter 27.8, wakeup 18.7, model 4.1, stale_cmp 3.7, top_plate_after_zero 3.2,
-bottom_plate 1.7 and top_plate 1.6 CPU-minutes in that run.
+own logs give converter 25.8, wakeup 19.4, stale_cmp 3.8, model 3.6, top_plate_after_zero 3.2,
+bottom_plate 1.9 and top_plate 1.7 CPU-minutes in that run. Of the plain decks, timed alone outside
+CI, one droop run took 3.4 CPU-minutes at typical, one powerdown run 4.7 at fast_hot (with the
+relative tolerance at 1e-4; it runs twice, once for the planted fault) and one offset sample about
+20 CPU-seconds (also at 1e-4).
 
-The same CI run one revision earlier (5fd0a61, relative tolerance 1e-4) took 115.8 CPU-minutes
-(6884 s user plus 62 s system, 21.5 minutes of wall time). The ramp's cascodes, their switches and
-bias and the sampler's new devices add about 8% to the cost of a simulated cycle (a 10% conversion
-at slow_cold took 78 CPU-seconds against 72 before), and the model's sampling decks, bias_wake's
-second trim code and the fault aimed at it add about 5 CPU-minutes. The relative tolerance of the
-sign-off configuration was then raised from 1e-4 to 2e-4, on the same rule as the maximum step below:
-every figure that a row judges was compared between the two runs, and no code changed and no figure
-moved by more than a tenth of its margin. The largest moves, against their rows' margins:
+The same CI run on revision 5fd0a61, with the relative tolerance at 1e-4 and the thick-oxide NMOS
+still in the sampler, took 115.8 CPU-minutes (6884 s user plus 62 s system, 21.5 minutes of wall
+time). The ramp's cascodes, their switches and bias and the sampler's new devices add about 8% to
+the cost of a simulated cycle (a 10% conversion at slow_cold took 78 CPU-seconds against 72
+before), and the model's sampling decks, bias_wake's second trim code and the fault aimed at it
+add about 5 CPU-minutes. The relative tolerance of the sign-off configuration was then raised from
+1e-4 to 2e-4 on revision 9095856, on the same rule as the maximum step below: every figure that a
+row judges was compared between the runs on 5fd0a61 and 9095856, and no code changed and no figure
+moved by more than a tenth of its margin. The run on 9095856 took 101.7 CPU-minutes. The largest
+moves, against their rows' margins:
 
 | Figure (row) | reltol 1e-4 | reltol 2e-4 | Margin |
 |---|---|---|---|
-| Codes at 10, 50 and 75% at the three corners, model codes, wake codes, stale code | as in Results | the same | |
+| Codes at 10, 50 and 75% at the three corners, model codes, wake codes, stale code | 25/125/187, 28/140/210, 22/111/166 | the same | |
 | Offset without mismatch, typical (offset_nominal) | 0.0476 mV | 0.0465 mV | 0.152 mV |
 | Offset after auto-zero, fast_hot samples 9 and 5 (offset_after_autozero) | 0.4708, -0.1314 mV | 0.4599, -0.1369 mV | 1.03, 1.37 mV |
 | Trip-point shift, fast_hot and typical (hold_droop) | -0.5227, -0.0647 mV | -0.5179, -0.0640 mV | |
@@ -234,8 +238,9 @@ moved by more than a tenth of its margin. The largest moves, against their rows'
 | Active power, typical (active_power) | 143.80 uW | 143.79 uW | 56.2 uW |
 | Power-down current, fast_hot (powerdown_current) | 1.0378 uA | 1.0375 uA | 0.96 uA |
 
-The comparator's configuration keeps 1e-4. Its one simulated row, the noise estimate, is a small-signal
-analysis and gave the same 77.7, 68.5 and 92.3 uV as the converter's configuration at 2e-4.
+The comparator's configuration keeps 1e-4. Its one simulated row, the noise estimate, is a
+small-signal analysis and gave the same figures as the converter's configuration at 2e-4 in the run
+on 9095856.
 
 The model, its block runs inside the converter bench, the flow, the logic bench and two more faults
 first brought the total to 117.5 CPU-minutes (revision f8e3840). Three changes took it back under
