@@ -97,9 +97,9 @@ gates. Trim code k runs (40 + k) units and the slope scales as (40 + k) / 47 of 
 code 7 (bench ramp, schematic). The gain is trimmed once per part against a known input.
 
 The table gives the ramp slope for each code at the three corners. The slopes are the model's,
-from the slope at code 8 that bench model fits at each corner in the CI run on 9095856, scaled by the
+from the slope at code 8 that bench model fits at each corner in the CI run on 7116f1b, scaled by the
 unit count. Bench ramp measures codes 0, 8 and 15 on transistors in the same run and agrees within
-0.1 mV/us. The code that comes nearest 96 mV/us is 7 at typical, 13 at slow_cold and 2 at fast_hot.
+0.15 mV/us. The code that comes nearest 96 mV/us is 7 at typical, 13 at slow_cold and 2 at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -112,84 +112,84 @@ unit count. Bench ramp measures codes 0, 8 and 15 on transistors in the same run
      - fast_hot (mV/us)
    * - 0
      - 0.851
-     - 81.6
-     - 72.4
-     - 92.0
+     - 81.8
+     - 72.5
+     - 92.2
    * - 1
      - 0.872
-     - 83.7
-     - 74.2
-     - 94.3
+     - 83.8
+     - 74.3
+     - 94.5
    * - 2
      - 0.894
-     - 85.7
-     - 76.0
-     - 96.6
+     - 85.9
+     - 76.1
+     - 96.8
    * - 3
      - 0.915
-     - 87.7
-     - 77.8
-     - 98.9
+     - 87.9
+     - 77.9
+     - 99.1
    * - 4
      - 0.936
-     - 89.8
-     - 79.6
-     - 101.2
+     - 90.0
+     - 79.8
+     - 101.4
    * - 5
      - 0.957
-     - 91.8
-     - 81.4
-     - 103.5
+     - 92.0
+     - 81.6
+     - 103.7
    * - 6
      - 0.979
-     - 93.9
-     - 83.2
-     - 105.8
+     - 94.1
+     - 83.4
+     - 106.0
    * - 7
      - 1.000
-     - 95.9
-     - 85.0
-     - 108.1
+     - 96.1
+     - 85.2
+     - 108.3
    * - 8
      - 1.021
-     - 97.9
-     - 86.9
-     - 110.4
+     - 98.2
+     - 87.0
+     - 110.6
    * - 9
      - 1.043
-     - 100.0
-     - 88.7
-     - 112.7
+     - 100.2
+     - 88.8
+     - 112.9
    * - 10
      - 1.064
-     - 102.0
-     - 90.5
-     - 115.0
+     - 102.3
+     - 90.6
+     - 115.3
    * - 11
      - 1.085
-     - 104.1
-     - 92.3
-     - 117.3
+     - 104.3
+     - 92.4
+     - 117.6
    * - 12
      - 1.106
-     - 106.1
-     - 94.1
-     - 119.6
+     - 106.3
+     - 94.3
+     - 119.9
    * - 13
      - 1.128
-     - 108.1
-     - 95.9
-     - 121.9
+     - 108.4
+     - 96.1
+     - 122.2
    * - 14
      - 1.149
-     - 110.2
-     - 97.7
-     - 124.2
+     - 110.4
+     - 97.9
+     - 124.5
    * - 15
      - 1.170
-     - 112.2
-     - 99.5
-     - 126.5
+     - 112.5
+     - 99.7
+     - 126.8
 
 .. image:: plots/ramp_trim.png
    :width: 60%
@@ -197,7 +197,7 @@ unit count. Bench ramp measures codes 0, 8 and 15 on transistors in the same run
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision 9095856 (2026-12-26).
+Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision 7116f1b (2026-12-26).
 The three corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives)
 and fast_hot (ff, 1.32 V, 105 C, best-case passives). Min and max are over the three corners, and
 the corner that gives each is named. The trim code is 8 throughout, one step above nominal, so the
@@ -224,7 +224,7 @@ at the same corner, themselves on the extracted comparator.
      - extracted
    * - Code at 50% of full scale (384 mV)
      - 111 (fast_hot)
-     - 125
+     - 124
      - 140 (slow_cold)
      -
      - extracted
@@ -235,45 +235,45 @@ at the same corner, themselves on the extracted comparator.
      -
      - extracted
    * - 50% code against the line through the 10 and 75% codes
-     - 0.00 (slow_cold)
-     - 0.31
+     - -0.69 (typical)
+     - -0.69
      - 0.38 (fast_hot)
      - LSB
      - extracted
    * - INL, end-point fit, largest magnitude over codes 1 to 255
-     - 0.12 (fast_hot)
-     - 0.16
-     - 0.16 (typical)
+     - 0.16 (fast_hot)
+     - 0.17
+     - 0.17 (slow_cold)
      - LSB
      - model
    * - DNL, largest magnitude
-     - 0.119 (typical)
-     - 0.119
-     - 0.129 (slow_cold)
+     - 0.122 (fast_hot)
+     - 0.129
+     - 0.129 (typical)
      - LSB
      - model
    * - Model code less transistor code, worst of the three inputs
-     - 0 (typical, fast_hot)
      - 0
-     - 1 (slow_cold)
+     - 0
+     - 0
      - LSB
      - model and extracted
    * - Bottom plate's rise above its sample at each decision, transistors less model, worst of three
-     - -0.033 (fast_hot)
-     - 0.020
-     - 0.036 (slow_cold)
+     - -0.021 (fast_hot)
+     - 0.023
+     - 0.024 (slow_cold)
      - LSB
      - model and extracted
    * - LSB, end-point fit at trim code 8
-     - 2.727 (slow_cold)
-     - 3.077
-     - 3.461 (fast_hot)
+     - 2.730 (slow_cold)
+     - 3.082
+     - 3.467 (fast_hot)
      - mV
      - model
    * - Gain error before trim (LSB against 3 mV)
-     - -9.1 (slow_cold)
-     - 2.6
-     - 15.4 (fast_hot)
+     - -9.0 (slow_cold)
+     - 2.7
+     - 15.6 (fast_hot)
      - %
      - model
    * - Zero-scale error (first transition less 0.5 LSB)
@@ -283,21 +283,21 @@ at the same corner, themselves on the extracted comparator.
      - LSB
      - model
    * - Comparator offset after auto-zero, 10 mismatch samples
-     - -0.57 (fast_hot)
-     - -0.40 to 0.48
-     - 0.53 (fast_hot)
+     - -0.40 (fast_hot)
+     - -0.33 to 0.49
+     - 0.55 (fast_hot)
      - mV
      - extracted
    * - Comparator offset before auto-zero, sigma of 10 samples
-     - 1.57 (slow_cold)
-     - 1.63
-     - 1.69 (fast_hot)
+     - 1.26 (fast_hot)
+     - 1.28
+     - 1.31 (slow_cold)
      - mV
      - extracted
    * - Input-referred noise, an estimate from .noise plus sampled kT/C
-     - 68.5 (slow_cold)
-     - 77.7
-     - 92.3 (fast_hot)
+     - 68.6 (slow_cold)
+     - 79.1
+     - 94.7 (fast_hot)
      - uV rms
      - extracted
    * - Comparator strobe to ``cmp`` at 1 mV overdrive
@@ -319,9 +319,9 @@ at the same corner, themselves on the extracted comparator.
      - us
      - extracted
    * - First conversion after power-down less the next one (50% input)
-     - -1 (slow_cold)
-     - 0
-     - 0 (typical, fast_hot)
+     - -1 (typical)
+     - -1
+     - 0 (slow_cold, fast_hot)
      - LSB
      - extracted
    * - Supply power over a conversion, 50% input, reference included
@@ -350,7 +350,7 @@ at the same corner, themselves on the extracted comparator.
      - extracted
 
 The plots were made by ``make plots`` (benches/datasheet_plots.py) on the circuits of revision
-9095856, outside CI. Their ramp slopes and model INL are the same as in the run above. The model's
+7116f1b, outside CI. Their ramp slopes and model INL are the same as in the run above. The model's
 INL and DNL come from a sweep with 16 inputs a code, so they are resolved to about 0.06 LSB. At
 fast_hot the code range reaches 0.9 V at trim code 8, beyond the 0.768 V input range.
 
@@ -409,5 +409,5 @@ Not met
 - Leakage into the bottom plate and the ramp node (a row of the project's own, 0.5 nA): 5.26 nA at
   0 V at fast_hot, 1.15 nA averaged from 0 to 0.85 V (Design failures, Plate leakage below 0.5 nA
   out of reach). Its effect on the codes is in the model's INL.
-- Stretch goal, which gates nothing: offset after auto-zero within 0.5 mV is missed by two of thirty
-  samples (-0.57 and 0.53 mV at fast_hot). INL within 0.25 LSB is met at every corner.
+- Stretch goal, which gates nothing: offset after auto-zero within 0.5 mV is missed by one of thirty
+  samples (0.548 mV at fast_hot). INL within 0.25 LSB is met at every corner.
