@@ -143,10 +143,9 @@ sample beyond 1.5 mV and three at each corner beyond 0.5 mV. It was not run agai
 and the bias's changes.
 
 The model was also held against two transistor conversions at inputs that no CI bench uses, with
-`make model-check` at typical on the extracted comparator, outside CI. On revision f4d0199, 30% of
-full scale gave 74 on transistors and 74 in the model, and 90% gave 224 and 224 (the same as a first
-run on revision 7c72933, before the model's comparator decks changed). It was not run again after
-the comparator's changes on revision 9487b12.
+`make model-check` at typical on the extracted comparator, outside CI. On revision 7116f1b, 30% of
+full scale gave 75 on transistors and 75 in the model, and 90% gave 224 and 224, and the bottom
+plates agreed within 0.004 and 0.024 LSB at the two decisions.
 
 The offset before auto-zero is a DC sweep of the preamplifier chain in each sample. Its sigma of
 ten samples is 1.28, 1.31 and 1.26 mV on the extracted comparator (typical, slow_cold, fast_hot) in
