@@ -97,7 +97,7 @@ gates. Trim code k runs (40 + k) units and the slope scales as (40 + k) / 47 of 
 code 7 (bench ramp, schematic). The gain is trimmed once per part against a known input.
 
 The table gives the ramp slope for each code at the three corners. The slopes are the model's,
-from the slope at code 8 that bench model fits at each corner in the CI run on 7116f1b, scaled by the
+from the slope at code 8 that bench model fits at each corner in the CI run on 198ee7d, scaled by the
 unit count. Bench ramp measures codes 0, 8 and 15 on transistors in the same run and agrees within
 0.15 mV/us. The code that comes nearest 96 mV/us is 7 at typical, 13 at slow_cold and 2 at fast_hot.
 
@@ -197,7 +197,7 @@ unit count. Bench ramp measures codes 0, 8 and 15 on transistors in the same run
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision 7116f1b (2026-12-26).
+Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision 198ee7d (2026-12-26).
 The three corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives)
 and fast_hot (ff, 1.32 V, 105 C, best-case passives). Min and max are over the three corners, and
 the corner that gives each is named. The trim code is 8 throughout, one step above nominal, so the
@@ -283,7 +283,7 @@ at the same corner, themselves on the extracted comparator.
      - LSB
      - model
    * - Comparator offset after auto-zero, 10 mismatch samples
-     - -0.40 (fast_hot)
+     - -0.42 (fast_hot)
      - -0.33 to 0.49
      - 0.55 (fast_hot)
      - mV
@@ -349,8 +349,8 @@ at the same corner, themselves on the extracted comparator.
      - mV
      - extracted
 
-The plots were made by ``make plots`` (benches/datasheet_plots.py) on the circuits of revision
-7116f1b, outside CI. Their ramp slopes and model INL are the same as in the run above. The model's
+The plots were made by ``make plots`` (benches/datasheet_plots.py) on revision 7116f1b, outside CI,
+whose circuits are those of the run above at a relative tolerance of 2e-4 against 1.5e-4. Their ramp slopes and model INL are the same as in the run above. The model's
 INL and DNL come from a sweep with 16 inputs a code, so they are resolved to about 0.06 LSB. At
 fast_hot the code range reaches 0.9 V at trim code 8, beyond the 0.768 V input range.
 
@@ -410,4 +410,4 @@ Not met
   0 V at fast_hot, 1.15 nA averaged from 0 to 0.85 V (Design failures, Plate leakage below 0.5 nA
   out of reach). Its effect on the codes is in the model's INL.
 - Stretch goal, which gates nothing: offset after auto-zero within 0.5 mV is missed by one of thirty
-  samples (0.548 mV at fast_hot). INL within 0.25 LSB is met at every corner.
+  samples (0.554 mV at fast_hot). INL within 0.25 LSB is met at every corner.

@@ -780,3 +780,14 @@ to pbias's load, and bias_wake at ss, 105 C, 1.08 V with wcs passives went from 
 (with the old boost). The trim is now centred with 87 fF of cap_cmim on the ramp node instead. Code
 7 is 0.03% from 96 mV/us at typical, code 0 reads -3.55% at fast_hot and code 15 reads +3.66% at
 slow_cold (bench ramp, revision 2600224).
+
+Relative tolerance raised too far
+---------------------------------
+With the ramp's cascodes and the sampler's repair, CI took 115.8 CPU-minutes (revision 5fd0a61),
+so the sign-off configuration's relative tolerance was raised from 1e-4 to 2e-4, which gave 101.7
+CPU-minutes with the same codes and no figure moved by a tenth of its margin (README, CI time). At
+2e-4, though, the 50% conversion of ``make crossings`` stopped on a too-small step at 1.67 us, a
+strobe a few cycles after the ramp release, at both cold, high-supply crossings (ss and ff, -40 C,
+1.32 V, schematic comparator). The same deck at 1e-4 and at 1.5e-4 runs through and reads code 125
+at ss, -40 C, 1.32 V, with the same supply power. The sign-off configuration and the runs outside
+CI now use 1.5e-4.

@@ -53,7 +53,7 @@ goes through the kit's stock OpenROAD flow (flow/).
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 on revision 7116f1b: `bash .ci/run` on a clean
+The figures below come from the CI run of 2026-12-26 on revision 198ee7d: `bash .ci/run` on a clean
 clone of main with the specification beside it, which ended in SIGNOFF OPEN for agave_ramp (every
 failure on signoff/pending) and SIGNOFF PASS for the comparator. The View column says where each
 figure comes from. Extracted means that the comparator is its extracted layout (Magic, capacitance
@@ -77,8 +77,8 @@ doc/datasheet.rst gives the same run as an integrator's datasheet.
 | First transition less 0.5 LSB (zero_scale_error) | -0.5 to 0.5 LSB | 0.11 | 0.21 | 0.18 | model | met |
 | DNL, largest magnitude | reported | 0.129 | 0.129 | 0.122 | model | |
 | Gain error before trim, end-point LSB against 3 mV | reported | 2.7% | -9.0% | 15.6% | model | |
-| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.33 to 0.49 | -0.27 to 0.42 | -0.40 to 0.55 | extracted | met |
-| Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | missed by one fast_hot sample, 0.548 mV (stretch, gates nothing) |
+| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.33 to 0.49 | -0.27 to 0.42 | -0.42 to 0.55 | extracted | met |
+| Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | missed by one fast_hot sample, 0.554 mV (stretch, gates nothing) |
 | Offset after auto-zero without mismatch (offset_nominal) | -0.2 to 0.2 mV | 0.047 | 0.043 | -0.016 | extracted | met |
 | Offset with auto-zero disabled, sigma of 10 samples | reported | 1.28 mV | 1.31 mV | 1.26 mV | extracted | |
 | Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 79.1 | 68.6 | 94.7 | extracted | met |
@@ -92,11 +92,11 @@ doc/datasheet.rst gives the same run as an integrator's datasheet.
 | Setup slack, slow and fast cells, 5% derate (logic_setup_slack) | at least 0 ns | 22.15 (slow) | | | routed logic | met |
 | Hold slack, same (logic_hold_slack) | at least 0 ns | 0.108 (fast) | | | routed logic | met |
 | Detailed-route violations (logic_route_violations) | 0 | 0 | | | routed logic | met |
-| Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.064 | 0.003 | -0.518 | extracted | missed at fast_hot, out of reach after three recorded attempts, pending |
+| Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.065 | 0.003 | -0.522 | extracted | missed at fast_hot, out of reach after three recorded attempts, pending |
 | Top plate's highest level, first full-scale conversion after power-down (plate_peak) | at most 1.65 V | 1.490 | 1.438 | 1.565 | extracted | met |
 | Same, less vdd (plate_above_vdd) | at most 400 mV | 290 | 358 | 245 | extracted | met |
 | Same, full-scale conversion after a 0 V one (plate_above_vdd_after_zero) | at most 400 mV | | 318 | | extracted | met |
-| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | -0.023 | 0.039 | -0.053 | extracted | met |
+| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | -0.011 | 0.072 | -0.123 | extracted | met |
 | Step response of the auto-zero loop, undershoot (autozero_step_overshoot) | at most 10% | 0 | 0 | 0 | extracted | met |
 | Same, settling to 0.05 mV (autozero_step_settling) | at most 750 ns | 167 | 204 | 163 | extracted | met |
 | Ramp slope at trim code 0 against 96 mV/us (trim_reach_low) | at most -2% | -14.8 | -24.6 | -3.8 | schematic ramp, extracted load | met |
@@ -124,7 +124,7 @@ The ramp is straight since every source segment reaches the ramp node through it
 the sampler's ramp-gate NMOS is short (Design failures, Units' drains on the ramp node, and Plate
 leakage from the ramp gate's tunnelling). The model's INL at fast_hot fell from 0.45 to 0.16 LSB,
 and its slope change from 1.81 to 0.53% a volt, so the stretch goal is met at every corner. The
-offset's stretch goal of 0.5 mV is missed by one fast_hot sample (0.548 mV). The sampler's and the
+offset's stretch goal of 0.5 mV is missed by one fast_hot sample (0.554 mV). The sampler's and the
 bias's new devices changed the order of the mismatch draws, so these ten samples differ from those
 of earlier runs.
 
@@ -203,39 +203,48 @@ configuration without rows, so they print figures and judge none.
 
 ## CI time
 
-The whole of `.ci/run`, faults included, took 101.6 CPU-minutes (6040 s user plus 56 s system, from
-/usr/bin/time) and 18.5 minutes of wall time on this machine's 8 cores, in the run named above, on
-a clean clone with an empty HOME. On a 2-core machine that is about 51 to 60 minutes, inside the
-120-minute limit. The same machine's speed varies by about 10% from run to run: revision 70b9a19
-took 87.6 CPU-minutes on the day it was made and 96.7 when run again later. The command benches'
-own logs give converter 25.8, wakeup 19.4, stale_cmp 3.8, model 3.6, top_plate_after_zero 3.2,
-bottom_plate 1.9 and top_plate 1.7 CPU-minutes in that run. Of the plain decks, timed alone outside
-CI, one droop run took 3.4 CPU-minutes at typical, one powerdown run 4.7 at fast_hot (with the
-relative tolerance at 1e-4; it runs twice, once for the planted fault) and one offset sample about
-20 CPU-seconds (also at 1e-4).
+The whole of `.ci/run`, faults included, took 107.9 CPU-minutes (6417 s user plus 58 s system, from
+/usr/bin/time) and 19.6 minutes of wall time on this machine's 8 cores, in the run named above, on
+a clean clone with an empty HOME. On a 2-core machine that is about 54 to 65 minutes, inside the
+120-minute limit, but above the aim of 100. The same machine's speed varies by about 10% from run to
+run: revision 70b9a19 took 87.6 CPU-minutes on the day it was made and 96.7 when run again later.
+The command benches' own logs give converter 31.8, wakeup 18.7, model 4.1, stale_cmp 3.9,
+top_plate_after_zero 3.3, bottom_plate 1.9 and top_plate 1.5 CPU-minutes in that run. Of the plain
+decks, timed alone outside CI with the relative tolerance at 1e-4, one droop run took 4.0
+CPU-minutes at typical, one powerdown run 4.7 at fast_hot (it runs twice, once for the planted
+fault) and one offset sample about 20 CPU-seconds.
 
-The same CI run on revision 5fd0a61, with the relative tolerance at 1e-4 and the thick-oxide NMOS
+The same CI run on revision 5fd0a61, with the relative tolerance at 1e-4 and a thick-oxide NMOS
 still in the sampler, took 115.8 CPU-minutes (6884 s user plus 62 s system, 21.5 minutes of wall
 time). The ramp's cascodes, their switches and bias and the sampler's new devices add about 8% to
 the cost of a simulated cycle (a 10% conversion at slow_cold took 78 CPU-seconds against 72
 before), and the model's sampling decks, bias_wake's second trim code and the fault aimed at it
-add about 5 CPU-minutes. The relative tolerance of the sign-off configuration was then raised from
-1e-4 to 2e-4 on revision 9095856, on the same rule as the maximum step below: every figure that a
-row judges was compared between the runs on 5fd0a61 and 9095856, and no code changed and no figure
-moved by more than a tenth of its margin. The run on 9095856 took 101.7 CPU-minutes. The largest
-moves, against their rows' margins:
+add about 5 CPU-minutes. The relative tolerance of the sign-off configuration was then raised, on
+the same rule as the maximum step below: every figure that a row judges was compared between runs,
+and no code changed and no figure moved by more than a tenth of its margin.
 
-| Figure (row) | reltol 1e-4 | reltol 2e-4 | Margin |
-|---|---|---|---|
-| Codes at 10, 50 and 75% at the three corners, model codes, wake codes, stale code | 25/125/187, 28/140/210, 22/111/166 | the same | |
-| Offset without mismatch, typical (offset_nominal) | 0.0476 mV | 0.0465 mV | 0.152 mV |
-| Offset after auto-zero, fast_hot samples 9 and 5 (offset_after_autozero) | 0.4708, -0.1314 mV | 0.4599, -0.1369 mV | 1.03, 1.37 mV |
-| Trip-point shift, fast_hot and typical (hold_droop) | -0.5227, -0.0647 mV | -0.5179, -0.0640 mV | |
-| Bottom plate rise, fast_hot (bottom_plate_rise) | -0.096 mV | -0.022 mV | 9.90 mV |
-| Top plate above vdd, slow_cold (plate_above_vdd) | 357.30 mV | 357.58 mV | 42.7 mV |
-| Model agreement below one code, slow_cold (model_fraction_agreement) | 0.03605 LSB | 0.03606 LSB | 0.46 LSB |
-| Active power, typical (active_power) | 143.80 uW | 143.79 uW | 56.2 uW |
-| Power-down current, fast_hot (powerdown_current) | 1.0378 uA | 1.0375 uA | 0.96 uA |
+| Revision | Relative tolerance | CPU-minutes | Wall minutes | Codes at 10, 50, 75% (typical, slow_cold, fast_hot) |
+|---|---|---|---|---|
+| 5fd0a61 (thick-oxide NMOS in the sampler) | 1e-4 | 115.8 | 21.5 | 25/125/187, 28/140/210, 22/111/166 |
+| 9095856 (the same circuits) | 2e-4 | 101.7 | 18.3 | the same |
+| 7116f1b (sg13_lv devices alone) | 2e-4 | 101.6 | 18.5 | 25/124/187, 28/140/210, 22/111/166 |
+| 198ee7d (the same circuits) | 1.5e-4 | 107.9 | 19.6 | the same |
+
+At 2e-4 the 50% conversion of `make crossings` stopped on a too-small step at both cold,
+high-supply crossings, where 1e-4 and 1.5e-4 run through with the same code, so CI stays at 1.5e-4
+(Design failures, Relative tolerance raised too far). The largest moves of judged figures between
+the runs at 1e-4 and 2e-4 on the same circuits, and between 2e-4 and 1.5e-4, against their rows'
+margins:
+
+| Figure (row) | 1e-4 (5fd0a61) | 2e-4 (9095856) | 2e-4 (7116f1b) | 1.5e-4 (198ee7d) | Margin |
+|---|---|---|---|---|---|
+| Offset without mismatch, typical (offset_nominal) | 0.0476 mV | 0.0465 mV | 0.0474 mV | 0.0479 mV | 0.15 mV |
+| Offset after auto-zero, worst fast_hot sample (offset_after_autozero) | -0.5669 mV | -0.5700 mV | 0.548 mV | 0.554 mV | 0.95 mV |
+| Trip-point shift, fast_hot (hold_droop) | -0.5227 mV | -0.5179 mV | -0.5177 mV | -0.5224 mV | |
+| Bottom plate rise, fast_hot (bottom_plate_rise) | -0.096 mV | -0.022 mV | -0.053 mV | -0.123 mV | 9.9 mV |
+| Top plate above vdd, slow_cold (plate_above_vdd) | 357.30 mV | 357.58 mV | 358.14 mV | 358.06 mV | 42 mV |
+| Active power, typical (active_power) | 143.80 uW | 143.79 uW | 143.77 uW | 143.77 uW | 56 uW |
+| Power-down current, fast_hot (powerdown_current) | 1.0378 uA | 1.0375 uA | 1.0376 uA | 1.0377 uA | 0.96 uA |
 
 The comparator's configuration keeps 1e-4. Its one simulated row, the noise estimate, is a
 small-signal analysis and gave the same figures as the converter's configuration at 2e-4 in the run
