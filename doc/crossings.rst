@@ -1,10 +1,12 @@
 Crossings
 =========
 
-Figures from ``make crossings``, run on 2026-12-26 on revision a7cda28, on the
+Figures from ``make crossings``, run on 2026-12-26 on revision 24f2b6b, on the
 schematic (no extracted layout), written by benches/crossings.py from what ``signoff sim`` printed.
-A limit is that of the row which judges the figure in CI at the specification's corners. Here it
-is only compared, and a figure outside it is marked as missed. Trim code 8 throughout.
+A limit is that of the row which judges the figure in CI at the specification's corners, except
+the ramp source's current change, held to 0.35% at the crossings. Here a limit is only compared,
+and a figure outside it is marked as missed. Trim code 8 throughout, and code 0 as well in bench
+bias_wake.
 
 - ff_cold_high: ff, 1.32 V, -40 C, typical passives
 - ff_hot_low: ff, 1.08 V, 105 C, typical passives
@@ -28,22 +30,22 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - ss_wcs_hot_low
    * - autozero_loop.crossover
      - 
-     - 7.558e+06
+     - 7.559e+06
      - 2.252e+06
      - 3.072e+06
-     - 5.267e+06
+     - 5.262e+06
      - 7.3e+06
-     - 1.723e+06
+     - 1.724e+06
      - 1.276e+06
    * - autozero_loop.crossover_deg
      - 
-     - -84.18
-     - -79.73
-     - -81.79
-     - -75.64
-     - -83.8
-     - -79.19
-     - -80
+     - -84.31
+     - -79.8
+     - -81.85
+     - -75.95
+     - -83.94
+     - -79.29
+     - -80.08
    * - autozero_loop.dc_gain
      - 
      - 6.416
@@ -55,49 +57,67 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 5.771
    * - autozero_loop.phase_margin_deg
      - at least 60
-     - 95.82
-     - 100.3
-     - 98.21
-     - 104.4
-     - 96.2
-     - 100.8
-     - 100
+     - 95.69
+     - 100.2
+     - 98.15
+     - 104
+     - 96.06
+     - 100.7
+     - 99.92
    * - bias_wake.boost_ns
      - 
-     - 356.7
-     - 290.1
-     - 330.1
-     - 353.9
-     - 402.6
-     - 319.9
-     - 326.2
+     - 306.4
+     - 283.7
+     - 283.1
+     - 390.6
+     - 394.6
+     - 350.6
+     - 356.9
    * - bias_wake.ended
      - 
-     - 5.568e-07
-     - 4.902e-07
-     - 5.301e-07
-     - 5.54e-07
-     - 6.026e-07
-     - 5.2e-07
-     - 5.263e-07
-   * - bias_wake.isettled
+     - 5.065e-07
+     - 4.837e-07
+     - 4.831e-07
+     - 5.907e-07
+     - 5.947e-07
+     - 5.506e-07
+     - 5.57e-07
+   * - bias_wake.isettled0
      - 
-     - 1.035e-06
-     - 1.033e-06
-     - 1.044e-06
-     - 9.95e-07
-     - 1.017e-06
-     - 1.016e-06
-     - 1.016e-06
-   * - bias_wake.istart
+     - 8.609e-07
+     - 8.549e-07
+     - 8.652e-07
+     - 8.24e-07
+     - 8.457e-07
+     - 8.364e-07
+     - 8.397e-07
+   * - bias_wake.isettled8
      - 
-     - 1.036e-06
      - 1.033e-06
-     - 1.045e-06
-     - 9.948e-07
-     - 1.018e-06
+     - 1.026e-06
+     - 1.038e-06
+     - 9.888e-07
      - 1.015e-06
+     - 1.004e-06
+     - 1.008e-06
+   * - bias_wake.istart0
+     - 
+     - 8.61e-07
+     - 8.551e-07
+     - 8.654e-07
+     - 8.24e-07
+     - 8.457e-07
+     - 8.363e-07
+     - 8.396e-07
+   * - bias_wake.istart8
+     - 
+     - 1.033e-06
+     - 1.026e-06
+     - 1.038e-06
+     - 9.888e-07
      - 1.015e-06
+     - 1.003e-06
+     - 1.007e-06
    * - bias_wake.released
      - 
      - 2.001e-07
@@ -107,60 +127,78 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 2.001e-07
      - 2.001e-07
      - 2.001e-07
+   * - bias_wake.wake_current_error_code0_pct
+     - 
+     - 0.004542
+     - 0.01843
+     - 0.02091
+     - 0.004393
+     - 0.00823
+     - -0.008811
+     - -0.01061
+   * - bias_wake.wake_current_error_code8_pct
+     - 
+     - 0.003872
+     - 0.01628
+     - 0.01955
+     - 0.000708
+     - 0.006602
+     - -0.02272
+     - -0.02462
    * - bias_wake.wake_current_error_pct
      - -0.1 to 0.1
-     - 0.01449
-     - 0.0248
-     - 0.08436
-     - -0.01257
-     - 0.01012
-     - -0.09599
-     - -0.1023 (missed)
+     - 0.004542
+     - 0.01843
+     - 0.02091
+     - 0.004393
+     - 0.00823
+     - -0.02272
+     - -0.02462
    * - midscale.active_power_uw
      - 
-     - 162.1
-     - 124
-     - 157
-     - 120.7
-     - 155.6
-     - 118.9
-     - 117.4
+     - 165.3
+     - 126.7
+     - 160.5
+     - 122.6
+     - 158.2
+     - 121.2
+     - 119.7
    * - midscale.code_50
      - 
      - 122
-     - 122
-     - 132
-     - 114
-     - 124
-     - 124
-     - 135
+     - 123
+     - 134
+     - 115
+     - 125
+     - 125
+     - 137
    * - midscale.cpu_seconds_per_cycle
      - 
-     - 0.4257
-     - 0.4081
-     - 0.4325
-     - 0.443
-     - 0.4538
-     - 0.4197
-     - 0.4325
+     - 0.5757
+     - 0.5803
+     - 0.587
+     - 0.6045
+     - 0.6105
+     - 0.61
+     - 0.5984
    * - noise.att_mid
      - 
      - 0.9323
-     - 0.9395
-     - 0.9428
-     - 0.933
+     - 0.9396
+     - 0.9429
+     - 0.9331
      - 0.9348
-     - 0.9417
-     - 0.9446
+     - 0.9418
+     - 0.9447
    * - noise.chain_uv
      - 
-     - 41.18
-     - 70.78
-     - 60.95
-     - 56.12
-     - 42.9
-     - 76.66
-     - 72.79
+     - 34.32
+     - 55.69
+     - 48.31
+     - 47.38
+     - 35.42
+     - 59.31
+     - 56.21
    * - noise.gain_mid
      - 
      - 261.1
@@ -173,21 +211,21 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
    * - noise.ktc_uv
      - 
      - 58.7
-     - 74.46
-     - 70.88
-     - 61.85
+     - 74.45
+     - 70.87
+     - 61.84
      - 58.63
-     - 74.38
-     - 70.82
+     - 74.37
+     - 70.81
    * - noise.noise_uv
      - at most 300
-     - 71.71
-     - 102.7
-     - 93.48
-     - 83.51
-     - 72.65
-     - 106.8
-     - 101.6
+     - 68
+     - 92.98
+     - 85.77
+     - 77.91
+     - 68.49
+     - 95.12
+     - 90.41
    * - noise.rchk_ohm
      - 
      - 1.337e+04
@@ -207,23 +245,23 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 1
      - 1
    * - ramp.current_change_pct
-     - at most 1
-     - 0.1392
-     - 0.7799
-     - 0.695
-     - 0.1591
-     - 0.09837
-     - 0.5999
-     - 0.5999
+     - at most 0.35
+     - 0.004937
+     - 0.319
+     - 0.09145
+     - 0.05167
+     - 0.008619
+     - 0.2887
+     - 0.2776
    * - ramp.ramp_intercept_mv
      - 
-     - 1.353
-     - 2.385
-     - 1.921
-     - 2.103
-     - 1.395
-     - 2.65
-     - 2.652
+     - 1.327
+     - 2.323
+     - 1.857
+     - 2.072
+     - 1.377
+     - 2.592
+     - 2.607
    * - ramp.reset_leak_na
      - 
      - 0.0007263
@@ -235,139 +273,139 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 0.01238
    * - ramp.reset_level_mv
      - 
-     - 1.509
-     - 2.443
-     - 1.993
-     - 2.236
-     - 1.538
-     - 2.727
-     - 2.719
+     - 1.501
+     - 2.416
+     - 1.968
+     - 2.22
+     - 1.533
+     - 2.689
+     - 2.691
    * - ramp.reset_low
      - 
-     - -0.01696
-     - -0.01284
-     - -0.01484
-     - -0.01375
-     - -0.01612
-     - -0.01185
-     - -0.01072
+     - -0.01671
+     - -0.01274
+     - -0.01485
+     - -0.01387
+     - -0.01606
+     - -0.01182
+     - -0.01069
    * - ramp.reset_node_min_mv
      - 
-     - -16.96
-     - -12.84
-     - -14.84
-     - -13.75
-     - -16.12
-     - -11.85
-     - -10.72
+     - -16.71
+     - -12.74
+     - -14.85
+     - -13.87
+     - -16.06
+     - -11.82
+     - -10.69
    * - ramp.rest8
      - 
-     - 0.001509
-     - 0.002443
-     - 0.001993
-     - 0.002236
-     - 0.001538
-     - 0.002727
-     - 0.002719
+     - 0.001501
+     - 0.002416
+     - 0.001968
+     - 0.00222
+     - 0.001533
+     - 0.002689
+     - 0.002691
    * - ramp.slope_code0_error_pct
      - at most -2
-     - -13.53
-     - -13.3
-     - -19.63
-     - -8.136
-     - -15.18
-     - -15.07
-     - -22.59
+     - -13.37
+     - -13.78
+     - -20.45
+     - -7.922
+     - -14.89
+     - -15.74
+     - -23.02
    * - ramp.slope_code15_error_pct
      - at least 2
-     - 18.84
-     - 18.72
-     - 9.847
-     - 26.3
-     - 16.61
-     - 16.47
-     - 6.165
+     - 19.22
+     - 18.51
+     - 9.294
+     - 26.72
+     - 17.11
+     - 15.84
+     - 5.842
    * - ramp.slope_code8_error_pct
      - 
-     - 3.724
-     - 3.754
-     - -3.932
-     - 10.23
-     - 1.773
-     - 1.755
-     - -7.255
+     - 3.996
+     - 3.415
+     - -4.615
+     - 10.54
+     - 2.164
+     - 1.097
+     - -7.632
    * - ramp.slope_mv_cycle
      - 
-     - 3.112
-     - 3.113
-     - 2.882
-     - 3.307
-     - 3.053
-     - 3.053
-     - 2.782
+     - 3.12
+     - 3.103
+     - 2.861
+     - 3.316
+     - 3.065
+     - 3.033
+     - 2.771
    * - ramp.source_current_ua
      - 
-     - 1.036
-     - 1.036
-     - 1.048
-     - 0.9954
-     - 1.018
-     - 1.018
-     - 1.018
+     - 1.033
+     - 1.027
+     - 1.039
+     - 0.9889
+     - 1.015
+     - 1.004
+     - 1.008
    * - ramp.start0
      - 
-     - 0.01772
-     - 0.01863
-     - 0.01703
-     - 0.01938
-     - 0.01744
-     - 0.01851
-     - 0.01707
+     - 0.01773
+     - 0.01849
+     - 0.01682
+     - 0.0194
+     - 0.01748
+     - 0.01833
+     - 0.01695
    * - ramp.start15
      - 
-     - 0.02437
-     - 0.02553
-     - 0.02329
-     - 0.02666
-     - 0.02399
-     - 0.02541
-     - 0.02343
+     - 0.02441
+     - 0.02542
+     - 0.02312
+     - 0.0267
+     - 0.02406
+     - 0.02522
+     - 0.02331
    * - ramp.start8
      - 
-     - 0.02127
-     - 0.02231
-     - 0.02037
-     - 0.02327
-     - 0.02093
-     - 0.02219
-     - 0.02046
+     - 0.0213
+     - 0.02218
+     - 0.02017
+     - 0.0233
+     - 0.02099
+     - 0.022
+     - 0.02034
    * - ramp.stop0
      - 
-     - 0.06752
-     - 0.06857
-     - 0.06333
-     - 0.0723
-     - 0.06629
-     - 0.06743
-     - 0.06165
+     - 0.06764
+     - 0.06815
+     - 0.06264
+     - 0.07244
+     - 0.0665
+     - 0.06686
+     - 0.06129
    * - ramp.stop15
      - 
-     - 0.09283
-     - 0.09391
-     - 0.08657
-     - 0.09941
-     - 0.09116
-     - 0.09249
-     - 0.08458
+     - 0.09308
+     - 0.09369
+     - 0.08607
+     - 0.09969
+     - 0.09152
+     - 0.09194
+     - 0.08428
    * - ramp.stop8
      - 
-     - 0.08101
-     - 0.08207
-     - 0.0757
-     - 0.08676
-     - 0.07956
-     - 0.0808
-     - 0.07388
+     - 0.0812
+     - 0.08175
+     - 0.07511
+     - 0.08697
+     - 0.07984
+     - 0.08023
+     - 0.07354
    * - ramp.trim_high_pct
      - 
      - 17.02
@@ -397,40 +435,40 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 2.128
    * - ramp.trim_step_min_pct
      - 
-     - 2.128
      - 2.127
      - 2.127
-     - 2.128
-     - 2.128
-     - 2.128
-     - 2.128
+     - 2.127
+     - 2.127
+     - 2.127
+     - 2.127
+     - 2.127
    * - sampler.g_min_ramp_us
      - 
-     - 312
-     - 144.4
-     - 189.6
-     - 80.58
-     - 195.2
-     - 89.23
-     - 89.23
+     - 656.9
+     - 353.2
+     - 509.2
+     - 85.32
+     - 332.7
+     - 175.4
+     - 175.4
    * - sampler.g_min_us
      - 
-     - 555.8
-     - 325.5
-     - 520.6
-     - 41.08
-     - 259.3
-     - 128.6
-     - 128.6
+     - 563.4
+     - 330.5
+     - 524.8
+     - 41.85
+     - 264.3
+     - 131.2
+     - 131.2
    * - sampler.settle_error_mv
      - -0.3 to 0.3
-     - -0.0002
-     - -0.0481
-     - -0.0234
-     - -0.0002
      - -0.0001
-     - -0.0049
-     - -0.0049
+     - -0.0368
+     - -0.0175
+     - -0.0001
+     - -0.0001
+     - -0.0013
+     - -0.0013
    * - sampler.vbp
      - 
      - 0.576
@@ -451,46 +489,118 @@ is only compared, and a figure outside it is marked as missed. Trim code 8 throu
      - 0.576
    * - sampler_leak.leak_avg
      - 
-     - 1.927e-13
-     - 1.602e-10
-     - 1.873e-10
-     - 3.688e-16
-     - 3.685e-16
-     - 4.745e-12
-     - 4.774e-12
-   * - sampler_leak.leak_na
+     - 1.287e-13
+     - 1.083e-10
+     - 1.261e-10
+     - 2.33e-16
+     - 2.327e-16
+     - 3.177e-12
+     - 3.192e-12
+   * - sampler_leak.leak_avg_na
      - at most 1
-     - 0.0001927
-     - 0.1602
-     - 0.1873
-     - 3.688e-07
-     - 3.685e-07
-     - 0.004745
-     - 0.004773
+     - 0.0001287
+     - 0.1082
+     - 0.1261
+     - 2.33e-07
+     - 2.327e-07
+     - 0.003177
+     - 0.003192
+   * - sampler_leak.leak_max
+     - 
+     - 3.728e-12
+     - 2.239e-09
+     - 2.542e-09
+     - 8.02e-15
+     - 8.035e-15
+     - 7.814e-11
+     - 7.843e-11
+   * - sampler_leak.leak_max_na
+     - 
+     - 0.003728
+     - 2.239
+     - 2.542
+     - 8.02e-06
+     - 8.035e-06
+     - 0.07814
+     - 0.07843
    * - sampler_leak.leak_start
      - 
-     - -4.642e-12
-     - -2.855e-09
-     - -3.315e-09
-     - -1.02e-14
-     - -1.02e-14
-     - -9.914e-11
-     - -9.975e-11
+     - -3.103e-12
+     - -1.946e-09
+     - -2.238e-09
+     - -6.442e-15
+     - -6.441e-15
+     - -6.653e-11
+     - -6.683e-11
    * - sampler_leak.leak_start_na
      - 
-     - -0.004642
-     - -2.855
-     - -3.314
-     - -1.02e-05
-     - -1.02e-05
-     - -0.09914
-     - -0.09975
+     - -0.003103
+     - -1.946
+     - -2.238
+     - -6.442e-06
+     - -6.441e-06
+     - -0.06653
+     - -0.06683
+   * - sampler_leak.plate_c_100mv_ff
+     - 
+     - 39.63
+     - 40.08
+     - 41.68
+     - 38.11
+     - 39.73
+     - 40.22
+     - 42.22
+   * - sampler_leak.plate_c_800mv_ff
+     - 
+     - 52.58
+     - 51.46
+     - 54.38
+     - 48.34
+     - 50.63
+     - 50.34
+     - 52.34
+   * - sampler_leak.plate_c_change_ff
+     - 
+     - 12.95
+     - 11.38
+     - 12.7
+     - 10.22
+     - 10.9
+     - 10.12
+     - 10.12
+   * - sampler_leak.plate_c_spread_ff
+     - 
+     - 13.11
+     - 11.97
+     - 12.88
+     - 10.72
+     - 11.33
+     - 10.56
+     - 10.56
+   * - sampler_leak.plate_leak_avg_na
+     - 
+     - 0.1393
+     - 0.6621
+     - 1.148
+     - 0.001726
+     - 0.009475
+     - 0.4051
+     - 0.4051
+   * - sampler_leak.plate_leak_max_na
+     - at most 0.5
+     - 0.6241 (missed)
+     - 3.507 (missed)
+     - 5.264 (missed)
+     - 0.01395
+     - 0.04659
+     - 0.738 (missed)
+     - 0.738 (missed)
    * - sampler_leak.vmid
      - 
-     - 0.4547
-     - 0.2701
-     - 0.3671
-     - 0.5142
-     - 0.5242
-     - 0.3311
-     - 0.3315
+     - 0.4548
+     - 0.2626
+     - 0.3609
+     - 0.5264
+     - 0.533
+     - 0.337
+     - 0.3374

@@ -170,13 +170,13 @@ capturing edge) gives 52 failures in the logic bench. tests/faults/pair_finger_s
 first-pair finger wired to the wrong side in the layout script) fails LVS.
 
 The crossings of process, supply, temperature and passives are in doc/crossings.rst, from
-`make crossings` on the schematic (revision a7cda28). Every block bench and a 50% conversion ran at
-all seven. One figure is outside the limit of its row: the ramp current at wake reads -0.102%
-against ±0.1% at ss, 105 C, 1.08 V with wcs passives, the crossing with the lowest auto-zero level
-that was added in this run (Design failures, Ramp current at wake where the auto-zero level is
-lowest). It is not mended yet. The comparator's own benches hold there on the extracted comparator
-(noise 98.9 uV, phase margin 100 deg, auto-zero step settling in 570 ns against 750 ns, offset
-without mismatch 0.098 mV).
+`make crossings` on the schematic (revision 24f2b6b, whose circuits and relative tolerance are those
+of the run above). Every block bench and a 50% conversion ran at all seven. The ramp source's current
+changes by 0.32% at worst (ff, 105 C, 1.08 V, against 0.35% there), and the ramp current at wake is
+within 0.025% at trim codes 8 and 0 at every crossing, including ss, 105 C, 1.08 V with wcs
+passives, which read -0.102% before the wake boost's change. The only figures outside their limits
+are those of the open row sampler_plate_leak, which misses 0.5 nA at the five crossings at 105 C or
+1.32 V (0.62 to 5.26 nA).
 
 ## Set-up and use
 
