@@ -175,8 +175,8 @@ of the run above). Every block bench and a 50% conversion ran at all seven. The 
 changes by 0.32% at worst (ff, 105 C, 1.08 V, against 0.35% there), and the ramp current at wake is
 within 0.025% at trim codes 8 and 0 at every crossing, including ss, 105 C, 1.08 V with wcs
 passives, which read -0.102% before the wake boost's change. The only figures outside their limits
-are those of the open row sampler_plate_leak, which misses 0.5 nA at the five crossings at 105 C or
-1.32 V (0.62 to 5.26 nA).
+are those of the open row sampler_plate_leak, which misses 0.5 nA at five of the seven crossings
+(0.62 to 5.26 nA), all but the two at slow process and -40 C.
 
 ## Set-up and use
 
