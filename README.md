@@ -207,7 +207,10 @@ The whole of `.ci/run`, faults included, took 107.9 CPU-minutes (6417 s user plu
 /usr/bin/time) and 19.6 minutes of wall time on this machine's 8 cores, in the run named above, on
 a clean clone with an empty HOME. On a 2-core machine that is about 54 to 65 minutes, inside the
 120-minute limit, but above the aim of 100. The same machine's speed varies by about 10% from run to
-run: revision 70b9a19 took 87.6 CPU-minutes on the day it was made and 96.7 when run again later.
+run: revision 70b9a19 took 87.6 CPU-minutes on the day it was made and 96.7 when run again later, and
+revision 2a5e72f, which changed only documents after 198ee7d, took 114.8 CPU-minutes (6822 s user
+plus 64 s system, 21.3 minutes of wall time) with every figure the same. The margin to 120 is
+therefore thin, and the next change that adds simulation should win CPU time back first.
 The command benches' own logs give converter 31.8, wakeup 18.7, model 4.1, stale_cmp 3.9,
 top_plate_after_zero 3.3, bottom_plate 1.9 and top_plate 1.5 CPU-minutes in that run. Of the plain
 decks, timed alone outside CI with the relative tolerance at 1e-4, one droop run took 4.0
