@@ -1,6 +1,7 @@
-"""Three single conversions at 10, 50 and 75% of full scale, on transistors.
+"""Three single conversions at 10, 50 and 75% of full scale, on transistors, and the model at the same inputs.
 
 Given fractions as arguments (for example 50), it runs only those conversions and prints their codes.
+Given codes, it runs all three and judges their codes without the model.
 """
 
 # The 50% run goes on to ready, for the supply power over a whole conversion, at typical (where the
@@ -16,7 +17,7 @@ from measure import agreement, codes
 FRACTIONS = {"10": 0.10, "50": 0.50, "75": 0.75}
 
 
-def main(chosen):
+def main(chosen, model=True):
     settings = conversion.environment()
     vdd = float(settings["SIGNOFF_VDD"])
     first = (conversion.RESET_CYCLES + 1 + conversion.WAKE_CYCLES) * conversion.PERIOD
@@ -40,7 +41,7 @@ def main(chosen):
 
     # The model's own block runs go alongside the conversions, which they share nothing with.
     whole = len(chosen) == len(FRACTIONS)
-    if whole:
+    if whole and model:
         decks += model_blocks.first_decks(settings)
     logs = conversion.simulate(decks)
 
@@ -56,7 +57,8 @@ def main(chosen):
         return
     for name, value in codes.figures(found["10"].code, found["50"].code, found["75"].code).items():
         print(f"{name} = {value:.6g}")
-    report_model(settings, logs, {name: result.code for name, result in found.items()}, waves)
+    if model:
+        report_model(settings, logs, {name: result.code for name, result in found.items()}, waves)
 
 
 def report_model(settings, logs, transistor, waves):
@@ -94,8 +96,10 @@ def report_power(logs, vdd, stop):
 
 
 if __name__ == "__main__":
-    wanted = sys.argv[1:] or list(FRACTIONS)
+    codes_alone = sys.argv[1:] == ["codes"]
+    wanted = [] if codes_alone else sys.argv[1:]
+    wanted = wanted or list(FRACTIONS)
     unknown = set(wanted) - set(FRACTIONS)
     if unknown:
-        raise SystemExit(f"no conversion at {', '.join(sorted(unknown))}%; choose from {', '.join(FRACTIONS)}")
-    main(wanted)
+        raise SystemExit(f"no conversion at {', '.join(sorted(unknown))}%; choose from {', '.join(FRACTIONS)} or codes")
+    main(wanted, model=not codes_alone)

@@ -15,7 +15,11 @@ TRIM = 8
 AZ_END = 4 * TCK
 STEP_START = 8 * TCK
 HELD_INPUT = 0.768  # full scale, so the top plate covers every offset from the input that a conversion meets
-SAMPLED_INPUTS = [0.192, 0.384, 0.576]  # the sampling phase alone, with full scale from the ramp deck
+SAMPLED_INPUTS = [0.192, 0.384, 0.576]  # the sampling phase and the ramp's start, with full scale from the ramp deck
+# The shortfall peaks over a few tens of mV where the input gate conducts least, so bench model
+# samples every 24 mV as well. These decks stop once az has fallen.
+SAMPLE_SPACING = 0.024
+FINE_INPUTS = [round(SAMPLE_SPACING * step, 6) for step in range(1, round(HELD_INPUT / SAMPLE_SPACING))]
 SAMPLE_START = 2
 OFFSET_INPUT = 0.384
 OVERDRIVES = [0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3]
@@ -48,12 +52,13 @@ def _trim_sources():
     return "\n".join(lines)
 
 
-def ramp_deck(settings, held=HELD_INPUT, name="model_ramp"):
+def ramp_deck(settings, held=HELD_INPUT, name="model_ramp", sampling_only=False):
     """A first conversion's sampling phase from the reset ramp, then the ramp released onto the
     loaded bottom plate, with the comparator idle.
 
     At full scale the ramp runs on to 0.95 V for the ramp's fit. At any other input the deck stops
-    a few cycles after the release, and gives only the sampled level and the ramp's start.
+    a few cycles after the release, and gives only the sampled level and the ramp's start, or with
+    sampling_only a nanosecond after az falls, and gives the sampled level alone.
     """
     folder = Path(settings["SIGNOFF_DIR"])
     wave = folder / f"{name}.txt"
@@ -62,8 +67,12 @@ def ramp_deck(settings, held=HELD_INPUT, name="model_ramp"):
     if whole:
         run = f"""stop when v(ramp) > 0.95
 tran 5n {release + 11e-6}"""
+    elif sampling_only:
+        # 2 ns gave the same sampled level as 1 ns within 0.3 uV at slow_cold, in about 0.65 of the time
+        run = f"tran 2n {(SAMPLE_START + conversion.AZ_END_CYCLE) * TCK + 1e-9}"
     else:
         run = f"tran 1n {release + 4 * TCK}"
+    release_measure = "" if sampling_only else "meas tran release_start find v(ramp) when v(rrst)=$&half fall=1"
     text = _head(settings, f"agave-ramp model: sampling {held} V, then the ramp onto the loaded bottom plate") + f"""
 Xbias vdd 0 iref pd nbias pbias pcas ref_en bias
 Xramp vdd 0 pbias pcas rrst trim0 trim1 trim2 trim3 ramp ramp
@@ -107,8 +116,8 @@ save v(ramp) v(bp) v(xcmp.ins) v(rrst)
 {run}
 meas tran bare_start find v(ramp) at=$&tbare
 meas tran sampled_level find v(bp) at=$&tsampled
-meas tran release_start find v(ramp) when v(rrst)=$&half fall=1
-print bare_start sampled_level release_start
+{release_measure}
+print bare_start sampled_level{"" if sampling_only else " release_start"}
 let ramp = v(ramp)
 let bp = v(bp)
 let top = v(xcmp.ins)
@@ -286,21 +295,29 @@ def _sample_name(level):
     return f"model_sample_{level * 1e3:.0f}"
 
 
-def first_decks(settings):
-    """The decks that need nothing from another run, to be simulated together with any others."""
+def _sampled_levels(fine):
+    extra = [level for level in FINE_INPUTS if level not in SAMPLED_INPUTS] if fine else []
+    return sorted(SAMPLED_INPUTS + extra)
+
+
+def first_decks(settings, fine=False):
+    """The decks that need nothing from another run, to be simulated together with any others.
+
+    With fine, the sampled level is also taken every 24 mV."""
     decks = [ramp_deck(settings)[0], offset_deck(settings)[0], current_deck(settings), noise_deck(settings)]
-    return decks + [ramp_deck(settings, level, _sample_name(level))[0] for level in SAMPLED_INPUTS]
+    return decks + [ramp_deck(settings, level, _sample_name(level), level not in SAMPLED_INPUTS)[0]
+                    for level in _sampled_levels(fine)]
 
 
-def characterise(settings, logs=None):
+def characterise(settings, logs=None, fine=False):
     """Runs the block decks at the corner (the first ones only if their logs are not given) and
-    returns the model's parameters."""
+    returns the model's parameters, with the shortfall table every 24 mV if fine."""
     cap = os.environ.get("SIGNOFF_CAP")
     if cap not in CAP_FACTORS:
         raise SystemExit(f"SIGNOFF_CAP is {cap!r}, not one of {', '.join(CAP_FACTORS)}")
     folder = Path(settings["SIGNOFF_DIR"])
     if logs is None:
-        logs = conversion.simulate(first_decks(settings))
+        logs = conversion.simulate(first_decks(settings, fine))
     ramp_wave = folder / "model_ramp.txt"
     offset_wave = folder / "model_offset.txt"
 
@@ -325,14 +342,16 @@ def characterise(settings, logs=None):
     ramp = model_fit.fit_ramp(wave["time"], wave["ramp"], wave["bp"], wave["top"], wave["rrst"], vdd,
                               held=HELD_INPUT, cs=CS_DRAWN * CAP_FACTORS[cap], current=current, period=TCK)
 
-    levels, sampled, starts = [], [], []
-    for level, name in [(level, _sample_name(level)) for level in SAMPLED_INPUTS] + [(HELD_INPUT, "model_ramp")]:
+    levels, sampled, shift_levels, starts = [], [], [], []
+    for level, name in [(level, _sample_name(level)) for level in _sampled_levels(fine)] + [(HELD_INPUT, "model_ramp")]:
         text = logs[name][0]
         levels.append(level)
         sampled.append(conversion.measured(text, "sampled_level"))
-        starts.append(conversion.measured(text, "release_start"))
+        if level in SAMPLED_INPUTS or level == HELD_INPUT:
+            shift_levels.append(level)
+            starts.append(conversion.measured(text, "release_start"))
     bare = conversion.measured(logs["model_ramp"][0], "bare_start")
-    sample_error, start_shift = model_fit.sampling_tables(levels, sampled, starts, bare, HELD_INPUT)
+    sample_error, start_shift = model_fit.sampling_tables(levels, sampled, shift_levels, starts, bare, HELD_INPUT)
 
     parameters = model_fit.Parameters(trim_ref=TRIM, offset=offset, noise=noise, chain_delay=chain_delay,
                                       latch_delay=latch_delay, latch_tau=latch_tau, overdrives=overdrives,

@@ -246,6 +246,12 @@ at the same corner, themselves on the extracted comparator.
      - 0.17 (slow_cold)
      - LSB
      - model
+   * - Same, each conversion the first after power-down (fails at slow_cold, 0.5 LSB allowed)
+     - 0.13 (typical)
+     - 0.13
+     - 0.97 (slow_cold)
+     - LSB
+     - model
    * - DNL, largest magnitude
      - 0.122 (fast_hot)
      - 0.129
@@ -401,6 +407,10 @@ ramp's 1 um by 8 um source unit, so that each unit runs 1/472 of the 10 uA refer
 
 Not met
 -------
+
+- INL for conversions after power-down: 0.97 LSB at slow_cold against 0.5 LSB (bench model on the
+  circuits of 198ee7d, every input the first conversion after wake). The held level falls up to
+  3.27 mV short of the input near 0.5 V at slow_cold.
 
 - Trip-point shift in hold (a row of the project's own, 0.1 mV): -0.52 mV at fast_hot, from the
   first pair's gate tunnelling on the held top plate. It is held out of reach after three recorded

@@ -683,8 +683,8 @@ the shortfall is 0.03, 0.15 and 0.33 mV at typical, 0.06, 0.58 and 1.45 mV at sl
 0.09 and 0.14 mV at fast_hot (converter decks, revision c20f6ea). Bench model now samples three
 inputs from the reset ramp besides full scale, and the model adds the plate's shortfall, looked up by
 the step from the level that the top plate last settled at (0 after power-down, otherwise the last
-held input). The shortfall is a memory of the previous input, up to about 0.5 LSB at slow_cold,
-which no row judges yet (see Sampled level short of the input after a large step).
+held input). The shortfall depends on the step from the previous input (see Sampled level short of
+the input after a large step).
 
 Chain delay carried the drive's RC
 ----------------------------------
@@ -709,14 +709,20 @@ a real before it is scaled.
 Sampled level short of the input after a large step
 ---------------------------------------------------
 This one is not mended. Bench sampler holds the top plate at 0.85 V through 10 kOhm, so it cannot
-see the auto-zero loop's slow tail after a large step. On the extracted comparator the bottom plate
-is 1.45 mV short of a 0.576 V input sampled from the reset ramp when ``az`` falls at slow_cold (0.33 mV
-at typical, 0.14 mV at fast_hot), against the 0.3 mV that row sampler_settling allows on its own
-bench. A DC input repeated gives the same shortfall every conversion, so it is a gain error there,
-but an input that steps from the previous held level gives an error that depends on the previous
-input, up to about 0.5 LSB at slow_cold. The model carries the effect and agrees with the
-transistors at the three corner codes. The sampling window is fixed at 24 cycles by the sequence, so
-the remedy lies in the auto-zero loop's large-signal settling, in the drawn comparator.
+see the auto-zero loop's slow tail after a large step. When the bottom plate steps from the reset
+ramp to the input, the top plate of Cs is kicked up, the first preamplifier's other output rises,
+and the dummy plate is pulled up with it through its T-switch. The two top plates then return to the
+auto-zero level together, through the T-switches alone (a time constant of about 250 ns at
+slow_cold), since the first stage has no gain for their common level. The current
+that this draws through Cs drops across the input gate, which conducts least between about 0.35
+and 0.55 V at slow_cold, where only its narrow bp-side NMOS carries it. On the extracted comparator
+the plate is 3.27 mV short at 0.504 V when ``az`` falls at slow_cold, 0.37 mV at full scale and 0.32
+mV at worst at typical (bench model, circuits of 198ee7d, every 24 mV). The peak is narrow, so the
+table of four inputs that the model had read it as about 1 mV, and the back-to-back INL sweep steps
+each sample only about 0.2 mV from the last held level, so it never showed. With every input the
+first conversion after power-down the model's INL is 0.97 LSB at slow_cold against 0.5 LSB (row
+model_inl_wake). The converter's codes at ss, 105 C, 1.08 V with wcs passives are 27, 137 and 205,
+0.46 LSB from the line at 50% (row crossing_mid_code_error, bench converter_crossing).
 
 Solver warnings from resistor bodies
 ------------------------------------

@@ -186,30 +186,35 @@ def fit_ramp(time, ramp, bottom_plate, top, rrst, vdd, held, cs, current, period
 
 # Sampling
 
-def sampling_tables(levels, sampled, starts, bare, reference):
+def sampling_tables(levels, sampled, shift_levels, starts, bare, reference):
     """The sampled level's error against the input's step from the reset ramp, and the ramp's start
     against the held input, as rows for the model.
 
     Each input was sampled from the plate on the reset ramp, so its step is the input itself. The
     errors are the plate just before az falls less the input, and the starts are the ramp node at
-    the release less that of the reference input, whose start the ramp fit stands for. A zero step
-    gives no error and the bare reset level.
+    the release less that of the reference input, whose start the ramp fit stands for. The starts
+    may come from fewer inputs than the errors. A zero step gives no error and the bare reset level.
     """
-    levels = np.asarray(levels, dtype=float)
-    sampled = np.asarray(sampled, dtype=float)
-    starts = np.asarray(starts, dtype=float)
-    if levels.ndim != 1 or levels.size < 2 or sampled.shape != levels.shape or starts.shape != levels.shape:
-        raise FitError("sampling needs two or more inputs, each with its sampled level and ramp start")
-    _finite("sampling", levels, sampled, starts, bare, reference)
-    if np.any(levels <= 0) or np.unique(levels).size != levels.size:
-        raise FitError("the sampled inputs must be distinct and above zero")
-    matches = np.flatnonzero(np.isclose(levels, reference, rtol=0, atol=1e-9))
-    if matches.size != 1:
-        raise FitError(f"no sampled input at the reference {reference} V")
-    order = np.argsort(levels)
-    start_ref = starts[matches[0]]
-    errors = [(0.0, 0.0)] + [(float(levels[i]), float(sampled[i] - levels[i])) for i in order]
-    shifts = [(0.0, float(bare - start_ref))] + [(float(levels[i]), float(starts[i] - start_ref)) for i in order]
+    tables = []
+    for inputs, values, name in ((levels, sampled, "sampled level"), (shift_levels, starts, "ramp start")):
+        inputs = np.asarray(inputs, dtype=float)
+        values = np.asarray(values, dtype=float)
+        if inputs.ndim != 1 or inputs.size < 2 or values.shape != inputs.shape:
+            raise FitError(f"sampling needs two or more inputs, each with its {name}")
+        _finite("sampling", inputs, values)
+        if np.any(inputs <= 0) or np.unique(inputs).size != inputs.size:
+            raise FitError("the sampled inputs must be distinct and above zero")
+        matches = np.flatnonzero(np.isclose(inputs, reference, rtol=0, atol=1e-9))
+        if matches.size != 1:
+            raise FitError(f"no {name} at the reference input {reference} V")
+        tables.append((inputs, values, matches[0]))
+    _finite("sampling", bare, reference)
+
+    (inputs, values, _), (shift_inputs, shift_values, at_reference) = tables
+    errors = [(0.0, 0.0)] + [(float(inputs[i]), float(values[i] - inputs[i])) for i in np.argsort(inputs)]
+    start_ref = shift_values[at_reference]
+    shifts = [(0.0, float(bare - start_ref))] + [(float(shift_inputs[i]), float(shift_values[i] - start_ref))
+                                                   for i in np.argsort(shift_inputs)]
     return errors, shifts
 
 
@@ -249,6 +254,8 @@ def describe(parameters):
         "top_gain_max": max(gain for _, gain in parameters.top),
         "gate_r_max_kohm": max(r for _, r in parameters.gate) * 1e-3,
         "sample_error_full_mv": parameters.sample_error[-1][1] * 1e3 if parameters.sample_error else 0.0,
+        "sample_error_worst_mv": max((error for _, error in parameters.sample_error), key=abs, default=0.0) * 1e3,
+        "sample_error_worst_at_v": max(parameters.sample_error, key=lambda row: abs(row[1]), default=(0.0, 0.0))[0],
         "start_shift_zero_mv": parameters.start_shift[0][1] * 1e3 if parameters.start_shift else 0.0,
         "comparator_offset_mv": parameters.offset * 1e3,
         "comparator_noise_uv": parameters.noise * 1e6,

@@ -23,7 +23,7 @@ module model (
 );
 
     localparam int BASE_UNITS = 40;
-    localparam int TABLE_SIZE = 16;
+    localparam int TABLE_SIZE = 40;
     localparam int SUBSTEPS   = 4;
 
     // Ramp source and ramp node

@@ -231,24 +231,42 @@ def test_sampling_tables_are_errors_and_shifts_from_zero():
     levels = [0.576, 0.192, 0.768, 0.384]
     sampled = [level - error for level, error in zip(levels, [1.4e-3, 0.1e-3, 2.0e-3, 0.6e-3])]
     starts = [2.5e-3, 2.3e-3, 2.6e-3, 2.4e-3]
-    errors, shifts = model_fit.sampling_tables(levels, sampled, starts, 2.2e-3, 0.768)
+    errors, shifts = model_fit.sampling_tables(levels, sampled, levels, starts, 2.2e-3, 0.768)
     assert [level for level, _ in errors] == [0.0] + SAMPLED
     assert [error for _, error in errors] == pytest.approx([0.0, -0.1e-3, -0.6e-3, -1.4e-3, -2.0e-3], abs=1e-12)
     assert [level for level, _ in shifts] == [0.0] + SAMPLED
     assert [shift for _, shift in shifts] == pytest.approx([-0.4e-3, -0.3e-3, -0.2e-3, -0.1e-3, 0.0], abs=1e-12)
 
 
+def test_sampling_errors_may_come_from_more_inputs_than_the_starts():
+    # A peak between the inputs whose ramp starts were taken stays in the error table
+    levels = [0.768, 0.504, 0.384, 0.48, 0.528]
+    sampled = [level - error for level, error in zip(levels, [0.3e-3, 3.3e-3, 0.5e-3, 2.5e-3, 2.8e-3])]
+    errors, shifts = model_fit.sampling_tables(levels, sampled, [0.384, 0.768], [2.4e-3, 2.6e-3], 2.2e-3, 0.768)
+    assert [level for level, _ in errors] == [0.0, 0.384, 0.48, 0.504, 0.528, 0.768]
+    assert [error for _, error in errors] == pytest.approx([0.0, -0.5e-3, -2.5e-3, -3.3e-3, -2.8e-3, -0.3e-3], abs=1e-12)
+    assert [level for level, _ in shifts] == [0.0, 0.384, 0.768]
+    assert [shift for _, shift in shifts] == pytest.approx([-0.4e-3, -0.2e-3, 0.0], abs=1e-12)
+
+
 @pytest.mark.parametrize("levels, sampled, starts", [
     ([0.192, 0.384], [0.19, 0.38], [2e-3, 2e-3]),
     ([0.768], [0.767], [2e-3]),
     ([0.384, 0.768], [0.38], [2e-3, 2e-3]),
+    ([0.384, 0.768], [0.38, 0.767], [2e-3]),
     ([0.0, 0.768], [0.0, 0.767], [2e-3, 2e-3]),
     ([0.768, 0.768], [0.767, 0.767], [2e-3, 2e-3]),
     ([0.384, 0.768], [0.38, float("nan")], [2e-3, 2e-3]),
+    ([0.384, 0.768], [0.38, 0.767], [2e-3, float("nan")]),
 ])
 def test_sampling_without_the_reference_or_with_garbled_levels_fails(levels, sampled, starts):
     with pytest.raises(model_fit.FitError):
-        model_fit.sampling_tables(levels, sampled, starts, 2e-3, 0.768)
+        model_fit.sampling_tables(levels, sampled, levels, starts, 2e-3, 0.768)
+
+
+def test_ramp_starts_without_the_reference_fail():
+    with pytest.raises(model_fit.FitError):
+        model_fit.sampling_tables([0.384, 0.768], [0.38, 0.767], [0.192, 0.384], [2e-3, 2e-3], 2e-3, 0.768)
 
 
 def test_parameter_file_holds_the_sampling_rows():
@@ -261,6 +279,8 @@ def test_parameter_file_holds_the_sampling_rows():
     assert "start_shift 0 -0.0004" in lines
     figures = model_fit.describe(parameters)
     assert figures["sample_error_full_mv"] == pytest.approx(-2.0)
+    assert figures["sample_error_worst_mv"] == pytest.approx(-2.0)
+    assert figures["sample_error_worst_at_v"] == pytest.approx(0.768)
     assert figures["start_shift_zero_mv"] == pytest.approx(-0.4)
 
 

@@ -74,6 +74,7 @@ doc/datasheet.rst gives the same run as an integrator's datasheet.
 | Bottom plate's rise above its sample at each decision, transistors less model, worst of three (model_fraction_agreement) | -0.5 to 0.5 LSB | 0.023 | 0.024 | -0.021 | model against extracted | met |
 | INL over every code, end-point fit (model_inl, model_inl_margin) | at most 0.5 and 0.35 LSB | 0.17 | 0.17 | 0.16 | model | met |
 | Same, stretch goal (model_inl_stretch) | at most 0.25 LSB | as above | as above | as above | model | met |
+| INL over every code, each input the first conversion after power-down (model_inl_wake) | at most 0.5 LSB | 0.13 | 0.97 | 0.15 | model | missed at slow_cold, pending |
 | First transition less 0.5 LSB (zero_scale_error) | -0.5 to 0.5 LSB | 0.11 | 0.21 | 0.18 | model | met |
 | DNL, largest magnitude | reported | 0.129 | 0.129 | 0.122 | model | |
 | Gain error before trim, end-point LSB against 3 mV | reported | 2.7% | -9.0% | 15.6% | model | |
@@ -128,13 +129,14 @@ offset's stretch goal of 0.5 mV is missed by one fast_hot sample (0.554 mV). The
 bias's new devices changed the order of the mismatch draws, so these ten samples differ from those
 of earlier runs.
 
-The first conversion after wake at typical reads 124 where the next one reads 125 (wake_code_error
--1, inside its row). The bottom plate is still short of the input when `az` falls after a large
-step, because the auto-zero loop is still settling (0.15 mV at typical for 0.384 V and 1.45 mV at slow_cold
-for 0.576 V, sampled from the reset ramp in the converter decks of revision c20f6ea), and the first conversion after wake samples from the
-reset ramp while the next one samples from the same input (Design failures, Sampled level short of
-the input after a large step). No row judges that shortfall yet. The model carries it, and agrees
-with the transistors at all nine corner codes.
+The INL row fails at slow_cold for conversions after wake, the way the macro is used between
+sleeps. Row model_inl_wake reads 0.97 LSB there (bench model on the circuits of 198ee7d), where the
+back-to-back sweep of model_inl reads 0.17 LSB. The bottom plate is still short of the input when
+`az` falls after the step from the reset ramp, because the top plates' common level is still
+settling through the auto-zero switches, and the current drawn through Cs drops across the input
+gate. The shortfall peaks at 3.27 mV near 0.5 V at slow_cold, where the input gate conducts least
+(Design failures, Sampled level short of the input after a large step). The first conversion after
+wake at typical reads 124 where the next one reads 125 (wake_code_error -1, inside its row).
 
 ``make offset-spread`` runs the offset row with 30 samples of another seed at typical and fast_hot
 (doc/offset_spread.rst, revision a7cda28, the same comparator as the run above with the sampler
