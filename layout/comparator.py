@@ -82,11 +82,11 @@ def tail(net):
 ROWS = [
     ("switches", [
         NTAP,
-        mos("Msa1", "pmos", "o1n", "az_b", "xfront_xsws_mid", 0.5, 1),
-        mos("Msb1", "pmos", "xfront_xsws_mid", "az_b", "ins", 0.5, 1),
+        mos("Msa1", "pmos", "o1n", "az_b", "xfront_xsws_mid", 1, 0.2),
+        mos("Msb1", "pmos", "xfront_xsws_mid", "az_b", "ins", 1, 0.2),
         NTAP,
-        mos("Msb2", "pmos", "xfront_xswd_mid", "az_b", "ind", 0.5, 1),
-        mos("Msa2", "pmos", "o1p", "az_b", "xfront_xswd_mid", 0.5, 1),
+        mos("Msb2", "pmos", "xfront_xswd_mid", "az_b", "ind", 1, 0.2),
+        mos("Msa2", "pmos", "o1p", "az_b", "xfront_xswd_mid", 1, 0.2),
         NTAP,
     ]),
     # The middle-node clamps have a row of their own. Beside the lower first-pair row's outer fingers,
