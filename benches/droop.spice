@@ -47,7 +47,7 @@ Ren ens en 100
 .control
 save v(bp) v(cmp)
 stop when time > $&tfrom
-tran 1n $&tend
+tran 2n $&tend
 delete all
 stop when v(cmp) > $&half
 resume
@@ -68,7 +68,7 @@ reset
 save v(bp) v(cmp) v(xdut.ins) v(xdut.az_b) v(xdut.xfront.xsws.mid)
 delete all
 stop when time > $&tfrom
-tran 1n $&tend
+tran 2n $&tend
 delete all
 stop when v(cmp) > $&half
 resume

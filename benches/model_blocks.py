@@ -37,7 +37,9 @@ def _head(settings, title):
 .include "{ROOT / 'benches' / 'reference.spice'}"
 
 * KLU, because Sparse 1.3 factors the extracted comparator's floating resistor bodies about 30 times slower
-.option klu
+* The direct solve of the operating point never converges in these decks, and gmin stepping finishes
+* it. 100 iterations reach gmin stepping about 0.8 s sooner than the 1000 that the logic's decks need.
+.option klu itl1=100
 .param tck={TCK} edge=100p
 Vdd vdd 0 {{vdd}}
 Xref vdd 0 iref ref_en reference
@@ -68,7 +70,7 @@ def ramp_deck(settings, held=HELD_INPUT, name="model_ramp", sampling_only=False)
         run = f"""stop when v(ramp) > 0.95
 tran 5n {release + 11e-6}"""
     elif sampling_only:
-        # 2 ns gave the same sampled level as 1 ns within 0.3 uV at slow_cold, in about 0.65 of the time
+        # 2 ns gave the same sampled level as 1 ns within 0.1 uV at the three corners, in about 0.75 of the time
         run = f"tran 2n {(SAMPLE_START + conversion.AZ_END_CYCLE) * TCK + 1e-9}"
     else:
         run = f"tran 1n {release + 4 * TCK}"

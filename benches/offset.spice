@@ -59,7 +59,7 @@ Rtd td xdut.ind {rbias}
 .control
 save v(bp) v(cmp) v(xdut.ins) v(xdut.ind) v(xdut.o3p) v(xdut.o3n)
 stop when time > $&tfrom
-tran 1n $&tend
+tran 2n $&tend
 delete all
 stop when v(cmp) > $&half
 resume

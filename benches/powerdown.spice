@@ -52,7 +52,7 @@ XCwready ready 0 cparasitic c=10f
 
 .control
 save v(pd) v(iref) i(vdd) i(vipin)
-tran 1n 13u
+tran 2n 13u
 meas tran slept when v(pd)=$&half rise=1
 let from = slept + 1u
 let to = slept + 3u

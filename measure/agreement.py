@@ -66,18 +66,28 @@ def read_trace(path):
 
 
 def model_decision(trace, conversion, after):
-    """The model's bottom plate after the given time from its ramp release, and its held input."""
+    """The model's bottom plate after the given time from its ramp release, and its held input.
+
+    The model resets its ramp when it captures, so a transistor decision one strobe later (a model
+    code one lower) lies past the trace. Up to one strobe spacing beyond the last strobe, the plate
+    is read on the line through the last two.
+    """
     kept = trace["conversion"] == conversion
     if not np.any(kept):
         raise WaveformError(f"the trace holds no conversion {conversion}")
     time = trace["time"][kept]
+    plate = trace["plate"][kept]
     if np.any(np.diff(time) <= 0):
         raise WaveformError(f"the trace of conversion {conversion} does not run forward in time")
-    if not time[0] <= after <= time[-1]:
+    beyond = time[-1] + (time[-1] - time[-2]) if time.size > 1 else time[-1]
+    if not time[0] <= after <= beyond:
         raise WaveformError(f"{after:.6e} s lies outside the traced strobes of conversion {conversion}, "
                             f"{time[0]:.6e} to {time[-1]:.6e} s")
-    return Decision(after=float(after), plate=float(np.interp(after, time, trace["plate"][kept])),
-                    held=float(trace["held"][kept][0]))
+    if after > time[-1]:
+        level = plate[-1] + (plate[-1] - plate[-2]) * (after - time[-1]) / (time[-1] - time[-2])
+    else:
+        level = np.interp(after, time, plate)
+    return Decision(after=float(after), plate=float(level), held=float(trace["held"][kept][0]))
 
 
 def fraction_error(model, transistor, lsb):

@@ -76,6 +76,16 @@ def test_trace_picks_its_conversion_and_interpolates():
     assert (first.held, second.held) == (0.3, 0.1)
 
 
+def test_one_strobe_past_the_trace_is_read_on_its_last_slope():
+    # The model captured one strobe before the transistors did, and its trace ends there.
+    trace = agreement.read_trace(CASES / "plate_trace.txt")
+    last = trace["time"][trace["conversion"] == 1][-1]
+    beyond = agreement.model_decision(trace, 1, last + 0.5 * PERIOD)
+    assert beyond.plate == pytest.approx(5e-3 + make_cases.PLATE_SLOPE * (last + 0.5 * PERIOD), abs=1e-9)
+    with pytest.raises(WaveformError, match="outside"):
+        agreement.model_decision(trace, 1, last + 1.5 * PERIOD)
+
+
 def test_time_outside_the_trace_fails():
     trace = agreement.read_trace(CASES / "plate_trace.txt")
     with pytest.raises(WaveformError, match="outside"):
