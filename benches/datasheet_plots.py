@@ -68,14 +68,16 @@ def main(run, summary_path, out):
         table = read_table(folder / "model_inl.txt")
         upper.plot(table[:, 0], table[:, 2], lw=0.8, color=COLOURS[corner], label=corner)
         lower.plot(table[:, 0], table[:, 3], lw=0.6, color=COLOURS[corner])
+        woken = read_table(folder / "model_wake_inl.txt")
+        upper.plot(woken[:, 0], woken[:, 2], lw=0.6, ls="--", color=COLOURS[corner], label=f"{corner}, from sleep")
     for axes, name in ((upper, "INL (LSB)"), (lower, "DNL (LSB)")):
         axes.grid(True, alpha=0.3)
         axes.set_ylabel(name)
     upper.axhline(0.5, color="grey", ls="--", lw=0.8)
     upper.axhline(-0.5, color="grey", ls="--", lw=0.8)
-    upper.legend(fontsize=7)
+    upper.legend(fontsize=6, ncol=3, loc="lower center")
     lower.set_xlabel("code")
-    upper.set_title("End-point INL and DNL, trim code 8 (model)", fontsize=9)
+    upper.set_title("End-point INL and DNL, trim code 8, back to back and from sleep (model)", fontsize=8)
     save(fig, out / "inl_dnl.png")
 
     # Latch delay against overdrive

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Figures from ``make crossings``, run on 2026-12-26 on revision 24f2b6b, on the
+Figures from ``make crossings``, run on 2026-12-26 on revision 96acea9-dirty, on the
 schematic (no extracted layout), written by benches/crossings.py from what ``signoff sim`` printed.
 A limit is that of the row which judges the figure in CI at the specification's corners, except
 the ramp source's current change, held to 0.35% at the crossings. Here a limit is only compared,
@@ -30,58 +30,58 @@ bias_wake.
      - ss_wcs_hot_low
    * - autozero_loop.crossover
      - 
-     - 7.559e+06
-     - 2.252e+06
-     - 3.072e+06
-     - 5.262e+06
-     - 7.3e+06
-     - 1.724e+06
-     - 1.276e+06
+     - 2.779e+07
+     - 1.116e+07
+     - 1.398e+07
+     - 2.377e+07
+     - 2.596e+07
+     - 8.644e+06
+     - 6.342e+06
    * - autozero_loop.crossover_deg
      - 
-     - -84.31
-     - -79.8
-     - -81.85
-     - -75.95
-     - -83.94
-     - -79.29
-     - -80.08
+     - -77.8
+     - -78.4
+     - -80.27
+     - -63.41
+     - -77.2
+     - -75.81
+     - -77.65
    * - autozero_loop.dc_gain
      - 
-     - 6.416
+     - 6.417
      - 5.119
      - 5.548
      - 5.788
      - 6.713
-     - 5.39
-     - 5.771
+     - 5.393
+     - 5.777
    * - autozero_loop.phase_margin_deg
      - at least 60
-     - 95.69
-     - 100.2
-     - 98.15
-     - 104
-     - 96.06
-     - 100.7
-     - 99.92
+     - 102.2
+     - 101.6
+     - 99.73
+     - 116.6
+     - 102.8
+     - 104.2
+     - 102.3
    * - bias_wake.boost_ns
      - 
-     - 306.4
-     - 283.7
-     - 283.1
+     - 306.5
+     - 283.8
+     - 283.2
      - 390.6
      - 394.6
-     - 350.6
-     - 356.9
+     - 350.7
+     - 357
    * - bias_wake.ended
      - 
      - 5.065e-07
-     - 4.837e-07
-     - 4.831e-07
+     - 4.839e-07
+     - 4.833e-07
      - 5.907e-07
      - 5.947e-07
-     - 5.506e-07
-     - 5.57e-07
+     - 5.507e-07
+     - 5.571e-07
    * - bias_wake.isettled0
      - 
      - 8.609e-07
@@ -107,7 +107,7 @@ bias_wake.
      - 8.654e-07
      - 8.24e-07
      - 8.457e-07
-     - 8.363e-07
+     - 8.364e-07
      - 8.396e-07
    * - bias_wake.istart8
      - 
@@ -129,40 +129,40 @@ bias_wake.
      - 2.001e-07
    * - bias_wake.wake_current_error_code0_pct
      - 
-     - 0.004542
-     - 0.01843
-     - 0.02091
-     - 0.004393
-     - 0.00823
-     - -0.008811
-     - -0.01061
+     - 0.004588
+     - 0.02105
+     - 0.02321
+     - 0.004478
+     - 0.008289
+     - -0.004878
+     - -0.004919
    * - bias_wake.wake_current_error_code8_pct
      - 
      - 0.003872
-     - 0.01628
-     - 0.01955
-     - 0.000708
-     - 0.006602
-     - -0.02272
-     - -0.02462
+     - 0.01891
+     - 0.02187
+     - 0.0008192
+     - 0.006701
+     - -0.01873
+     - -0.01896
    * - bias_wake.wake_current_error_pct
      - -0.1 to 0.1
-     - 0.004542
-     - 0.01843
-     - 0.02091
-     - 0.004393
-     - 0.00823
-     - -0.02272
-     - -0.02462
+     - 0.004588
+     - 0.02105
+     - 0.02321
+     - 0.004478
+     - 0.008289
+     - -0.01873
+     - -0.01896
    * - midscale.active_power_uw
      - 
      - 165.3
-     - 126.7
-     - 160.5
+     - 126.6
+     - 160.4
      - 122.6
      - 158.2
-     - 121.2
-     - 119.7
+     - 121
+     - 119.2
    * - midscale.code_50
      - 
      - 122
@@ -170,62 +170,62 @@ bias_wake.
      - 134
      - 115
      - 125
-     - 125
-     - 137
+     - 126
+     - 138
    * - midscale.cpu_seconds_per_cycle
      - 
-     - 0.5757
-     - 0.5803
-     - 0.587
-     - 0.6045
-     - 0.6105
-     - 0.61
-     - 0.5984
+     - 0.4407
+     - 0.4245
+     - 0.4447
+     - 0.4727
+     - 0.457
+     - 0.4377
+     - 0.4464
    * - noise.att_mid
      - 
-     - 0.9323
-     - 0.9396
+     - 0.9322
+     - 0.9395
      - 0.9429
-     - 0.9331
-     - 0.9348
-     - 0.9418
-     - 0.9447
+     - 0.9329
+     - 0.9346
+     - 0.9417
+     - 0.9446
    * - noise.chain_uv
      - 
      - 34.32
-     - 55.69
-     - 48.31
+     - 55.79
+     - 48.41
      - 47.38
      - 35.42
-     - 59.31
-     - 56.21
+     - 59.37
+     - 56.26
    * - noise.gain_mid
      - 
-     - 261.1
-     - 130.6
-     - 171.2
-     - 184.1
+     - 261
+     - 129.9
+     - 170.1
+     - 184
      - 288.4
-     - 152
-     - 188.5
+     - 151.6
+     - 187.9
    * - noise.ktc_uv
      - 
-     - 58.7
+     - 58.71
      - 74.45
      - 70.87
-     - 61.84
+     - 61.85
      - 58.63
      - 74.37
      - 70.81
    * - noise.noise_uv
      - at most 300
      - 68
-     - 92.98
-     - 85.77
-     - 77.91
-     - 68.49
-     - 95.12
-     - 90.41
+     - 93.04
+     - 85.83
+     - 77.92
+     - 68.5
+     - 95.16
+     - 90.44
    * - noise.rchk_ohm
      - 
      - 1.337e+04
@@ -246,22 +246,22 @@ bias_wake.
      - 1
    * - ramp.current_change_pct
      - at most 0.35
-     - 0.004937
+     - 0.004935
      - 0.319
-     - 0.09145
-     - 0.05167
-     - 0.008619
-     - 0.2887
+     - 0.09141
+     - 0.05168
+     - 0.008606
+     - 0.2886
      - 0.2776
    * - ramp.ramp_intercept_mv
      - 
-     - 1.327
-     - 2.323
-     - 1.857
-     - 2.072
-     - 1.377
-     - 2.592
-     - 2.607
+     - 1.323
+     - 2.317
+     - 1.85
+     - 2.064
+     - 1.372
+     - 2.587
+     - 2.605
    * - ramp.reset_leak_na
      - 
      - 0.0007263
@@ -273,20 +273,20 @@ bias_wake.
      - 0.01238
    * - ramp.reset_level_mv
      - 
-     - 1.501
-     - 2.416
-     - 1.968
-     - 2.22
-     - 1.533
-     - 2.689
-     - 2.691
+     - 1.472
+     - 2.401
+     - 1.947
+     - 2.199
+     - 1.509
+     - 2.68
+     - 2.687
    * - ramp.reset_low
      - 
      - -0.01671
      - -0.01274
      - -0.01485
      - -0.01387
-     - -0.01606
+     - -0.01607
      - -0.01182
      - -0.01069
    * - ramp.reset_node_min_mv
@@ -295,49 +295,49 @@ bias_wake.
      - -12.74
      - -14.85
      - -13.87
-     - -16.06
+     - -16.07
      - -11.82
      - -10.69
    * - ramp.rest8
      - 
-     - 0.001501
-     - 0.002416
-     - 0.001968
-     - 0.00222
-     - 0.001533
-     - 0.002689
-     - 0.002691
+     - 0.001472
+     - 0.002401
+     - 0.001947
+     - 0.002199
+     - 0.001509
+     - 0.00268
+     - 0.002687
    * - ramp.slope_code0_error_pct
      - at most -2
      - -13.37
      - -13.78
      - -20.45
-     - -7.922
+     - -7.926
      - -14.89
-     - -15.74
+     - -15.75
      - -23.02
    * - ramp.slope_code15_error_pct
      - at least 2
      - 19.22
      - 18.51
-     - 9.294
-     - 26.72
-     - 17.11
+     - 9.292
+     - 26.71
+     - 17.1
      - 15.84
-     - 5.842
+     - 5.839
    * - ramp.slope_code8_error_pct
      - 
-     - 3.996
-     - 3.415
-     - -4.615
+     - 3.993
+     - 3.413
+     - -4.617
      - 10.54
-     - 2.164
-     - 1.097
-     - -7.632
+     - 2.161
+     - 1.094
+     - -7.635
    * - ramp.slope_mv_cycle
      - 
      - 3.12
-     - 3.103
+     - 3.102
      - 2.861
      - 3.316
      - 3.065
@@ -355,55 +355,55 @@ bias_wake.
    * - ramp.start0
      - 
      - 0.01773
-     - 0.01849
-     - 0.01682
-     - 0.0194
+     - 0.01848
+     - 0.01681
+     - 0.01939
      - 0.01748
      - 0.01833
      - 0.01695
    * - ramp.start15
      - 
-     - 0.02441
-     - 0.02542
-     - 0.02312
-     - 0.0267
+     - 0.0244
+     - 0.02541
+     - 0.02311
+     - 0.02669
      - 0.02406
-     - 0.02522
+     - 0.02521
      - 0.02331
    * - ramp.start8
      - 
-     - 0.0213
-     - 0.02218
-     - 0.02017
-     - 0.0233
+     - 0.02129
+     - 0.02217
+     - 0.02016
+     - 0.02329
      - 0.02099
      - 0.022
      - 0.02034
    * - ramp.stop0
      - 
-     - 0.06764
-     - 0.06815
-     - 0.06264
-     - 0.07244
+     - 0.06763
+     - 0.06814
+     - 0.06263
+     - 0.07243
      - 0.0665
      - 0.06686
-     - 0.06129
+     - 0.06128
    * - ramp.stop15
      - 
-     - 0.09308
-     - 0.09369
-     - 0.08607
-     - 0.09969
-     - 0.09152
-     - 0.09194
-     - 0.08428
+     - 0.09307
+     - 0.09368
+     - 0.08606
+     - 0.09968
+     - 0.09151
+     - 0.09193
+     - 0.08427
    * - ramp.stop8
      - 
-     - 0.0812
-     - 0.08175
-     - 0.07511
-     - 0.08697
-     - 0.07984
+     - 0.08119
+     - 0.08174
+     - 0.0751
+     - 0.08696
+     - 0.07983
      - 0.08023
      - 0.07354
    * - ramp.trim_high_pct

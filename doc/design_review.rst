@@ -6,7 +6,7 @@ at the worst corners. A second reading of the plan and the specification added t
 A review of the plan's changes after the first cut added cases 11 to 13, simulations of the first
 cut on transistors added cases 14 to 20, and a review of the drawn comparator and the logic's wake
 sequence added cases 21 to 27. A review of the ramp's source and the model after the fourth landing
-added cases 28 to 36.
+added cases 28 to 36, and conversions from sleep added case 37.
 Each case below failed in the plan as it stood. The table gives the fix that went into the design
 and the bench or row that now covers it.
 
@@ -24,7 +24,7 @@ and the bench or row that now covers it.
        and a plain PMOS auto-zero switch leaks into the held top plate, on that side only. The 75% code
        reads 2 to 4 low.
      - fatal
-     - Each auto-zero switch is a T-switch of two long PMOS devices whose middle node is clamped to vss
+     - Each auto-zero switch is a T-switch of two PMOS devices whose middle node is clamped to vss
        while ``az`` is low (spice/comparator.spice, subcircuit frontend).
      - Row hold_droop (bench droop) at every corner. It is not met: the first pair's gate current, not
        the switch, moves the held plate (Design failures, Hold droop from gate tunnelling).
@@ -313,3 +313,9 @@ and the bench or row that now covers it.
      - The logic subtracts a latency of one cycle, not two, so code c covers c - 0.5 to c + 0.5 LSB.
        The logic bench, the model and the datasheet follow.
      - Row zero_scale_error (model, every corner, ±0.5 LSB) and the logic bench.
+   * - 37
+     - From sleep the held level fell 3.3 mV short near 0.5 V at slow_cold, as the top plates'
+       common level settled slowly through the T-switches.
+     - major
+     - T-switch devices 1 um by 0.2 um.
+     - Rows model_inl_wake and crossing_mid_code_error.

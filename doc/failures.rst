@@ -676,15 +676,15 @@ gate, and gives 85.3 uS for the repaired one.
 Model held the input itself
 ---------------------------
 The model held the input exactly, and read one code high at 75% at slow_cold. On the extracted
-comparator the bottom plate is still short of the input when ``az`` falls, because the auto-zero loop
-is still settling from the plate's step at the start of sampling, and its current through Cs drops
-across the source and the input gate. For 10, 50 and 75% of full scale sampled from the reset ramp
-the shortfall is 0.03, 0.15 and 0.33 mV at typical, 0.06, 0.58 and 1.45 mV at slow_cold and 0.03,
-0.09 and 0.14 mV at fast_hot (converter decks, revision c20f6ea). Bench model now samples three
-inputs from the reset ramp besides full scale, and the model adds the plate's shortfall, looked up by
-the step from the level that the top plate last settled at (0 after power-down, otherwise the last
-held input). The shortfall depends on the step from the previous input (see Sampled level short of
-the input after a large step).
+comparator the bottom plate was still short of the input when ``az`` fell, because the auto-zero
+loop was still settling from the plate's step at the start of sampling, and its current through Cs
+dropped across the source and the input gate. For 10, 50 and 75% of full scale sampled from the
+reset ramp the shortfall was 0.03, 0.15 and 0.33 mV at typical, 0.06, 0.58 and 1.45 mV at slow_cold
+and 0.03, 0.09 and 0.14 mV at fast_hot (converter decks, revision c20f6ea). The model adds the
+plate's shortfall, looked up by the step from the level that the top plate last settled at (0 after
+power-down, otherwise the last held input), from sampling decks that start on the reset ramp. Three
+inputs besides full scale missed the shortfall's peak (see Sampled level short of the input after a
+large step).
 
 Chain delay carried the drive's RC
 ----------------------------------
@@ -708,21 +708,43 @@ a real before it is scaled.
 
 Sampled level short of the input after a large step
 ---------------------------------------------------
-This one is not mended. Bench sampler holds the top plate at 0.85 V through 10 kOhm, so it cannot
-see the auto-zero loop's slow tail after a large step. When the bottom plate steps from the reset
-ramp to the input, the top plate of Cs is kicked up, the first preamplifier's other output rises,
-and the dummy plate is pulled up with it through its T-switch. The two top plates then return to the
-auto-zero level together, through the T-switches alone (a time constant of about 250 ns at
-slow_cold), since the first stage has no gain for their common level. The current
-that this draws through Cs drops across the input gate, which conducts least between about 0.35
-and 0.55 V at slow_cold, where only its narrow bp-side NMOS carries it. On the extracted comparator
-the plate is 3.27 mV short at 0.504 V when ``az`` falls at slow_cold, 0.37 mV at full scale and 0.32
-mV at worst at typical (bench model, circuits of 198ee7d, every 24 mV). The peak is narrow, so the
-table of four inputs that the model had read it as about 1 mV, and the back-to-back INL sweep steps
-each sample only about 0.2 mV from the last held level, so it never showed. With every input the
-first conversion after power-down the model's INL is 0.97 LSB at slow_cold against 0.5 LSB (row
-model_inl_wake). The converter's codes at ss, 105 C, 1.08 V with wcs passives are 27, 137 and 205,
-0.46 LSB from the line at 50% (row crossing_mid_code_error, bench converter_crossing).
+When the bottom plate steps from the reset ramp to the input, the top plate of Cs is kicked up, the
+first preamplifier's other output rises, and the dummy plate is pulled up with it through its
+T-switch. The two top plates then return to the auto-zero level together through the T-switches
+alone, since the first stage has no gain for their common level. With T-switch devices of 0.5 um by
+1 um that took a time constant of about 250 ns at slow_cold, and the current that it still drew
+through Cs when ``az`` fell dropped across the input gate. The gate conducts least between about
+0.35 and 0.55 V at slow_cold, where only its narrow bp-side NMOS carries it, so the plate stood
+3.27 mV short at 0.504 V, 0.37 mV short at full scale, and 0.32 mV short at worst at typical (bench
+model on the extracted comparator, circuits of 198ee7d). Bench sampler holds the top plate at 0.85 V
+through 10 kOhm, so it never showed this. The model's table of four inputs read the peak as about
+1 mV, and the back-to-back INL sweep steps each sample only about 0.2 mV from the last held level,
+so the model's INL missed it too. With every input the first conversion after power-down, the
+model's INL was 0.97 LSB at slow_cold against 0.5 LSB.
+
+The T-switch devices are now 1 um by 0.2 um, ten times the conductance for twice the leakage into
+the held plate. Short devices were chosen over wide ones, because that leakage (junction and gate
+overlap) grows with W and the conductance with W over L. A schematic study at slow_cold and 0.505 V
+gave -1.08 mV at 1 by 1 um, -0.29 mV at 2 by 1 um, -0.32 mV at 1 by 0.5 um and -0.10 mV at 1 by 0.2
+um. On the extracted comparator the plate now stands at most 0.11 mV short at slow_cold (0.504 V),
+and the model's INL from sleep is 0.16, 0.16 and 0.21 LSB at typical, slow_cold and fast_hot. The
+faster switches also pull the kicked plate down sooner, so after wake the top plate rises 97 mV
+above vdd at slow_cold where it rose 358 mV. The Cs-side T-switch leaks 33 pA into the held plate at
+fast_hot against 16 pA (bench droop_currents, schematic), and hold droop there reads -0.57 against
+-0.52 mV.
+
+Bench model now samples every 24 mV from the reset ramp and converts its sweep a second time with
+every input the first conversion after power-down (row model_inl_wake), and bench
+converter_crossing holds the three codes at ss, 105 C, 1.08 V with wcs passives. There they read
+27, 138 and 207, 0.23 LSB from the line at 50%, where they read 27, 137 and 205 and 0.46 LSB before.
+
+Model decision past its trace
+-----------------------------
+With the faster T-switches the first 50% conversion at typical read 125 on transistors and 124 in
+the model, the input lying within 0.01 LSB of a code edge. The model resets its ramp at its own
+capture, so its trace held no strobe at the transistors' decision one cycle later, and bench
+converter stopped there. The plate up to one strobe past the trace is now read on the line through
+the model's last two strobes (tests/test_agreement.py).
 
 Solver warnings from resistor bodies
 ------------------------------------

@@ -2,7 +2,7 @@ Offset spread
 =============
 
 Offset after auto-zero over 30 mismatch samples at each corner (bench offset, extracted comparator),
-from ``make offset-spread`` run on 2026-12-26 on revision a7cda28 with seed 7,
+from ``make offset-spread`` run on 2026-12-26 on revision 96acea9 with seed 7,
 whose samples are not those of CI. Written by benches/offset_spread.py. A sample whose trip point
 lies outside the bench's input ramp gives no value, is listed as missing and counts as beyond
 both limits.
@@ -20,17 +20,17 @@ both limits.
      - Missing samples
    * - fast_hot
      - 30 of 30
-     - -0.693
-     - -0.019
-     - 0.328
-     - 3
+     - -1.022
+     - -0.003
+     - 0.427
+     - 7
      - 0
      - none
    * - typical
      - 30 of 30
-     - 0.604
-     - 0.051
-     - 0.270
+     - -0.775
+     - 0.064
+     - 0.332
      - 3
      - 0
      - none
