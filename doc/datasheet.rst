@@ -97,7 +97,7 @@ gates. Trim code k runs (40 + k) units and the slope scales as (40 + k) / 47 of 
 code 7 (bench ramp, schematic). The gain is trimmed once per part against a known input.
 
 The table gives the ramp slope for each code at the three corners. The slopes are the model's,
-from the slope at code 8 that bench model fits at each corner in the CI run on 198ee7d, scaled by the
+from the slope at code 8 that bench model fits at each corner in the CI run on 6aeff9c, scaled by the
 unit count. Bench ramp measures codes 0, 8 and 15 on transistors in the same run and agrees within
 0.15 mV/us. The code that comes nearest 96 mV/us is 7 at typical, 13 at slow_cold and 2 at fast_hot.
 
@@ -154,15 +154,15 @@ unit count. Bench ramp measures codes 0, 8 and 15 on transistors in the same run
      - 1.021
      - 98.2
      - 87.0
-     - 110.6
+     - 110.7
    * - 9
      - 1.043
      - 100.2
      - 88.8
-     - 112.9
+     - 113.0
    * - 10
      - 1.064
-     - 102.3
+     - 102.2
      - 90.6
      - 115.3
    * - 11
@@ -197,7 +197,7 @@ unit count. Bench ramp measures codes 0, 8 and 15 on transistors in the same run
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision 198ee7d (2026-12-26).
+Every figure comes from the CI run of ``bash .ci/run`` on a clean clone of revision 6aeff9c (2026-12-26).
 The three corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives)
 and fast_hot (ff, 1.32 V, 105 C, best-case passives). Min and max are over the three corners, and
 the corner that gives each is named. The trim code is 8 throughout, one step above nominal, so the
@@ -224,56 +224,68 @@ at the same corner, themselves on the extracted comparator.
      - extracted
    * - Code at 50% of full scale (384 mV)
      - 111 (fast_hot)
-     - 124
+     - 125
      - 140 (slow_cold)
      -
      - extracted
    * - Code at 75% of full scale (576 mV)
      - 166 (fast_hot)
      - 187
-     - 210 (slow_cold)
+     - 211 (slow_cold)
      -
      - extracted
    * - 50% code against the line through the 10 and 75% codes
-     - -0.69 (typical)
-     - -0.69
+     - -0.62 (slow_cold)
+     - 0.31
      - 0.38 (fast_hot)
      - LSB
      - extracted
    * - INL, end-point fit, largest magnitude over codes 1 to 255
-     - 0.16 (fast_hot)
-     - 0.17
-     - 0.17 (slow_cold)
+     - 0.16 (typical)
+     - 0.16
+     - 0.17 (slow_cold, fast_hot)
      - LSB
      - model
-   * - Same, each conversion the first after power-down (fails at slow_cold, 0.5 LSB allowed)
-     - 0.13 (typical)
-     - 0.13
-     - 0.97 (slow_cold)
+   * - Same, each conversion the first after power-down
+     - 0.16 (typical, slow_cold)
+     - 0.16
+     - 0.21 (fast_hot)
      - LSB
      - model
+   * - Bottom plate less input when ``az`` falls, sampled from the reset ramp, worst every 24 mV
+     - -0.109 (slow_cold, 0.504 V)
+     - -0.002
+     - -0.002 (typical)
+     - mV
+     - extracted, block runs of bench model
+   * - Codes at 10, 50 and 75% at ss, 105 C, 1.08 V, wcs passives
+     -
+     - 27, 138, 207
+     -
+     -
+     - extracted
    * - DNL, largest magnitude
-     - 0.122 (fast_hot)
+     - 0.120 (slow_cold)
      - 0.129
      - 0.129 (typical)
      - LSB
      - model
    * - Model code less transistor code, worst of the three inputs
-     - 0
-     - 0
-     - 0
+     - -1 (typical)
+     - -1
+     - 0 (slow_cold, fast_hot)
      - LSB
      - model and extracted
    * - Bottom plate's rise above its sample at each decision, transistors less model, worst of three
-     - -0.021 (fast_hot)
-     - 0.023
-     - 0.024 (slow_cold)
+     - -0.025 (slow_cold)
+     - 0.014
+     - 0.014 (typical)
      - LSB
      - model and extracted
    * - LSB, end-point fit at trim code 8
      - 2.730 (slow_cold)
      - 3.082
-     - 3.467 (fast_hot)
+     - 3.466 (fast_hot)
      - mV
      - model
    * - Gain error before trim (LSB against 3 mV)
@@ -283,27 +295,27 @@ at the same corner, themselves on the extracted comparator.
      - %
      - model
    * - Zero-scale error (first transition less 0.5 LSB)
-     - 0.11 (typical)
-     - 0.11
-     - 0.21 (slow_cold)
+     - 0.17 (typical)
+     - 0.17
+     - 0.26 (slow_cold)
      - LSB
      - model
    * - Comparator offset after auto-zero, 10 mismatch samples
-     - -0.42 (fast_hot)
-     - -0.33 to 0.49
-     - 0.55 (fast_hot)
+     - -0.47 (fast_hot)
+     - -0.40 to 0.43
+     - 0.43 (typical)
      - mV
      - extracted
    * - Comparator offset before auto-zero, sigma of 10 samples
-     - 1.26 (fast_hot)
-     - 1.28
-     - 1.31 (slow_cold)
+     - 1.23 (slow_cold)
+     - 1.37
+     - 1.61 (fast_hot)
      - mV
      - extracted
    * - Input-referred noise, an estimate from .noise plus sampled kT/C
      - 68.6 (slow_cold)
      - 79.1
-     - 94.7 (fast_hot)
+     - 94.8 (fast_hot)
      - uV rms
      - extracted
    * - Comparator strobe to ``cmp`` at 1 mV overdrive
@@ -313,9 +325,9 @@ at the same corner, themselves on the extracted comparator.
      - ns
      - model fit to extracted runs
    * - Preamplifier chain delay (phase at 1 MHz, output against the top plates)
-     - 12.8 (fast_hot)
-     - 13.7
-     - 14.2 (slow_cold)
+     - 10.9 (fast_hot)
+     - 11.9
+     - 12.7 (slow_cold)
      - ns
      - extracted
    * - Power-down release to the end of the first conversion
@@ -325,14 +337,14 @@ at the same corner, themselves on the extracted comparator.
      - us
      - extracted
    * - First conversion after power-down less the next one (50% input)
-     - -1 (typical)
-     - -1
-     - 0 (slow_cold, fast_hot)
+     - 0
+     - 0
+     - 0
      - LSB
      - extracted
    * - Supply power over a conversion, 50% input, reference included
      -
-     - 143.8
+     - 143.7
      -
      - uW
      - extracted, typical only
@@ -343,22 +355,24 @@ at the same corner, themselves on the extracted comparator.
      - uA
      - extracted, fast_hot only
    * - Phase margin of the auto-zero loop
-     - 98.1 (typical)
-     - 98.1
-     - 101.9 (slow_cold)
+     - 102.0 (fast_hot)
+     - 102.1
+     - 114.4 (slow_cold)
      - deg
      - schematic front end
    * - Trip-point shift after 8 us of hold, bottom plate 0.7 V down
-     - -0.52 (fast_hot)
-     - -0.06
+     - -0.57 (fast_hot)
+     - -0.07
      - 0.00 (slow_cold)
      - mV
      - extracted
 
-The plots were made by ``make plots`` (benches/datasheet_plots.py) on revision 7116f1b, outside CI,
-whose circuits are those of the run above at a relative tolerance of 2e-4 against 1.5e-4. Their ramp slopes and model INL are the same as in the run above. The model's
-INL and DNL come from a sweep with 16 inputs a code, so they are resolved to about 0.06 LSB. At
-fast_hot the code range reaches 0.9 V at trim code 8, beyond the 0.768 V input range.
+The plots come from ``make plots`` on revision 96acea9, with uncommitted changes to documents
+only, outside CI, and were drawn by benches/datasheet_plots.py as committed here from that run's
+output. Their circuits are those of the run above, and their ramp slopes and model INL are the same. The model's INL and DNL come from sweeps with 16
+inputs a code, so they are resolved to about 0.06 LSB. The dashed INL curves convert every input as
+the first conversion after power-down. At fast_hot the code range reaches 0.9 V at trim code 8,
+beyond the 0.768 V input range.
 
 .. image:: plots/transfer.png
    :width: 60%
@@ -408,16 +422,12 @@ ramp's 1 um by 8 um source unit, so that each unit runs 1/472 of the 10 uA refer
 Not met
 -------
 
-- INL for conversions after power-down: 0.97 LSB at slow_cold against 0.5 LSB (bench model on the
-  circuits of 198ee7d, every input the first conversion after wake). The held level falls up to
-  3.27 mV short of the input near 0.5 V at slow_cold.
-
-- Trip-point shift in hold (a row of the project's own, 0.1 mV): -0.52 mV at fast_hot, from the
+- Trip-point shift in hold (a row of the project's own, 0.1 mV): -0.57 mV at fast_hot, from the
   first pair's gate tunnelling on the held top plate. It is held out of reach after three recorded
   attempts (Design failures, Hold droop from gate tunnelling), and its effect on the codes, a gain
   error and a bow, is within the mid-code and INL rows.
 - Leakage into the bottom plate and the ramp node (a row of the project's own, 0.5 nA): 5.26 nA at
   0 V at fast_hot, 1.15 nA averaged from 0 to 0.85 V (Design failures, Plate leakage below 0.5 nA
   out of reach). Its effect on the codes is in the model's INL.
-- Stretch goal, which gates nothing: offset after auto-zero within 0.5 mV is missed by one of thirty
-  samples (0.554 mV at fast_hot). INL within 0.25 LSB is met at every corner.
+- Stretch goals, which gate nothing, are both met in this run: INL within 0.25 LSB at every corner,
+  and offset after auto-zero within 0.5 mV in all thirty samples.

@@ -26,7 +26,7 @@ From the bottom up:
        leaves on TopMetal1 through a tab near the axis, each bottom plate on Metal5 through a tab on
        the outer side.
    * - T-switches
-     - The four PMOS of the T-switches, with well ties between them.
+     - The four PMOS of the T-switches, 1 um by 0.2 um each, with well ties between them.
    * - Middle-node clamps
      - The two clamp NMOS of the T-switches, in a row of their own, so that neither sits beside the
        first pair's outer fingers, which are all on ins.
@@ -162,7 +162,7 @@ Results
 -------
 
 Figures from the extracted comparator unless a line says otherwise, from the CI run on revision
-9000b34.
+6aeff9c.
 
 .. list-table::
    :header-rows: 1
@@ -177,23 +177,23 @@ Figures from the extracted comparator unless a line says otherwise, from the CI 
    * - Area, CELL.area_um2 (same run)
      - 40,725 um2 (122.7 um by 331.9 um)
    * - Input noise, typical / slow_cold / fast_hot (same run, bench noise)
-     - 85.0 / 72.9 / 102.2 uV
+     - 79.1 / 68.6 / 94.8 uV
    * - LU.b and wide-metal spacing (same run, bench rules)
      - 0 and 0 violations
    * - Auto-zero step, undershoot, every corner (autozero_step)
      - 0%
    * - Auto-zero step, settling to 0.05 mV, typical / slow_cold / fast_hot (autozero_step)
-     - 168 / 206 / 164 ns
+     - 43 / 86 / 38 ns
    * - Phase margin of the auto-zero loop, typical / slow_cold / fast_hot (autozero_loop, schematic
        front end and preamplifiers, since the bench instantiates them directly)
-     - 98.2 / 102.3 / 99.7 deg
+     - 102.1 / 114.4 / 102.0 deg
    * - Offset after auto-zero, no mismatch, typical / slow_cold / fast_hot (offset)
-     - 0.045 / 0.042 / -0.012 mV
+     - 0.049 / 0.042 / -0.007 mV
    * - Offset after auto-zero, 10 mismatch samples, typical / slow_cold / fast_hot (offset)
-     - -0.34 to 0.47 / -0.27 to 0.42 / -0.50 to 0.46 mV
+     - -0.40 to 0.43 / -0.34 to 0.42 / -0.47 to 0.42 mV
    * - Offset after auto-zero, 30 samples of another seed, typical / fast_hot (``make offset-spread``,
-       revision a7cda28)
-     - sigma 0.27 / 0.33 mV, worst 0.60 / -0.69 mV
+       revision 96acea9)
+     - sigma 0.33 / 0.43 mV, worst -0.78 / -1.02 mV
 
 Matched nets in the extracted netlist (a short script outside the project read the capacitors of
 revision 9487b12's layout):

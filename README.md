@@ -36,15 +36,17 @@ wakes into a valid first conversion.
 | model | rtl/model.sv | Real-number model of ramp, sampler and comparator around the same rtl/ctrl.sv, in Verilator and Icarus |
 
 The model takes its parameters at each corner from block simulations that the bench itself runs
-(benches/model_blocks.py): one conversion's sampling from the reset ramp at four inputs, then the
-ramp released onto the loaded bottom plate (slope, curvature, start level and its shift with the
-held input, how far the plate falls short of the input when `az` falls, the ramp gate's resistance
+(benches/model_blocks.py): one conversion's sampling from the reset ramp at four inputs, and in
+bench model every 24 mV as well, then the ramp released onto the loaded bottom plate (slope,
+curvature, start level and its shift with the held input, how far the plate falls short of the
+input when `az` falls, the ramp gate's resistance
 from the plate's lag, and the top plate's share of the plate's swing, which sets the charge drawn
 through Cs), the ramp source current, the comparator's offset and its latch delay against overdrive
 from strobed runs, the preamplifier chain's delay from the phase of its output against the top
 plates, and the noise estimate of bench noise. The model holds the input when `az` falls, as the
 top plate does. It then converts an input every sixteenth of a code from below code 0 to above code
-255, and INL and DNL come from the code histogram with an end-point fit. The converter bench runs
+255, once back to back and once with every input the first conversion after power-down, and INL
+and DNL come from the code histograms with an end-point fit. The converter bench runs
 the same block simulations again and compares the model's codes with its own at 10, 50 and 75% of
 full scale, and below one code the bottom plate's rise above its sampled level at each transistor
 decision against the model's at the same time after the ramp release. The logic has its own testbench around the nominal model
@@ -53,7 +55,7 @@ goes through the kit's stock OpenROAD flow (flow/).
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 on revision 198ee7d: `bash .ci/run` on a clean
+The figures below come from the CI run of 2026-12-26 on revision 6aeff9c: `bash .ci/run` on a clean
 clone of main with the specification beside it, which ended in SIGNOFF OPEN for agave_ramp (every
 failure on signoff/pending) and SIGNOFF PASS for the comparator. The View column says where each
 figure comes from. Extracted means that the comparator is its extracted layout (Magic, capacitance
@@ -66,46 +68,49 @@ doc/datasheet.rst gives the same run as an integrator's datasheet.
 
 | Row | Limit | typical | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|
-| Codes at 10, 50 and 75% of full scale | | 25, 124, 187 | 28, 140, 210 | 22, 111, 166 | extracted | |
-| Smallest step between the three codes (codes_ordered, typical_codes_ordered) | at least 1 | 63 | 70 | 55 | extracted | met |
+| Codes at 10, 50 and 75% of full scale | | 25, 125, 187 | 28, 140, 211 | 22, 111, 166 | extracted | |
+| Smallest step between the three codes (codes_ordered, typical_codes_ordered) | at least 1 | 62 | 71 | 55 | extracted | met |
 | Distance of the 10 and 75% codes from 0 and 255 (codes_unclipped) | at least 1 | 25 | 28 | 22 | extracted | met |
-| 50% code against the line through the other two (mid_code_error) | -1 to 1 LSB | -0.69 | 0.00 | 0.38 | extracted | met |
-| Model code less transistor code, worst of the three (model_agreement) | -1 to 1 LSB | 0 | 0 | 0 | model against extracted | met |
-| Bottom plate's rise above its sample at each decision, transistors less model, worst of three (model_fraction_agreement) | -0.5 to 0.5 LSB | 0.023 | 0.024 | -0.021 | model against extracted | met |
-| INL over every code, end-point fit (model_inl, model_inl_margin) | at most 0.5 and 0.35 LSB | 0.17 | 0.17 | 0.16 | model | met |
+| 50% code against the line through the other two (mid_code_error) | -1 to 1 LSB | 0.31 | -0.62 | 0.38 | extracted | met |
+| Codes at 10, 50 and 75% at ss, 105 C, 1.08 V, wcs passives (crossing_codes_ordered, crossing_codes_unclipped) | at least 1 | | 27, 138, 207 | | extracted | met |
+| Same crossing, 50% code against the line (crossing_mid_code_error) | -1 to 1 LSB | | 0.23 | | extracted | met |
+| Model code less transistor code, worst of the three (model_agreement) | -1 to 1 LSB | -1 | 0 | 0 | model against extracted | met |
+| Bottom plate's rise above its sample at each decision, transistors less model, worst of three (model_fraction_agreement) | -0.5 to 0.5 LSB | 0.014 | -0.025 | -0.024 | model against extracted | met |
+| INL over every code, end-point fit (model_inl, model_inl_margin) | at most 0.5 and 0.35 LSB | 0.16 | 0.17 | 0.17 | model | met |
 | Same, stretch goal (model_inl_stretch) | at most 0.25 LSB | as above | as above | as above | model | met |
-| INL over every code, each input the first conversion after power-down (model_inl_wake) | at most 0.5 LSB | 0.13 | 0.97 | 0.15 | model | missed at slow_cold, pending |
-| First transition less 0.5 LSB (zero_scale_error) | -0.5 to 0.5 LSB | 0.11 | 0.21 | 0.18 | model | met |
-| DNL, largest magnitude | reported | 0.129 | 0.129 | 0.122 | model | |
+| INL over every code, each input the first conversion after power-down (model_inl_wake) | at most 0.5 LSB | 0.16 | 0.16 | 0.21 | model | met |
+| Bottom plate less input when `az` falls, sampled from the reset ramp, worst every 24 mV | reported | -0.002 | -0.109 at 0.504 V | -0.041 | model's block runs, extracted | |
+| First transition less 0.5 LSB (zero_scale_error) | -0.5 to 0.5 LSB | 0.17 | 0.26 | 0.26 | model | met |
+| DNL, largest magnitude | reported | 0.129 | 0.120 | 0.127 | model | |
 | Gain error before trim, end-point LSB against 3 mV | reported | 2.7% | -9.0% | 15.6% | model | |
-| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.33 to 0.49 | -0.27 to 0.42 | -0.42 to 0.55 | extracted | met |
-| Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | missed by one fast_hot sample, 0.554 mV (stretch, gates nothing) |
-| Offset after auto-zero without mismatch (offset_nominal) | -0.2 to 0.2 mV | 0.047 | 0.043 | -0.016 | extracted | met |
-| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.28 mV | 1.31 mV | 1.26 mV | extracted | |
-| Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 79.1 | 68.6 | 94.7 | extracted | met |
-| Phase margin of the auto-zero loop (autozero_phase_margin) | at least 60 deg | 98.1 | 101.9 | 99.7 | schematic sub-blocks | met |
+| Offset after auto-zero, 10 mismatch samples (offset_after_autozero) | -1.5 to 1.5 mV | -0.40 to 0.43 | -0.34 to 0.42 | -0.47 to 0.42 | extracted | met |
+| Same, stretch goal | -0.5 to 0.5 mV | as above | as above | as above | extracted | met |
+| Offset after auto-zero without mismatch (offset_nominal) | -0.2 to 0.2 mV | 0.049 | 0.042 | -0.007 | extracted | met |
+| Offset with auto-zero disabled, sigma of 10 samples | reported | 1.37 mV | 1.23 mV | 1.61 mV | extracted | |
+| Input-referred noise, an estimate from .noise and sampled kT/C (input_noise) | at most 300 uV | 79.1 | 68.6 | 94.8 | extracted | met |
+| Phase margin of the auto-zero loop (autozero_phase_margin) | at least 60 deg | 102.1 | 114.4 | 102.0 | schematic sub-blocks | met |
 | Power-down release to the end of the first conversion (wake_conversion_time) | at most 10 us | 9.485 | 9.485 | 9.485 | extracted | met |
-| First conversion after power-down less the next one (wake_code_error) | -1 to 1 LSB | -1 | 0 | 0 | extracted | met |
+| First conversion after power-down less the next one (wake_code_error) | -1 to 1 LSB | 0 | 0 | 0 | extracted | met |
 | Power-down supply current, reference included (powerdown_current) | at most 2 uA | | | 1.04 | extracted | met |
-| Supply power over a conversion at 50% input, reference included (active_power) | at most 200 uW | 143.8 | | | extracted | met |
+| Supply power over a conversion at 50% input, reference included (active_power) | at most 200 uW | 143.7 | | | extracted | met |
 | Logic bench failures, Verilator and Icarus (logic_bench) | 0 | 0 | | | RTL | met |
 | Logic outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | RTL | met |
 | Setup slack, slow and fast cells, 5% derate (logic_setup_slack) | at least 0 ns | 22.15 (slow) | | | routed logic | met |
 | Hold slack, same (logic_hold_slack) | at least 0 ns | 0.108 (fast) | | | routed logic | met |
 | Detailed-route violations (logic_route_violations) | 0 | 0 | | | routed logic | met |
-| Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.065 | 0.003 | -0.522 | extracted | missed at fast_hot, out of reach after three recorded attempts, pending |
-| Top plate's highest level, first full-scale conversion after power-down (plate_peak) | at most 1.65 V | 1.490 | 1.438 | 1.565 | extracted | met |
-| Same, less vdd (plate_above_vdd) | at most 400 mV | 290 | 358 | 245 | extracted | met |
-| Same, full-scale conversion after a 0 V one (plate_above_vdd_after_zero) | at most 400 mV | | 318 | | extracted | met |
-| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | -0.011 | 0.072 | -0.123 | extracted | met |
+| Trip-point shift after the bottom plate is held 0.7 V down for 8 us (hold_droop) | -0.1 to 0.1 mV | -0.067 | 0.003 | -0.569 | extracted | missed at fast_hot, out of reach after three recorded attempts, pending |
+| Top plate's highest level, first full-scale conversion after power-down (plate_peak) | at most 1.65 V | 1.285 | 1.177 | 1.399 | extracted | met |
+| Same, less vdd (plate_above_vdd) | at most 400 mV | 85 | 97 | 79 | extracted | met |
+| Same, full-scale conversion after a 0 V one (plate_above_vdd_after_zero) | at most 400 mV | | 78 | | extracted | met |
+| Bottom plate rise from smp falling to the ramp release, full scale (bottom_plate_rise) | -10 to 10 mV | -0.005 | 0.027 | -0.092 | extracted | met |
 | Step response of the auto-zero loop, undershoot (autozero_step_overshoot) | at most 10% | 0 | 0 | 0 | extracted | met |
-| Same, settling to 0.05 mV (autozero_step_settling) | at most 750 ns | 167 | 204 | 163 | extracted | met |
+| Same, settling to 0.05 mV (autozero_step_settling) | at most 750 ns | 43 | 86 | 38 | extracted | met |
 | Ramp slope at trim code 0 against 96 mV/us (trim_reach_low) | at most -2% | -14.8 | -24.6 | -3.8 | schematic ramp, extracted load | met |
 | Ramp slope at trim code 15 against 96 mV/us (trim_reach_high) | at least 2% | 17.2 | 3.8 | 32.1 | schematic ramp, extracted load | met |
 | Largest trim step (trim_step) | at most 2.2% | 2.13 | 2.13 | 2.13 | schematic | met |
 | Ramp source current change from 0 to 0.85 V (ramp_current_change) | at most 0.2% | 0.011 | 0.015 | 0.101 | schematic | met |
-| Ramp current 1.375 us after pd falls, trim codes 8 and 0, the larger error (pbias_wake) | -0.1 to 0.1% | 0.008 | 0.004 | 0.022 | schematic | met |
-| Bottom plate error after 24 cycles sampling 0.576 V from 0 V (sampler_settling) | -0.3 to 0.3 mV | | -0.0001 | | schematic | met |
+| Ramp current 1.375 us after pd falls, trim codes 8 and 0, the larger error (pbias_wake) | -0.1 to 0.1% | 0.009 | 0.005 | 0.023 | schematic | met |
+| Bottom plate error after 24 cycles sampling 0.576 V from 0 V, sampler alone (sampler_settling) | -0.3 to 0.3 mV | | -0.0001 | | schematic | met |
 | Ramp current drawn by the off input gate, averaged over the ramp, vin falling to 0 V (sampler_off_leak) | at most 1 nA | | | 0.126 | schematic | met |
 | Current that the sampler puts into the ramp node and bottom plate, largest from 0 to 0.85 V (sampler_plate_leak) | at most 0.5 nA | | | 5.26 | schematic | missed after three recorded attempts, pending |
 | Second of two back-to-back 10% codes less the first, cmp left high (stale_cmp_code) | 0 | 0 | | | extracted | met |
@@ -114,57 +119,64 @@ doc/datasheet.rst gives the same run as an integrator's datasheet.
 Two rows stay open. hold_droop, a row of the project's own, is missed at fast_hot and is held out
 of reach after three recorded attempts (doc/attempts, and Design failures, Hold droop from gate
 tunnelling), so it is printed as unmet and stays on signoff/pending. Its effect on the codes is a
-gain error and a bow, which mid_code_error and the model's INL judge. sampler_plate_leak, also a row
-of the project's own, reads 5.26 nA at 0 V at fast_hot against 0.5 nA (1.15 nA averaged over the
-levels, from 10.6 and 2.32 nA before the sampler's repair). Between about 0.35 and 0.55 V at
-slow_cold only the NMOS conduct, and at 105 C they leak below threshold and tunnel (Design
-failures, Plate leakage below 0.5 nA out of reach, and three attempts in doc/attempts). It stays on
-signoff/pending with that figure.
+gain error and a bow, which mid_code_error and the model's INL judge. The shorter T-switches leak
+a little more into the held plate, and the figure at fast_hot moved from -0.52 to -0.57 mV.
+sampler_plate_leak, also a row of the project's own, reads 5.26 nA at 0 V at fast_hot against
+0.5 nA (1.15 nA averaged over the levels). Between about 0.35 and 0.55 V at slow_cold only the NMOS
+conduct, and at 105 C they leak below threshold and tunnel (Design failures, Plate leakage below
+0.5 nA out of reach, and three attempts in doc/attempts). It stays on signoff/pending with that
+figure.
+
+The macro sleeps between conversions, so most conversions in use sample the input from the reset
+ramp. Row model_inl_wake converts every input of the INL sweep that way, with the sampled level's
+shortfall taken every 24 mV from the block runs. The auto-zero T-switches are 1 um by 0.2 um, so the
+top plates' common level, which the first stage does not amplify, settles within the 24 auto-zero
+cycles after the sampling step. The plate then stands at most 0.11 mV short of the input (slow_cold,
+0.504 V), where it stood 3.27 mV short with the earlier 0.5 um by 1 um switches and the wake INL read
+0.97 LSB (Design failures, Sampled level short of the input after a large step). The faster
+switches also pull the kicked plate down sooner, so the plate rises less than 100 mV above vdd after
+wake, and the first conversion after wake reads the same code as the next one at every corner. The
+converter's codes at ss, 105 C, 1.08 V with wcs passives are judged as a crossing in CI, since that
+corner has the lowest auto-zero level.
 
 The ramp is straight since every source segment reaches the ramp node through its own cascode and
 the sampler's ramp-gate NMOS is short (Design failures, Units' drains on the ramp node, and Plate
-leakage from the ramp gate's tunnelling). The model's INL at fast_hot fell from 0.45 to 0.16 LSB,
-and its slope change from 1.81 to 0.53% a volt, so the stretch goal is met at every corner. The
-offset's stretch goal of 0.5 mV is missed by one fast_hot sample (0.554 mV). The sampler's and the
-bias's new devices changed the order of the mismatch draws, so these ten samples differ from those
-of earlier runs.
-
-The INL row fails at slow_cold for conversions after wake, the way the macro is used between
-sleeps. Row model_inl_wake reads 0.97 LSB there (bench model on the circuits of 198ee7d), where the
-back-to-back sweep of model_inl reads 0.17 LSB. The bottom plate is still short of the input when
-`az` falls after the step from the reset ramp, because the top plates' common level is still
-settling through the auto-zero switches, and the current drawn through Cs drops across the input
-gate. The shortfall peaks at 3.27 mV near 0.5 V at slow_cold, where the input gate conducts least
-(Design failures, Sampled level short of the input after a large step). The first conversion after
-wake at typical reads 124 where the next one reads 125 (wake_code_error -1, inside its row).
+leakage from the ramp gate's tunnelling), so the INL stretch goal is met at every corner. At
+typical the 50% input lies within 0.01 LSB of a code edge, so the transistors read 125 and the model
+124, and model_agreement reads -1. The T-switches' new size changed the extracted comparator's
+device order and so its mismatch draws, and the ten samples differ from those of earlier runs. In
+this run every one lies within 0.5 mV.
 
 ``make offset-spread`` runs the offset row with 30 samples of another seed at typical and fast_hot
-(doc/offset_spread.rst, revision a7cda28, the same comparator as the run above with the sampler
-and bias of that revision): worst -0.69 mV, sigma 0.27 mV at typical and 0.33 mV at fast_hot, no
-sample beyond 1.5 mV and three at each corner beyond 0.5 mV. It was not run again for the sampler's
-and the bias's changes.
+(doc/offset_spread.rst, revision 96acea9, the circuits of the run above): worst -0.78 and -1.02 mV,
+sigma 0.33 and 0.43 mV at typical and fast_hot, no sample beyond 1.5 mV, and three and seven
+samples beyond 0.5 mV. The same seed gave sigmas of 0.27 and 0.33 mV on revision a7cda28, whose
+extracted comparator drew its mismatch in another device order. Ten fast_hot samples on the
+schematic, where the order does not change, gave the same offsets within 0.07 mV with the old and
+the new T-switches, so the wider spread comes from the draws and not from the switches.
 
 The model was also held against two transistor conversions at inputs that no CI bench uses, with
-`make model-check` at typical on the extracted comparator, outside CI. On revision 7116f1b, 30% of
-full scale gave 75 on transistors and 75 in the model, and 90% gave 224 and 224, and the bottom
-plates agreed within 0.004 and 0.024 LSB at the two decisions.
+`make model-check` at typical on the extracted comparator, outside CI. On revision 96acea9 (with
+uncommitted changes to documents only), 30% of full scale gave 75 on transistors and 75 in the
+model, and 90% gave 224 and 224, and the bottom plates agreed within 0.001 and 0.006 LSB at the two
+decisions.
 
 The offset before auto-zero is a DC sweep of the preamplifier chain in each sample. Its sigma of
-ten samples is 1.28, 1.31 and 1.26 mV on the extracted comparator (typical, slow_cold, fast_hot) in
+ten samples is 1.37, 1.23 and 1.61 mV on the extracted comparator (typical, slow_cold, fast_hot) in
 the run above.
 
 The comparator's own configuration, signoff/comparator.toml (kind analog), judges the drawn
-comparator alone: DRC clean in the kit's deck, LVS matched, input noise 79.1, 68.6 and 94.7 uV at
+comparator alone: DRC clean in the kit's deck, LVS matched, input noise 79.1, 68.6 and 94.8 uV at
 typical, slow_cold and fast_hot (an estimate from .noise plus sampled kT/C), and the project's own LU.b and
 wide-metal spacing script with no violation. Its area is 40,725 um2 (122.7 by 331.9 um). The
 auto-zero loop's phase margin comes from the schematic's front end and first preamplifier (bench
 autozero_loop). On the extracted comparator its stability is shown by a step with the T-switches
-closed (bench autozero_step): no undershoot, and settling to 0.05 mV in 163 to 204 ns.
+closed (bench autozero_step): no undershoot, and settling to 0.05 mV in 38 to 86 ns.
 
 Five planted faults are caught in the same run. tests/faults/nbias_unclamped.patch (a bias gate left
 without its power-down clamp) reads 82.6 uA against the 2 uA power-down row.
 tests/faults/ramp_gate_wide.patch (the ramp gate's PMOS drawn with 24 fingers of 1 um by 1 um) bends
-the ramp, and the model's INL reads 0.84 to 1.48 LSB against 0.5.
+the ramp, and the model's INL reads 0.88 to 1.51 LSB against 0.5.
 tests/faults/trim_cascode_biased.patch (the trim segments' cascode gates wired to `pcas`, so an off
 segment's cascode stays biased) reads +0.156% against the ±0.1% wake row at fast_hot, from its trim
 code 0 run. tests/faults/count_from_cycle.patch (the code taken from the cycle count before the
@@ -172,13 +184,13 @@ capturing edge) gives 52 failures in the logic bench. tests/faults/pair_finger_s
 first-pair finger wired to the wrong side in the layout script) fails LVS.
 
 The crossings of process, supply, temperature and passives are in doc/crossings.rst, from
-`make crossings` on the schematic (revision 24f2b6b, whose circuits and relative tolerance are those
-of the run above). Every block bench and a 50% conversion ran at all seven. The ramp source's current
-changes by 0.32% at worst (ff, 105 C, 1.08 V, against 0.35% there), and the ramp current at wake is
-within 0.025% at trim codes 8 and 0 at every crossing, including ss, 105 C, 1.08 V with wcs
-passives, which read -0.102% before the wake boost's change. The only figures outside their limits
-are those of the open row sampler_plate_leak, which misses 0.5 nA at five of the seven crossings
-(0.62 to 5.26 nA), all but the two at slow process and -40 C.
+`make crossings` on the schematic (revision 96acea9 with uncommitted changes to documents only, so
+its circuits and relative tolerance are those of the run above). Every block bench and a 50%
+conversion ran at all seven. The ramp source's current changes by 0.32% at worst (ff, 105 C, 1.08 V,
+against 0.35% there), the ramp current at wake is within 0.024% at trim codes 8 and 0 at every
+crossing, and the auto-zero loop keeps at least 99.7 deg of phase margin. The only figures outside
+their limits are those of the open row sampler_plate_leak, which misses 0.5 nA at five of the seven
+crossings (0.62 to 5.26 nA), all but the two at slow process and -40 C.
 
 ## Set-up and use
 
@@ -205,19 +217,25 @@ configuration without rows, so they print figures and judge none.
 
 ## CI time
 
-The whole of `.ci/run`, faults included, took 107.9 CPU-minutes (6417 s user plus 58 s system, from
-/usr/bin/time) and 19.6 minutes of wall time on this machine's 8 cores, in the run named above, on
-a clean clone with an empty HOME. On a 2-core machine that is about 54 to 65 minutes, inside the
+The whole of `.ci/run`, faults included, took 105.6 CPU-minutes (6266 s user plus 69 s system,
+from /usr/bin/time) and 17.7 minutes of wall time on this machine's 8 cores, in the run named above,
+on a clean clone with an empty HOME. On a 2-core machine that is about 55 to 65 minutes, inside the
 120-minute limit, but above the aim of 100. The same machine's speed varies by about 10% from run to
-run: revision 70b9a19 took 87.6 CPU-minutes on the day it was made and 96.7 when run again later, and
-revision 2a5e72f, which changed only documents after 198ee7d, took 114.8 CPU-minutes (6822 s user
-plus 64 s system, 21.3 minutes of wall time) with every figure the same. The margin to 120 is
-therefore thin, and the next change that adds simulation should win CPU time back first.
-The command benches' own logs give converter 31.8, wakeup 18.7, model 4.1, stale_cmp 3.9,
-top_plate_after_zero 3.3, bottom_plate 1.9 and top_plate 1.5 CPU-minutes in that run. Of the plain
-decks, timed alone outside CI with the relative tolerance at 1e-4, one droop run took 4.0
-CPU-minutes at typical, one powerdown run 4.7 at fast_hot (it runs twice, once for the planted
-fault) and one offset sample about 20 CPU-seconds.
+run: revision 70b9a19 took 87.6 CPU-minutes on the day it was made and 96.7 when run again later,
+and revision 2a5e72f, which changed only documents after 198ee7d, took 114.8 CPU-minutes against
+107.9 with every figure the same. A run 10% slower than this one would take about 116, so the margin
+is thin, and the next change that adds simulation should win CPU time back first. The command
+benches' own logs give converter 28.9, wakeup 15.8, model 6.4, converter_crossing 6.0, stale_cmp
+3.2, top_plate_after_zero 2.9, bottom_plate 1.2 and top_plate 1.2 CPU-minutes in that run (with the
+time of each deck rounded to a tenth of a minute).
+
+Bench model's sampling decks every 24 mV, the second INL sweep from sleep and the three conversions
+of converter_crossing add about 14 CPU-minutes, counting the planted fault that runs bench model
+again. Three changes won some of it back. The model's block decks give up the operating point's
+direct solve after 100 iterations, not 1000, since it never converges in them and gmin stepping
+finishes it, which saves about 0.8 s a deck with every figure the same. The sampling-only decks stop
+once `az` has fallen and take a 2 ns step. Bench droop, offset and powerdown take a 2 ns step in
+place of 1 ns, about 8% less (table below).
 
 The same CI run on revision 5fd0a61, with the relative tolerance at 1e-4 and a thick-oxide NMOS
 still in the sampler, took 115.8 CPU-minutes (6884 s user plus 62 s system, 21.5 minutes of wall
@@ -269,10 +287,10 @@ Most of it is transient simulation with the extracted comparator, which costs ab
 schematic's CPU time a cycle even with KLU (Design failures, Slow transients on the extracted
 comparator). Three levers brought the first cut's 174 CPU-minutes down. The offset before auto-zero
 is a DC sweep rather than a second transient, the offset and droop transients stop a cycle after
-their trip, and every transient bench takes a larger maximum step (2 ns for the conversion decks,
-1 ns for the offset, droop and powerdown decks). The step was chosen by running each bench at the
-smaller and the larger step and keeping the larger only where no code changed and no figure moved
-by more than a tenth of its margin:
+their trip, and every transient bench takes a larger maximum step (2 ns, and 5 ns for the model's
+full ramp). The step was chosen by running each bench at the smaller and the larger step and
+keeping the larger only where no code changed and no figure moved by more than a tenth of its
+margin:
 
 | Bench (view, revision) | Figure | Smaller step | Larger step |
 |---|---|---|---|
@@ -291,6 +309,11 @@ by more than a tenth of its margin:
 | wakeup (extracted, 7bc06ec and a82b213), 1 and 2 ns | first and second codes, wake time | 124/124, 139/140, 109/109, 9.4847 us | the same |
 | bottom_plate (extracted, 7bc06ec and a82b213), 1 and 2 ns | rise | 0.003, 0.030, -0.013 mV | 0.009, 0.042, -0.036 mV |
 | stale_cmp (extracted, typical), 1 and 2 ns | code change | 0 | 0 |
+| droop (extracted, db0296d), 1 and 2 ns | trip-point shift | -0.0671, 0.0025, -0.5687 mV | -0.0674, 0.0025, -0.5687 mV |
+| offset (extracted, db0296d, two samples a corner), 1 and 2 ns | after auto-zero, largest change | | 0.0005 mV |
+| | before auto-zero | | the same |
+| powerdown (extracted, db0296d, fast_hot), 1 and 2 ns | supply current | 1.0365 uA | 1.0365 uA |
+| model's sampling-only decks (extracted, 96acea9), 1 and 2 ns | sampled level at 0.12 and 0.505 V | | within 0.1 uV |
 
 At 1 ns the powerdown bench first stopped on a too-small step at slow_cold on the schematic, while
 zero-volt ammeters sat in the blocks' supplies. With 1 Ohm sense resistors in their place it ran at
