@@ -133,7 +133,8 @@ shortfall taken every 24 mV from the block runs. The auto-zero T-switches are 1 
 top plates' common level, which the first stage does not amplify, settles within the 24 auto-zero
 cycles after the sampling step. The plate then stands at most 0.11 mV short of the input (slow_cold,
 0.504 V), where it stood 3.27 mV short with the earlier 0.5 um by 1 um switches and the wake INL read
-0.97 LSB (Design failures, Sampled level short of the input after a large step). The faster
+0.97 LSB (bench model on the circuits of 198ee7d, and Design failures, Sampled level short of the
+input after a large step). The faster
 switches also pull the kicked plate down sooner, so the plate rises less than 100 mV above vdd after
 wake, and the first conversion after wake reads the same code as the next one at every corner. The
 converter's codes at ss, 105 C, 1.08 V with wcs passives are judged as a crossing in CI, since that
