@@ -245,6 +245,7 @@ def read_codes(path, count):
 def describe(parameters):
     """Figures of the fitted model for the bench's output, in engineering units."""
     slope = parameters.slope_ref / (1 + parameters.cs * (1 - parameters.top[-1][1]) / parameters.c_ramp)
+    worst_error = max(parameters.sample_error, key=lambda row: abs(row[1]), default=(0.0, 0.0))
     return {
         "ramp_slope_mv_us": slope * 1e-3,
         "ramp_lambda_pct_v": parameters.lambda_ * 100,
@@ -254,8 +255,8 @@ def describe(parameters):
         "top_gain_max": max(gain for _, gain in parameters.top),
         "gate_r_max_kohm": max(r for _, r in parameters.gate) * 1e-3,
         "sample_error_full_mv": parameters.sample_error[-1][1] * 1e3 if parameters.sample_error else 0.0,
-        "sample_error_worst_mv": max((error for _, error in parameters.sample_error), key=abs, default=0.0) * 1e3,
-        "sample_error_worst_at_v": max(parameters.sample_error, key=lambda row: abs(row[1]), default=(0.0, 0.0))[0],
+        "sample_error_worst_mv": worst_error[1] * 1e3,
+        "sample_error_worst_at_v": worst_error[0],
         "start_shift_zero_mv": parameters.start_shift[0][1] * 1e3 if parameters.start_shift else 0.0,
         "comparator_offset_mv": parameters.offset * 1e3,
         "comparator_noise_uv": parameters.noise * 1e6,

@@ -15,12 +15,11 @@ XCd ind vss cap_cmim w=36.5u l=36.5u $ matched dummy on the other input
 * its source and sits at Vsg = Vplate - vdd, about -0.3 to -0.4 V at the auto-zero point and about -1 V
 * with the bottom plate low.
 * The first stage has no gain for the plates' common level, so after the sampling step kicks both
-* plates up that level settles through the switches alone. Short devices settle it within auto-zero,
-* where 0.5 um by 1 um left 3.3 mV on the bottom plate at slow_cold. Leakage into the held plate
-* grows with W, so W stays small.
+* plates up that level settles through the switches alone. It must settle within auto-zero, or the
+* current it still draws through Cs leaves the bottom plate short of the input.
 .subckt tswitch vdd vss fb plate sw_b clamp_b
 XMa fb sw_b mid vdd sg13_lv_pmos w=1u l=0.2u
-XMb mid sw_b plate vdd sg13_lv_pmos w=1u l=0.2u $ ten times the conductance of 0.5 um by 1 um for twice its leakage
+XMb mid sw_b plate vdd sg13_lv_pmos w=1u l=0.2u $ short for conductance, narrow because leakage into the held plate grows with W
 XMc mid clamp_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends tswitch
 
