@@ -226,6 +226,8 @@ run: revision 70b9a19 took 87.6 CPU-minutes on the day it was made and 96.7 when
 and revision 2a5e72f, which changed only documents after 198ee7d, took 114.8 CPU-minutes against
 107.9 with every figure the same, and revision e509446, which changed only documents after 6aeff9c,
 took 93.8 CPU-minutes (5564 s user plus 62 s system, 16.2 minutes of wall time) with every figure
+the same. Revision f441cd1, which changed two netlist comments and one figure's code after that,
+took 106.6 CPU-minutes (6326 s user plus 70 s system, 18.0 minutes of wall time) with every figure
 the same. A run 10% slower than the one named above would take about 116, so the margin is thin, and the next change that adds simulation should win CPU time back first. The command
 benches' own logs give converter 28.9, wakeup 15.8, model 6.4, converter_crossing 6.0, stale_cmp
 3.2, top_plate_after_zero 2.9, bottom_plate 1.2 and top_plate 1.2 CPU-minutes in that run (with the
