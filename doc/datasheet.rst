@@ -25,8 +25,9 @@ Pins
    * - vin
      - input
      - Analog input, 0 to 0.768 V. It is tracked on 2 pF for the first 24 cycles of each
-       conversion and held when the 24th ends, so the source must settle that load within about
-       0.7 us
+       conversion and held when the 24th ends. The figures hold for a source of 1 kOhm. The
+       auto-zero loop still draws current through Cs when the input is held, and it drops across
+       the source, so a source of higher impedance leaves the sample further short of the input
    * - iref
      - input
      - Reference current, 10 uA sunk by the macro while ``ref_en`` is high. Pulled to vss in power-down

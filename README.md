@@ -110,7 +110,7 @@ doc/datasheet.rst gives the same run as an integrator's datasheet.
 | Largest trim step (trim_step) | at most 2.2% | 2.13 | 2.13 | 2.13 | schematic | met |
 | Ramp source current change from 0 to 0.85 V (ramp_current_change) | at most 0.2% | 0.011 | 0.015 | 0.101 | schematic | met |
 | Ramp current 1.375 us after pd falls, trim codes 8 and 0, the larger error (pbias_wake) | -0.1 to 0.1% | 0.009 | 0.005 | 0.023 | schematic | met |
-| Bottom plate error after 24 cycles sampling 0.576 V from 0 V, sampler alone (sampler_settling) | -0.3 to 0.3 mV | | -0.0001 | | schematic | met |
+| Bottom plate error after 24 cycles sampling 0.576 V from 0 V, sampler alone, top plate held through 10 kOhm (sampler_settling) | -0.3 to 0.3 mV | | -0.0001 | | schematic | met |
 | Ramp current drawn by the off input gate, averaged over the ramp, vin falling to 0 V (sampler_off_leak) | at most 1 nA | | | 0.126 | schematic | met |
 | Current that the sampler puts into the ramp node and bottom plate, largest from 0 to 0.85 V (sampler_plate_leak) | at most 0.5 nA | | | 5.26 | schematic | missed after three recorded attempts, pending |
 | Second of two back-to-back 10% codes less the first, cmp left high (stale_cmp_code) | 0 | 0 | | | extracted | met |
