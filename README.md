@@ -227,8 +227,9 @@ difference is the machine's speed, which varies by far more than 10% and within 
 the run on 3a4bb5e the 10% conversion of bench converter at typical took 1.2 CPU-minutes and the
 50% one 4.6, and the same decks run alone on the same machine within the next half hour took 2.4
 and 1.9. Earlier pairs of runs of the same work differed by up to 13% (87.6 and 96.7 CPU-minutes
-on revision 70b9a19, 105.6 on 6aeff9c and 93.8 on the documents after it). The limit has no margin on this machine, so the next change has to win CPU time
-back before it adds any simulation. The command benches' own logs give converter 32.7, wakeup 21.8,
+on revision 70b9a19, 105.6 on 6aeff9c and 93.8 on the documents after it). The limit has no
+margin on this machine, so the next change has to win CPU time back before it adds any simulation.
+The command benches' own logs give converter 32.7, wakeup 21.8,
 model 12.5, converter_crossing 7.8, stale_cmp 4.5, top_plate_after_zero 3.8, bottom_plate 2.1 and
 top_plate 1.8 CPU-minutes in that run (the time of each deck rounded to a tenth of a minute), and the
 planted fault ramp_gate_wide runs bench model at its three corners again for 12.6 more. Of the deck
