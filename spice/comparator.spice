@@ -18,9 +18,9 @@ XCd ind vss cap_cmim w=36.5u l=36.5u $ matched dummy on the other input
 * plates up that level settles through the switches alone. It must settle within auto-zero, or the
 * current it still draws through Cs leaves the bottom plate short of the input.
 .subckt tswitch vdd vss fb plate sw_b clamp_b
-XMa fb sw_b mid vdd sg13_lv_pmos w=1u l=0.2u
+XMa fb sw_b mid vdd sg13_lv_pmos w=1u l=0.2u $ as XMb: in series with it, half of the switch's resistance
 XMb mid sw_b plate vdd sg13_lv_pmos w=1u l=0.2u $ short for conductance, narrow because leakage into the held plate grows with W
-XMc mid clamp_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMc mid clamp_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ small: in hold it carries only the off series devices' leakage
 .ends tswitch
 
 * Cs, Cd and their T-switches, shared with the auto-zero loop bench
