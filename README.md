@@ -218,24 +218,25 @@ configuration without rows, so they print figures and judge none.
 
 ## CI time
 
-The whole of `.ci/run`, faults included, took 135.2 CPU-minutes (8034 s user plus 80 s system,
-from /usr/bin/time) and 22.7 minutes of wall time on this machine's 8 cores, on revision 3a4bb5e,
-on a clean clone with an empty HOME. That is over the 120-minute limit and well above the aim of
-100. Revision 3a4bb5e changed only documents after f441cd1, whose run took 106.6 CPU-minutes (6326 s
-user plus 70 s system, 18.0 minutes of wall time), and every figure came out the same. The
-difference is the machine's speed, which varies by far more than 10% and within minutes: inside
-the run on 3a4bb5e the 10% conversion of bench converter at typical took 1.2 CPU-minutes and the
-50% one 4.6, and the same decks run alone on the same machine within the next half hour took 2.4
-and 1.9. Earlier pairs of runs of the same work differed by up to 13% (87.6 and 96.7 CPU-minutes
-on revision 70b9a19, 105.6 on 6aeff9c and 93.8 on the documents after it). The limit has no
-margin on this machine, so the next change has to win CPU time back before it adds any simulation.
-The command benches' own logs give converter 32.7, wakeup 21.8,
-model 12.5, converter_crossing 7.8, stale_cmp 4.5, top_plate_after_zero 3.8, bottom_plate 2.1 and
-top_plate 1.8 CPU-minutes in that run (the time of each deck rounded to a tenth of a minute), and the
-planted fault ramp_gate_wide runs bench model at its three corners again for 12.6 more. Of the deck
-benches, run alone at one corner on the same machine after the run, powerdown (fast_hot only) took
-5.0 CPU-minutes, droop 3.7 at typical, offset 0.35 for the first of its 30 mismatch samples, and ramp,
-bias_wake, autozero_step, noise and sampler_leak 0.5 or less each.
+The whole of `.ci/run`, faults included, took 171.9 CPU-minutes (10215 s user plus 98 s system,
+from /usr/bin/time) and 30.0 minutes of wall time on this machine's 8 cores, on revision 1bd39c2,
+on a clean clone with an empty HOME. That is far over the 120-minute limit. The same work took 135.2
+CPU-minutes (8034 s user plus 80 s system, 22.7 minutes of wall time) on revision 3a4bb5e two hours
+earlier, and 106.6 (6326 s user plus 70 s system, 18.0 minutes of wall time) on f441cd1: the
+revisions between them changed only documents and netlist comments, and every figure came out the
+same in all three. The difference is the machine's speed, which varies by far more than 10% and
+within minutes: inside the run on 3a4bb5e the 10% conversion of bench converter at typical took 1.2
+CPU-minutes and the 50% one 4.6, and the same decks run alone on the same machine within the next
+half hour took 2.4 and 1.9. Earlier pairs of runs of the same work differed by up to 13% (87.6 and
+96.7 CPU-minutes on revision 70b9a19, 105.6 on 6aeff9c and 93.8 on the documents after it). The
+limit has no margin on this machine, so the next change has to win CPU time back before it adds any
+simulation. The command benches' own logs give converter 39.9, wakeup 26.2, model 13.2,
+converter_crossing 11.0, stale_cmp 6.6, top_plate_after_zero 5.5, bottom_plate 2.6 and top_plate 2.5
+CPU-minutes in the run on 1bd39c2 (the time of each deck rounded to a tenth of a minute), and the
+planted fault ramp_gate_wide runs bench model at its three corners again for 15.1 more. Of the deck
+benches, run alone at one corner on the same machine after the run on 3a4bb5e, powerdown (fast_hot
+only) took 5.0 CPU-minutes, droop 3.7 at typical, offset 0.35 for the first of its 30 mismatch
+samples, and ramp, bias_wake, autozero_step, noise and sampler_leak 0.5 or less each.
 
 Bench model's sampling decks every 24 mV, the second INL sweep from sleep and the three conversions
 of converter_crossing add about 14 CPU-minutes, counting the planted fault that runs bench model
