@@ -221,7 +221,7 @@ configuration without rows, so they print figures and judge none.
 The whole of `.ci/run`, faults included, took 171.9 CPU-minutes (10215 s user plus 98 s system,
 from /usr/bin/time) and 30.0 minutes of wall time on this machine's 8 cores, on revision 1bd39c2,
 on a clean clone with an empty HOME. That is far over the 120-minute limit. The same work took 135.2
-CPU-minutes (8034 s user plus 80 s system, 22.7 minutes of wall time) on revision 3a4bb5e an hour and a half
+CPU-minutes (8034 s user plus 80 s system, 22.7 minutes of wall time) on revision 3a4bb5e an hour
 earlier, and 106.6 (6326 s user plus 70 s system, 18.0 minutes of wall time) on f441cd1: the
 revisions between them changed only documents and netlist comments, and every figure came out the
 same in all three. The difference is the machine's speed, which varies by far more than 10% and
